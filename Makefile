@@ -1,0 +1,54 @@
+# kunpass: the project's commands. `make sim CORNER=tt` runs the main job,
+# `make test` is what CI runs. Each installs what it needs first.
+
+SHELL      := /bin/bash
+CONFIG     := signoff/kunpass.toml
+PYTHON     ?= python3
+CORNER     ?= tt
+TEMP       ?=
+VDD        ?=
+CORNERS    := tt ss ff
+
+.PHONY: all deps check-args sim corners test layout model datasheet clean
+
+all: test
+
+# Python packages the benches' scripts and the tests import.
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@command -v ngspice >/dev/null || { echo "error: ngspice not found (the chip machine has it on PATH)"; exit 1; }
+	@command -v signoff >/dev/null || { echo "error: signoff not found: the project's sign-off tool is needed"; exit 1; }
+
+# A bad argument stops here, before any simulation.
+check-args:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: unknown corner '$(CORNER)'; the corners are: $(CORNERS)"; exit 2;; esac
+	@if [ -n "$(TEMP)" ]; then $(PYTHON) -c "import sys; t=float(sys.argv[1]); sys.exit(0 if -40 <= t <= 85 else 1)" "$(TEMP)" 2>/dev/null \
+	  || { echo "error: TEMP=$(TEMP) is outside the specification's -40 to 85 C"; exit 2; }; fi
+	@if [ -n "$(VDD)" ]; then $(PYTHON) -c "import sys; v=float(sys.argv[1]); sys.exit(0 if 1.08 <= v <= 1.32 else 1)" "$(VDD)" 2>/dev/null \
+	  || { echo "error: VDD=$(VDD) is outside the specification's 1.08 to 1.32 V"; exit 2; }; fi
+
+# S-parameters at every code as a table, then the per-code figures and P1dB.
+sim: check-args deps
+	@$(PYTHON) tools/sim.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
+
+# Every row at every corner.
+corners: deps
+	signoff run $(CONFIG)
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+	@echo "---- signoff/pending: what is not met or not built yet ----"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+layout:
+	@echo "make layout: not built yet; the drawn core is pending (signoff/pending: kunpass:layout)"; exit 1
+
+model:
+	@echo "make model: not built yet; the model is pending (signoff/pending: kunpass:model, kunpass:spec:model_fit, kunpass:spec:sfdr)"; exit 1
+
+datasheet:
+	@echo "make datasheet: not built yet; the datasheet is pending (signoff/pending: kunpass:datasheet)"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,63 @@
+kunpass noise bench: noise figure at f0, 0 dB code, from .noise
+* Source: differential, 50 ohm a side; output v(outp, outn) into a noiseless
+* 50 ohm a side (VCCS loads: a load's noise belongs to the next stage).
+* F = N_total / N_source, where N_source is the output noise that the two
+* source resistors make: the run is made twice, the second time with the
+* source resistors replaced by noiseless VCCS of the same conductance, so
+* N_source = N_total - N_quiet. The kit's rppd (R_T in the buffer) makes
+* thermal noise in ngspice (r3_cmc through OSDI): a 4 um / 2 um rppd alone
+* gave 3.02 nV/rtHz at 27 C, 4kTR for its 550 ohm. The ladders' R are ideal
+* resistors and make thermal noise too. F is referred to T0 = 290 K:
+* F = 1 + (N_total / N_source - 1) T / 290, T the simulation temperature.
+* No KLU (it breaks .noise).
+.include $ROOT/spice/kp_core.spice
+.include $ROOT/spice/kp_top.spice
+.param c0=0 c1=0 c2=0 rs=50 gs=0
+xdut inp inn outp outn b0 b1 b2 iref vdd 0 kp_top
+vdd vdd 0 {vdd}
+iref vdd iref 50u
+vb0 b0 0 {c0*vdd}
+vb1 b1 0 {c1*vdd}
+vb2 b2 0 {c2*vdd}
+vsp src_p 0 dc 0 ac 0.5
+esn src_n 0 src_p 0 -1
+* noisy source resistors (rs = 50) or noiseless ones (rs huge, gs = 1/50)
+rsp src_p inp {rs}
+rsn src_n inn {rs}
+gsp src_p inp src_p inp {gs}
+gsn src_n inn src_n inn {gs}
+* the simulation temperature, read by op (for F at T0)
+btemp tsense 0 v=temper
+glp outp 0 outp 0 20m
+gln outn 0 outn 0 20m
+.include $ROOT/benches/zero_db_code.inc
+.control
+set num_threads=1
+let zc = $zcode
+let b0v = zc % 2
+let b1v = floor(zc / 2) % 2
+let b2v = floor(zc / 4)
+alterparam c0 = $&b0v
+alterparam c1 = $&b1v
+alterparam c2 = $&b2v
+reset
+op
+let tk = v(tsense) + 273.15
+set tks = "$&tk"
+noise v(outp, outn) vsp lin 1 $zf0 $zf0
+let ntot = onoise_spectrum^2
+set ntots = "$&ntot"
+alterparam rs = 1e15
+alterparam gs = 0.02
+reset
+noise v(outp, outn) vsp lin 1 $zf0 $zf0
+* each analysis makes a new plot: carry the numbers over as variables
+let nq = onoise_spectrum^2
+let ntot = $ntots
+let fsim = ntot/(ntot - nq)
+let f290 = 1 + (fsim - 1)*$tks/290
+let nf = 10*log10(f290)
+echo "noise: code $zcode f0 $zf0 Hz, output noise $&ntot V2/Hz, without the source $&nq V2/Hz, T $tks K"
+echo "nf_db = $&nf"
+.endc
+.end

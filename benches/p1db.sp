@@ -1,0 +1,105 @@
+kunpass p1db bench: input 1-dB compression, one-tone transients at f0
+* The source is differential, 100 ohm (50 ohm a side); the output sees
+* 50 ohm a side. Available input power P = Vpk^2 / (8 * 100 ohm) for a
+* differential peak source voltage Vpk; output power (vod_pk)^2 / (2 * 100).
+* For each code: AC finds f0 (zero_db_code.inc); then transients at f0, the
+* tone's amplitude at the output taken by a DFT over the last 24 periods of
+* a 12 ns run with a 2 ps step (86 points a period; the loaded filter's envelope settles with tau ~0.6 ns,
+* 1 / (pi BW 0.71) for the two-pole response, so the window starts after
+* more than 10 tau). The power steps up by 2 dB from -30 dBm (15 dB below the
+* expected P1dB: small signal) until the gain has fallen by more than 1 dB
+* from the -30 dBm gain; P1dB is interpolated
+* between the last two steps in dB. Printed: p1db_code<c>_dbm per code and
+* ip1db_dbm, the 0 dB code's.
+.include $ROOT/spice/kp_core.spice
+.include $ROOT/spice/kp_top.spice
+.param c0=0 c1=0 c2=0 vpk=0.01 ftone=5.8g
+xdut inp inn outp outn b0 b1 b2 iref vdd 0 kp_top
+vdd vdd 0 {vdd}
+iref vdd iref 50u
+vb0 b0 0 {c0*vdd}
+vb1 b1 0 {c1*vdd}
+vb2 b2 0 {c2*vdd}
+* differential source: AC for the search, a sine of peak vpk (differential)
+vsp src_p 0 dc 0 ac 0.5 sin(0 {vpk/2} {ftone})
+vsn src_n 0 dc 0 ac -0.5 sin(0 {-vpk/2} {ftone})
+rsp src_p inp 50
+rsn src_n inn 50
+rlp outp 0 50
+rln outn 0 50
+.control
+* the loop's state, made before any analysis so that it lives in the const
+* plot and survives the analyses (each makes a new plot)
+let pdbm = 0
+let gref = 0
+let gprev = 0
+let pprev = 0
+let p1 = 0
+let found = 0
+let ip1 = 0
+let gain = 0
+.endc
+.include $ROOT/benches/zero_db_code.inc
+.control
+set num_threads=1
+let code = 0
+while code < 8
+  set cc = "$&code"
+  let b0v = code % 2
+  let b1v = floor(code / 2) % 2
+  let b2v = floor(code / 4)
+  alterparam c0 = $&b0v
+  alterparam c1 = $&b1v
+  alterparam c2 = $&b2v
+  let idx = code + 1
+  set ii = "$&idx"
+  set ff = $f0l[$ii]
+  alterparam ftone = $ff
+  let pdbm = -30
+  let gref = 0
+  let gprev = 0
+  let pprev = 0
+  let p1 = 0
+  let found = 0
+  while found = 0
+    let vp = sqrt(8*100*1e-3*10^(pdbm/10))
+    alterparam vpk = $&vp
+    reset
+    tran 2p 12n 0 2p
+    linearize v(outp) v(outn)
+    let vod = v(outp) - v(outn)
+    let n = length(time)
+    let nper = floor(24/($ff*2e-12))
+    let t0 = n - nper - 1
+    let tw = time[t0,n-1]
+    let vw = vod[t0,n-1]
+    let re = 2*mean(vw*cos(2*pi*$ff*tw))
+    let im = 2*mean(vw*sin(2*pi*$ff*tw))
+    let vo = sqrt(re^2 + im^2)
+    let pout = 10*log10(vo^2/(2*100)/1e-3)
+    let gain = pout - pdbm
+    if pdbm = -30
+      let gref = gain
+    end
+    echo "p1db: code $cc pin $&pdbm dBm gain $&gain dB"
+    if gain < gref - 1
+      let p1 = pprev + 2*((gref - 1) - gprev)/(gain - gprev)
+      let found = 1
+    end
+    let gprev = gain
+    let pprev = pdbm
+    let pdbm = pdbm + 2
+    if pdbm > 6
+      echo "p1db: code $cc did not compress by 1 dB up to +6 dBm: no figure"
+      quit 1
+    end
+  end
+  echo "p1db_code{$cc}_dbm = $&p1"
+  if code = $zcode
+    let ip1 = p1
+  end
+  let code = code + 1
+end
+echo "ip1db_dbm = $&ip1"
+.endc
+.end

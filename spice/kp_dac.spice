@@ -1,0 +1,76 @@
+* kp_dac: 3-bit tail-current DAC of kunpass, one binary-weighted set of sinks per tail
+*
+* Code = 4 b2 + 2 b1 + b0; each tail carries I_0 (kp_gm's base sink) + code x I_u.
+* Unit sink (one instance pair per unit, never m): the kp_mirror convention,
+*   bottom  sg13_lv_nmos l=1u, 6 fingers of 1 um, gate = its bit's gate node g0/g1/g2
+*   cascode sg13_lv_nmos l=0.5u, 6 fingers of 2 um, gate vbc, drain on the tail
+*   I_u = 6 x 2.5 uA = 15 uA. With I_0 = 100 uA (kp_gm) code 7 gives 205 uA a cell,
+*   G_neg ~1.02 mS a side at tt, ~1.14 mS at ss (G_neg grows about as I^0.73 there, and
+*   is 12 % higher at ss). The top code is set by r1's passivity at ss: r1's bare ladder
+*   conductance falls to 1.20 mS near 8.2 GHz (series R dominant), so the pair must stay
+*   below it with margin at ss (blk_res prints r1's own net conductance at code 7). An off unit leaks
+*   ~60 nA at ff, 85 C (gate at vss, l=1u lv device): 0.4 uA a tail with all seven off.
+*   To change I_u: set ng=NU and w=NU um on every XMB*, ng=NU and w=2*NU um on every XMC*
+*   (14 units), with as/ad/ps/pd by the kit's rule (see kp_gm).
+* Bits 1, 2 have 2 and 4 units; units of one bit share its gate node, each tail has its own
+* units (t1_*, t2_*), so the two cells match unit for unit.
+*
+* Switching: nothing in series with the tail current (headroom, B1). A bit at vdd connects
+* its gate node to vbn through a transmission gate (XMTN/XMTP); at 0 the gate node is pulled
+* to vss (XMPD) and the units carry nothing. The cascodes stay at vbc. A local inverter per
+* bit makes the complement. Switch sizes are minimum-ish: they carry no DC current, only
+* charge the units' gates (14 to 56 um x 1 um); the NMOS of the gate conducts at vbn
+* (VGS = vdd - vbn >= 0.6 V), the PMOS adds margin at ss.
+*
+* Junctions by the kit's rule (z1=0.34u, z2=0.38u; see kp_gm).
+*
+.subckt kp_dac tail1 tail2 b0 b1 b2 vbn vbc vdd vss
+* bit 0: complement, transmission gate vbn -> g0, pull-down g0 -> vss
+XMIP0 b0b b0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMIN0 b0b b0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMTN0 g0 b0 vbn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTP0 g0 b0b vbn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPD0 g0 b0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* bit 1: complement, transmission gate vbn -> g1, pull-down g1 -> vss
+XMIP1 b1b b1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMIN1 b1b b1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMTN1 g1 b1 vbn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTP1 g1 b1b vbn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPD1 g1 b1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* bit 2: complement, transmission gate vbn -> g2, pull-down g2 -> vss
+XMIP2 b2b b2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMIN2 b2b b2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMTN2 g2 b2 vbn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTP2 g2 b2b vbn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPD2 g2 b2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* tail1 units: bit 0 x1, bit 1 x2, bit 2 x4 (15 uA each)
+XMC_t1_b0a tail1 vbc s_t1_b0a vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t1_b0a s_t1_b0a g0 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t1_b1a tail1 vbc s_t1_b1a vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t1_b1a s_t1_b1a g1 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t1_b1b tail1 vbc s_t1_b1b vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t1_b1b s_t1_b1b g1 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t1_b2a tail1 vbc s_t1_b2a vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t1_b2a s_t1_b2a g2 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t1_b2b tail1 vbc s_t1_b2b vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t1_b2b s_t1_b2b g2 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t1_b2c tail1 vbc s_t1_b2c vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t1_b2c s_t1_b2c g2 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t1_b2d tail1 vbc s_t1_b2d vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t1_b2d s_t1_b2d g2 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+* tail2 units: bit 0 x1, bit 1 x2, bit 2 x4 (15 uA each)
+XMC_t2_b0a tail2 vbc s_t2_b0a vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t2_b0a s_t2_b0a g0 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t2_b1a tail2 vbc s_t2_b1a vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t2_b1a s_t2_b1a g1 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t2_b1b tail2 vbc s_t2_b1b vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t2_b1b s_t2_b1b g1 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t2_b2a tail2 vbc s_t2_b2a vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t2_b2a s_t2_b2a g2 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t2_b2b tail2 vbc s_t2_b2b vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t2_b2b s_t2_b2b g2 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t2_b2c tail2 vbc s_t2_b2c vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t2_b2c s_t2_b2c g2 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t2_b2d tail2 vbc s_t2_b2d vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t2_b2d s_t2_b2d g2 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+.ends kp_dac
