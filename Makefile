@@ -8,6 +8,7 @@ CORNER     ?= tt
 TEMP       ?=
 VDD        ?=
 CORNERS    := tt ss ff
+JOBS       ?= $(shell nproc)
 
 .PHONY: all deps check-args sim corners test layout model datasheet clean
 
@@ -33,13 +34,13 @@ sim: check-args deps
 
 # Every row at every corner.
 corners: deps
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 
 layout:
 	@echo "make layout: not built yet; the drawn core is pending (signoff/pending: kunpass:layout)"; exit 1

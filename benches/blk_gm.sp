@@ -9,7 +9,7 @@ blk_gm: kp_gm negative conductance and capacitance against tail current, 5.8 GHz
 * rp and rn are held at vdd in DC by 1 H ideal inductors (open at RF), as the resonator's
 * midpoint holds them in the filter.
 * Cell A: its base sink off (vbn at vss), an ideal tail source stepped over the codes'
-*   nominal currents I_0 + code I_u (132.5 + 17.5 code uA) and over 100 to 600 uA.
+*   nominal currents I_0 + code I_u (100 + 15 code uA) and over 100 to 600 uA.
 * Cell B: its own base sink (I_0) biased by kp_mirror from 50 uA.
 * Each operating point is checked by KCL (the supply carries the tail current).
 
@@ -35,10 +35,10 @@ iinb rnb rpb dc 0 ac 0
 set num_threads=1
 let w0 = 2*pi*5.8e9
 set okall = 1
-* --- cell A, the codes' nominal currents: I_0 + code I_u = 132.5 + 17.5 code uA ---
+* --- cell A, the codes' nominal currents: I_0 + code I_u = 100 + 15 code uA ---
 foreach c 0 1 2 3 4 5 6 7
   set tag = code{$c}
-  let ival = 132.5e-6 + $c*17.5e-6
+  let ival = 100e-6 + $c*15e-6
   alter ita dc = $&ival
   op
   let vt = v(ta)
@@ -98,7 +98,7 @@ foreach iu 100 150 200 300 400 500 600
   destroy all
 end
 * --- roll-off towards 3 f0 at the code-7 current ---
-let ival = 255e-6
+let ival = 205e-6
 alter ita dc = $&ival
 ac lin 1 15e9 15e9
 let y = 1/(v(rpa)-v(rna))

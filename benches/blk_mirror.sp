@@ -1,9 +1,9 @@
 blk_mirror: kp_mirror accuracy over vdd 1.08 to 1.32 V
 * iref 50 uA from vdd into kp_mirror. Two copies are measured against their ideal ratio
 * to iref (20 um reference, 2.5 uA per um of bottom W):
-*   I_0 sink: kp_gm's base sink (53 um, ideal 132.5 uA) under its own pair, rp/rn held at
+*   I_0 sink: kp_gm's base sink (40 um, ideal 100 uA) under its own pair, rp/rn held at
 *     vdd by 1 H ideal inductors, so its drain sits at the real tail voltage;
-*   unit sink: kp_dac at code 1 (one 7 um unit a tail, ideal 17.5 uA), both tails held at
+*   unit sink: kp_dac at code 1 (one 6 um unit a tail, ideal 15 uA), both tails held at
 *     the gm cell's tail voltage by a VCVS (current read through a 0 V source).
 * Error in percent = I / (ratio x 50 uA) - 1. Overhead = the mirror's own vdd current
 * beyond iref. The unit's figure includes the leakage of the six units that are off at
@@ -42,9 +42,9 @@ foreach t 108 114 120 126 132
   if kcl > 1e-3
     set okall = 0
   end
-  let e0 = (i0/132.5e-6 - 1)*100
-  let eu1 = (iu1/17.5e-6 - 1)*100
-  let eu2 = (iu2/17.5e-6 - 1)*100
+  let e0 = (i0/100e-6 - 1)*100
+  let eu1 = (iu1/15e-6 - 1)*100
+  let eu2 = (iu2/15e-6 - 1)*100
   let ovh = (-i(vdm) - 50e-6)*1e6
   let vbnv = v(vbn)
   let vbcv = v(vbc)

@@ -1,9 +1,14 @@
 kunpass kick bench: supply-step kick and ringing, every loss code
-* Design review, L5: a differential seed of 20 mV (>= 10 x the 1 mV limit) on
-* both resonators (r1p - r1n and r2p - r2n start 20 mV apart, by .ic on the
-* operating point), trapezoidal integration with a step of at most 1 ps, and
-* a supply step of +60 mV in 10 ps at 20 ns. Ports: 50 ohm a side at both
-* ends, no input signal.
+* Design review, L5: a differential seed of at least 20 mV (>= 10 x the 1 mV
+* limit) on both resonators, trapezoidal integration with a step of at most
+* 1 ps, and a supply step of +60 mV in 10 ps at 20 ns. Ports: 50 ohm a side at
+* both ends. The seed is a differential pulse of 0.24 V for 20 ps at 1 ns in
+* the input ports' sources: it rings r1 (through C01) and r2 (through C12) at
+* once, with no DC current left in the ladders (an .ic offset on r1p/r1n on
+* the operating point drives the ladders' inductors, whose DC short to vdd it
+* fights, and seeded 0.4 V). The seed on each resonator, the peak-to-peak of
+* r1p - r1n and r2p - r2n from 1 to 3 ns, is printed per code: at tt, code 0,
+* about 150 mV on r1 and 40 mV on r2 (20 mV amplitude).
 * residual_mv: half the peak-to-peak of outp, outn and outp - outn from 100
 * to 120 ns, the largest of the three and over the codes; the decay ratio is
 * that residual over the same measure from 20 to 40 ns (after the step).
@@ -16,11 +21,12 @@ iref vsup iref 50u
 vb0 b0 0 {c0*vdd}
 vb1 b1 0 {c1*vdd}
 vb2 b2 0 {c2*vdd}
-rsp inp 0 50
-rsn inn 0 50
+vsp srcp 0 pulse(0 0.12 1n 5p 5p 20p)
+vsn srcn 0 pulse(0 -0.12 1n 5p 5p 20p)
+rsp srcp inp 50
+rsn srcn inn 50
 rlp outp 0 50
 rln outn 0 50
-.ic v(xdut.r1p)={vdd+0.01} v(xdut.r1n)={vdd-0.01} v(xdut.r2p)={vdd+0.01} v(xdut.r2n)={vdd-0.01}
 .options method=trap
 .control
 set num_threads=1
@@ -36,10 +42,15 @@ while code < 8
   alterparam c1 = $&b1v
   alterparam c2 = $&b2v
   reset
+  save v(outp) v(outn) v(xdut.r1p) v(xdut.r1n) v(xdut.r2p) v(xdut.r2n)
   tran 1p 120n 0 1p
   let vod = v(outp) - v(outn)
   let vr1 = v(xdut.r1p) - v(xdut.r1n)
-  meas tran s1 pp vr1 from=0 to=1n
+  let vr2 = v(xdut.r2p) - v(xdut.r2n)
+  meas tran s1 pp vr1 from=1n to=3n
+  meas tran s2 pp vr2 from=1n to=3n
+  let seed1 = 1e3*s1
+  let seed2 = 1e3*s2
   meas tran a1 pp v(outp) from=100n to=120n
   meas tran a2 pp v(outn) from=100n to=120n
   meas tran a3 pp vod from=100n to=120n
@@ -51,7 +62,8 @@ while code < 8
   let ratio = late/early
   echo "kick_code{$cc}_mv = $&late"
   echo "kick_decay_code{$cc} = $&ratio"
-  echo "kick: code $cc seed on r1 (pp, first ns) $&s1 V, 20-40 ns $&early mV"
+  echo "kick_seed_r1_code{$cc}_mv = $&seed1"
+  echo "kick_seed_r2_code{$cc}_mv = $&seed2"
   if late > worst
     let worst = late
   end

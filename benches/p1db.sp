@@ -2,14 +2,15 @@ kunpass p1db bench: input 1-dB compression, one-tone transients at f0
 * The source is differential, 100 ohm (50 ohm a side); the output sees
 * 50 ohm a side. Available input power P = Vpk^2 / (8 * 100 ohm) for a
 * differential peak source voltage Vpk; output power (vod_pk)^2 / (2 * 100).
-* For each code: AC finds f0 (zero_db_code.inc); then transients at f0, the
-* tone's amplitude at the output taken by a DFT over the last 24 periods of
-* a 12 ns run with a 2 ps step (86 points a period; the loaded filter's envelope settles with tau ~0.6 ns,
-* 1 / (pi BW 0.71) for the two-pole response, so the window starts after
-* more than 10 tau). The power steps up by 2 dB from -30 dBm (15 dB below the
-* expected P1dB: small signal) until the gain has fallen by more than 1 dB
-* from the -30 dBm gain; P1dB is interpolated
-* between the last two steps in dB. Printed: p1db_code<c>_dbm per code and
+* For each code: AC finds f0 (zero_db_code.inc); then transients at f0 of
+* 8 ns with a 2 ps step (86 points a period), the tone's amplitude at the
+* output taken by a DFT over the last 24 periods (from 3.9 ns: the loaded
+* filter's envelope settles with tau ~0.6 ns, 1 / (pi BW 0.71) for the
+* two-pole response, so the window starts after more than 6 tau, 0.01 dB).
+* The small-signal gain is the one at -30 dBm; the power then steps from
+* -18 dBm by 3 dB until the gain has fallen by more than 1 dB from it, and
+* P1dB is interpolated linearly between the last two steps (gain in dB
+* against input power in dBm). Printed: p1db_code<c>_dbm per code and
 * ip1db_dbm, the 0 dB code's.
 .include $ROOT/spice/kp_core.spice
 .include $ROOT/spice/kp_top.spice
@@ -65,7 +66,8 @@ while code < 8
     let vp = sqrt(8*100*1e-3*10^(pdbm/10))
     alterparam vpk = $&vp
     reset
-    tran 2p 12n 0 2p
+    save v(outp) v(outn)
+    tran 2p 8n 0 2p
     linearize v(outp) v(outn)
     let vod = v(outp) - v(outn)
     let n = length(time)
@@ -83,12 +85,16 @@ while code < 8
     end
     echo "p1db: code $cc pin $&pdbm dBm gain $&gain dB"
     if gain < gref - 1
-      let p1 = pprev + 2*((gref - 1) - gprev)/(gain - gprev)
+      let p1 = pprev + (pdbm - pprev)*((gref - 1) - gprev)/(gain - gprev)
       let found = 1
     end
     let gprev = gain
     let pprev = pdbm
-    let pdbm = pdbm + 2
+    if pdbm = -30
+      let pdbm = -18
+    else
+      let pdbm = pdbm + 3
+    end
     if pdbm > 6
       echo "p1db: code $cc did not compress by 1 dB up to +6 dBm: no figure"
       quit 1

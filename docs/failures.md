@@ -11,3 +11,61 @@ Each failure met while building kunpass: symptom, cause, fix. Newest last.
 - Symptom: `wrdata sp_code$c.data ...` in a loop wrote one file named `sp_code` and no per-code files.
 - Cause: ngspice expands `$c.data` as one variable name.
 - Fix: braces, `sp_code{$c}.data` (benches/sp.sp, tests/cases/sp_passive.sp).
+
+## Bias chain (kp_gm, kp_dac, kp_mirror), first cut
+- Symptom: the gm bench showed the tail at 0 V and gm of 0.37 S. Cause: `alter it dc = $iu"u"` made a bogus value. Fix: pass a numeric vector with `$&`.
+- Symptom: `if $tag = code0` gave "vector code0 not available". Cause: ngspice's `if` compares no strings. Fix: one loop per family.
+- Symptom: a pass/fail flag silently went back to its first value. Cause: a `let` inside a loop that ends in `destroy all`. Fix: control variables with `set`, checked by a deliberately failed run.
+- Symptom: the current-balance check failed at ff. Cause: 0.44 uA of leakage from the switched-off base sink at 85 C. Fix: count that device's current; tolerance 1e-3.
+- Symptom: 1 of 100 mismatch samples had 47 mV of sink margin at ss (blk_dac, seed 1). Cause: bottoms and cascodes sat unevenly on the 0.36 V headroom. Fix: the vbc diode MV from 1.45 to 1.4 um.
+- Symptom: a plain diode reference was 7 to 15 % low. Cause: its VDS differs from the sinks', and L = 1 um devices feel it. Fix: the cascoded reference.
+- Symptom: vbn had to be joined to iref without an ideal element. Cause: a 0 V source fails LVS. Fix: an rppd link (no DC through it), its damping checked with a 10 % iref step.
+- Symptom: a 6 um pair had VGS 0.724 V at ss, code 7. Cause: too narrow for the 0.72 V headroom limit. Fix: 7 um.
+- Symptom: a transient with 1 uH inductors on rp/rn stopped with "timestep too small". Cause: the pair and the inductors form a lossless oscillator. Fix: 10 ohm to vdd in the bias transients; the AC benches keep the inductors.
+
+## Buffer (kp_buf), first cut
+- Symptom: the follower's input conductance was negative from 10 MHz to about 3 GHz even with a stopper. Cause: the DC block in series with 50 ohm makes the source load capacitive. Fix: 10 kohm bleed from each input to vdd.
+- Symptom: a 500u/0.13u cascode put the bottom sink in triode (VDS 0.07 V at vbc = vbn + 0.25 V). Cause: an L = 0.13 um cascode's threshold is about 0.2 V above the L = 1 um bottom's. Fix: L = 0.5 um cascode, the kit's lowest threshold, in wide fingers.
+- Symptom: supply current 18 % high with a stand-in reference. Cause: finger width shifts the threshold in this kit. Fix: matched finger widths (later the 1 um fingers of kp_mirror, above).
+- Symptom: 31 to 46 mV of cascode headroom at ss. Cause: the follower's VGS left too little source voltage. Fix: wide follower fingers (+35 mV).
+- Symptom: worst in-band |S22| -8.5 dB. Cause: the cascode's overlap and junction capacitance on the source node. Fix: a narrower cascode in 21 um fingers and an L = 0.13 um follower.
+
+## Resonator 1 over-compensated at ss (first cut of the tail code)
+- Symptom: sp at ss showed |S11| of +0.013 dB at code 7; blk_res gave r1's own net conductance at code 7 of 0.02 mS at tt.
+- Cause: the tail (0.255 mA at code 7) was sized against G_r at 5.8 GHz; with series R carrying 80 % of the ladder's loss, r1's bare ladder conductance falls to 1.197 mS near 8.2 GHz, and the pair (G_neg +13.6 % at ss) exceeded it there.
+- Fix: I_0 100 uA, I_u 15 uA (code 7: 0.205 mA); r1's own net conductance at code 7 is now 0.065 mS at ss (row r1_passive).
+
+## Buffer drew 9.2 mA from kp_mirror's bias
+- Symptom: the power bench gave 11.6 mW; the buffer alone drew 9.2 mA where 5 mA was meant.
+- Cause: the buffer's sinks were 20 um fingers, kp_mirror's reference 1 um fingers; in this kit the threshold moves with finger width, so equal W/L did not mean equal current density.
+- Fix: the buffer's bottom sinks in 1 um fingers, as the reference.
+
+## gain_top missed at ff
+- Symptom: gain_top -1.39 dB at ff once the buffer drew its intended 2.5 mA a side.
+- Cause: the buffer gave -6.9 dB into 50 ohm, and at ff the pairs are weakest (G_neg -9 % against tt).
+- Fix: the buffer at 3.2 mA a side with wider followers (-5.9 dB at tt); gain_top -0.75 dB at ff. r2's ladder resized for the buffer's larger C_in (115 fF).
+
+## Resonator 2 tuned low
+- Symptom: r2 resonated at 5.66 GHz in place against 5.73 GHz for r1; the filter's f0 sat near 5.76 GHz at tt.
+- Cause: the buffer's input capacitance (83 fF, later 115 fF) was larger than the 66 fF r2 was sized for.
+- Fix: r2's sections resized with the buffer's measured C_in (blk_res: 5.721 GHz, b 20.08 mS).
+
+## p1db bench variables lost between analyses
+- Symptom: the p1db deck stopped with "no such variable" and "RHS invalid" after the first transient.
+- Cause: ngspice's `let` makes a vector in the current plot; each analysis makes a new plot, so vectors made after the first analysis are gone after the next. Also `1p` is no number in the control language, and `$f0_{$cc}` does not nest.
+- Fix: the loop state made before any analysis (in the const plot), per-code f0 in list variables (`$f0l[$ii]`), numbers written out (2e-12).
+
+## Noise bench lost the first run's output noise
+- Symptom: nf_db printed empty; "vector ntot is not available".
+- Cause: as above, the first noise run's vector lived in its own plot.
+- Fix: carry the numbers as variables (`set ntots = "$&ntot"`).
+
+## Kick seed by .ic drove the ladders
+- Symptom: the .ic offset of 20 mV on r1p/r1n gave a 0.4 V peak-to-peak seed on r1.
+- Cause: the ladder shorts each resonator end to vdd in DC; forcing 10 mV across it on the operating point set a DC current in its inductors, which the transient then released.
+- Fix: the seed is a 20 ps differential pulse in the input ports' sources (150 mV on r1, 40 mV on r2, peak-to-peak, at tt).
+
+## The terminated filter does not oscillate at a modest over-compensation
+- Symptom: with the planted fault at 1.3x to 10x of cell 1's tail current the kick bench still passed (0.1 uV residual), though |S11| rose above 0 dB from 1.5x.
+- Cause: the port, through C01, and R_T load the resonators by about 3.7 mS at least; the pair needs more than that to oscillate, about 2 to 3 mA of tail.
+- Fix: not a design fault. The planted fault carries 3 mA extra, which oscillates; docs/review.md (L5) records the two thresholds.
