@@ -11,7 +11,9 @@
 *     gds at L=0.13u costs ~7 % of gm (gm/gds ~15 at code 7), which is acceptable.
 *   - W=7u sets two budgets that pull apart: gm/ID ~10 at code 7, tt (a wider pair runs
 *     in weaker inversion) and VGS <= 0.72 V at code 7, ss (a narrower pair needs more
-*     VGS; 6u gave 0.724 V at ss). 7u: VGS(ss, code 7) ~0.71 V with the body effect.
+*     VGS; 6u gave 0.724 V at ss with the first cut's 0.255 mA tail). 7u: VGS(ss, code 7)
+*     0.693 V at the present 0.205 mA tail (blk_gm); gm/ID is then 10.8 at tt, above the
+*     plan's 9 to 10, since the tail was cut for r1's passivity at ss (signoff/pending).
 *   - Drains on the inner diffusions (ng even), the smaller drain area loads rp/rn.
 *   - Two separate instances (no m): each gets its own mismatch draw; ABBA in layout.
 *

@@ -8,8 +8,9 @@
 *           (one 2 um cascode finger per 1 um bottom finger, same ng), drain = the sink's output
 *   A sink of N um carries N x 2.5 uA (the reference diode is 20 um / 1 um at 50 uA).
 *   The bottom's VDS is vbc - VGS(cascode), the same in every sink and in the reference, so the
-*   mirror holds whatever the output does. At ss with a tail at 0.37 V (code 7) the bottom
-*   has 68 mV and the cascode 70 mV beyond VDSAT (>= 51 mV in 100 mismatch samples).
+*   mirror holds whatever the output does. At ss, code 7 (tail 0.387 V) the tail sinks keep
+*   69 mV beyond VDSAT (blk_dac). With the first cut's larger tail (0.37 V at code 7) 100
+*   mismatch samples of blk_dac at ss (seed 1) kept >= 51 mV.
 *   Why these sizes: l=1u bottom for output resistance and matching, at 2.5 uA/um it sits in
 *   weak-to-moderate inversion (VDSAT ~0.13 V at ss); the 2:1 cascode at l=0.5u keeps its own
 *   VDSAT near its weak-inversion floor (~0.10 V at ss) with little area.

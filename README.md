@@ -49,16 +49,16 @@ as the rows define them.
 | bw_low | >= 0.7 GHz | 0.802 | 0.852 | 0.748 | met on the schematic; extracted: pending |
 | bw_high | <= 1.0 GHz | 0.846 | 0.891 | 0.796 | met on the schematic; extracted: pending |
 | gain_top | >= -1 dB | 0.42 | 1.69 | -0.75 | met on the schematic; extracted: pending |
-| rej_4g6 | >= 10 dB | 19.6 | 18.0 | 20.9 | met on the schematic; extracted: pending |
+| rej_4g6 | >= 10 dB | 19.4 | 18.0 | 20.9 | met on the schematic; extracted: pending |
 | rej_7g0 | >= 10 dB | 12.04 | 12.24 | 11.97 | met on the schematic; extracted: pending |
 | s11_peak | <= 0 dB | -4.0e-7 | -4.8e-7 | -3.2e-7 | met on the schematic; extracted: pending |
 | s22_peak | <= 0 dB | -0.0020 | -0.0023 | -0.0017 | met on the schematic; extracted: pending |
-| kick | <= 1 mV | 2.4e-5 | 1.6e-4 | < 1.6e-4 | met on the schematic; extracted: pending |
-| p1db | >= -24 dBm | -10.6 | -10.3 | -10.6 | met on the schematic; extracted: pending |
+| kick | <= 1 mV | 1.1e-4 | 1.6e-4 | 2.4e-5 | met on the schematic; extracted: pending |
+| p1db | >= -24 dBm | -10.58 | -10.27 | -10.62 | met on the schematic; extracted: pending |
 | power | <= 20 mW | 8.24 | - | - | met (tt only, as the row says) |
 | sfdr | >= 52 dB | - | - | - | pending: the model is not built |
 | model_fit | <= 0.5 dB | - | - | - | pending: the model is not built |
-| nf (stretch) | <= 12 dB | 9.94 | - | 11.99 | met on the schematic |
+| nf (stretch) | <= 12 dB | 10.88 | 9.94 | 11.99 | met on the schematic |
 | f0_low (stretch) | >= 5.7 GHz | 5.784 | 5.727 | 5.847 | met on the schematic |
 | f0_high (stretch) | <= 5.9 GHz | 5.799 | 5.743 | 5.861 | met on the schematic |
 
