@@ -8,11 +8,12 @@
 *
 * Losses: a series R on each L and a shunt G on each C, both fixed with
 * frequency, so the ladder is conductor-limited like a real line: series R
-* carries 80 % of the loss and shunt G 20 % at 5.8 GHz (Q_L = 4 Q_C... i.e.
-* 1/Q = 0.8/Q + 0.2/Q with Q_L = Q/0.8 and Q_C = Q/0.2 where the ladder's own
-* Q is Q). The ladder itself, bare, without end loads, has Q = 10 at
-* 5.80 GHz, Q = (w0/2)(dB/dw) / G at its end (second review of the plan,
-* cases 1 and 2): qscale sets Q_L and Q_C together for that.
+* carries 80 % of the loss and shunt G 20 % at 5.8 GHz (ql = qc / 4, the
+* blend 1/Q = 0.8/Q + 0.2/Q). The ladder itself, bare, without end loads,
+* has Q = 10 at 5.80 GHz, Q = (w0/2)(dB/dw) / G at its end (second review of
+* the plan, cases 1 and 2). Since the bare ladder is off its own resonance
+* there, ql and qc are scaled together (about x1.16 from 12.5 and 50) until
+* its Q is 10; blk_res prints it.
 *
 * Parameters: ls, cs: the section's L and C; ql, qc: the elements' Q at
 * 5.80 GHz.

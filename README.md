@@ -62,9 +62,13 @@ as the rows define them.
 | f0_low (stretch) | >= 5.7 GHz | 5.784 | 5.727 | 5.847 | met on the schematic |
 | f0_high (stretch) | <= 5.9 GHz | 5.799 | 5.743 | 5.861 | met on the schematic |
 
-The per-corner values of R1 are in `build/signoff/kunpass/spec/values.csv` after a run; the
-project's own rows (resonator passivity, ladder Q, buffer input conductance, DAC headroom) and
-what each design-review finding was closed by are in `docs/review.md`.
+The project's own rows, in `signoff/kunpass.toml`, judge the block benches at every corner:
+each resonator's own net conductance at code 7 stays positive from 10 MHz to 20 GHz
+(r1_passive, r2_passive), each bare ladder has Q 10 (r1_ladder_q, r2_ladder_q), the buffer's
+input conductance stays positive (buf_gin), the DAC is monotonic, and the sinks keep their
+headroom at ss (dac_headroom, pair_headroom, buf_headroom); mirror_overhead holds the
+mirror's budget. `docs/review.md` names, for each design-review finding, the run that closes
+it and its figure.
 
 ## Use
 

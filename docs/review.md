@@ -16,7 +16,7 @@ against the ladder's least conductance over the band (r1 1.197 mS near 8.2 GHz).
 
 | tag | finding | shown by | status |
 |---|---|---|---|
-| B1 | tail current and pair gm disagreed 2.5x | blk_gm at tt/ss/ff (G_neg, C, tail voltage, gm/ID against tail current); blk_dac at ss: tail sinks' least VDS - VDSAT | closed: tail 100 uA (code 0) to 205 uA (code 7) a cell; G_neg at code 7 1.015 mS tt, 1.153 ss, 0.925 ff; tail voltage at ss, code 7 0.387 V (pair VGS 0.693 V); sink margin at ss 71 mV (code 0), 69 mV (code 7); DAC monotonic (Bx). Row dac_headroom. gm/ID at code 7, tt is 10.8, above the 9 to 10 of the budget: the tail was cut to hold r1's passivity at ss (case 1) |
+| B1 | tail current and pair gm disagreed 2.5x | blk_gm at tt/ss/ff (G_neg, C, tail voltage, gm/ID against tail current); blk_dac at ss: tail sinks' least VDS - VDSAT | closed: tail 100 uA (code 0) to 205 uA (code 7) a cell; G_neg at code 7 1.015 mS tt, 1.153 ss, 0.925 ff; tail voltage at ss, code 7 0.387 V (pair VGS 0.693 V); sink margin at ss 71 mV (code 0), 69 mV (code 7); DAC monotonic (Bx). Rows dac_headroom, pair_headroom, dac_monotonic. gm/ID at code 7, tt is 10.8, above the 9 to 10 of the budget: the tail was cut to hold r1's passivity at ss (case 1) |
 | B2 | code 7 had 5 % margin against gm +10 % at ss | blk_gm at ss; sp at ss | closed: k(ss, code 7) = 1.153 / 1.627 = 0.71 against G_r; G_neg rises 13.6 % from tt to ss (Bx); s11_peak at ss -4.8e-7 dB (R1) |
 | B3 | ladder Q rules contradicted each other | blk_res | replaced by case 2: the bare ladder has Q 10 (r1 10.001, r2 10.002); in place, with C01 to the 50 ohm port, C12, the pair and the buffer as end loads: r1 f0 5.731 GHz, b 19.99 mS; r2 5.721 GHz, b 20.08 mS (Bx, tt) |
 | B4 | 7.0 GHz rejection had under 1 dB of margin at code 0 | sp at ff | closed on the schematic: rej_7g0 11.97 dB at ff, 12.04 tt, 12.24 ss (R1). The stray r1-r2 coupling budget (<= 2 fF) is open until the core is drawn (pending: layout) |
