@@ -17,11 +17,12 @@ kunpass resonator bench: each resonator's f0, slope b and G_r in place
 *    for r1 with the input pins open (1 Gohm to ground for DC).
 .include $ROOT/spice/kp_core.spice
 .include $ROOT/spice/kp_top.spice
-.param c0=1 c1=1 c2=0 rport=50
+.param code=3 rport=50
 vdd vdd 0 {vdd}
-vb0 b0 0 {c0*vdd}
-vb1 b1 0 {c1*vdd}
-vb2 b2 0 {c2*vdd}
+* the loss code's bits, from the one parameter code = 4 b2 + 2 b1 + b0
+vb0 b0 0 {vdd*(code - 2*floor(code/2))}
+vb1 b1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vb2 b2 0 {vdd*floor(code/4)}
 * bare ladders
 xl1 l1p l1n 0 kp_res1
 il1 l1n l1p dc 0 ac 1
@@ -82,7 +83,7 @@ echo "r1_b_ms = $&b1"
 echo "r2_f0_ghz = $&f2g"
 echo "r2_b_ms = $&b2"
 * --- own net conductance at code 7, no port on r1
-alterparam c2 = 1
+alterparam code = 7
 alterparam rport = 1e9
 reset
 ac lin 1999 10meg 20g

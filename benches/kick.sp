@@ -14,13 +14,14 @@ kunpass kick bench: supply-step kick and ringing, every loss code
 * that residual over the same measure from 20 to 40 ns (after the step).
 .include $ROOT/spice/kp_core.spice
 .include $ROOT/spice/kp_top.spice
-.param c0=0 c1=0 c2=0
+.param code=0
 xdut inp inn outp outn b0 b1 b2 iref vsup 0 kp_top
 vdd vsup 0 pwl(0 {vdd} 20n {vdd} 20.01n {vdd+0.06})
 iref vsup iref 50u
-vb0 b0 0 {c0*vdd}
-vb1 b1 0 {c1*vdd}
-vb2 b2 0 {c2*vdd}
+* the loss code's bits, from the one parameter code = 4 b2 + 2 b1 + b0
+vb0 b0 0 {vdd*(code - 2*floor(code/2))}
+vb1 b1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vb2 b2 0 {vdd*floor(code/4)}
 vsp srcp 0 pulse(0 0.12 1n 5p 5p 20p)
 vsn srcn 0 pulse(0 -0.12 1n 5p 5p 20p)
 rsp srcp inp 50
@@ -35,12 +36,7 @@ let worst = 0
 let wratio = 0
 while code < 8
   set cc = "$&code"
-  let b0v = code % 2
-  let b1v = floor(code / 2) % 2
-  let b2v = floor(code / 4)
-  alterparam c0 = $&b0v
-  alterparam c1 = $&b1v
-  alterparam c2 = $&b2v
+  alterparam code = $&code
   reset
   save v(outp) v(outn) v(xdut.r1p) v(xdut.r1n) v(xdut.r2p) v(xdut.r2n)
   tran 1p 120n 0 1p

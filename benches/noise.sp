@@ -12,13 +12,14 @@ kunpass noise bench: noise figure at f0, 0 dB code, from .noise
 * No KLU (it breaks .noise).
 .include $ROOT/spice/kp_core.spice
 .include $ROOT/spice/kp_top.spice
-.param c0=0 c1=0 c2=0 rs=50 gs=0
+.param code=0 rs=50 gs=0
 xdut inp inn outp outn b0 b1 b2 iref vdd 0 kp_top
 vdd vdd 0 {vdd}
 iref vdd iref 50u
-vb0 b0 0 {c0*vdd}
-vb1 b1 0 {c1*vdd}
-vb2 b2 0 {c2*vdd}
+* the loss code's bits, from the one parameter code = 4 b2 + 2 b1 + b0
+vb0 b0 0 {vdd*(code - 2*floor(code/2))}
+vb1 b1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vb2 b2 0 {vdd*floor(code/4)}
 vsp src_p 0 dc 0 ac 0.5
 esn src_n 0 src_p 0 -1
 * noisy source resistors (rs = 50) or noiseless ones (rs huge, gs = 1/50)
@@ -34,12 +35,7 @@ gln outn 0 outn 0 20m
 .control
 set num_threads=1
 let zc = $zcode
-let b0v = zc % 2
-let b1v = floor(zc / 2) % 2
-let b2v = floor(zc / 4)
-alterparam c0 = $&b0v
-alterparam c1 = $&b1v
-alterparam c2 = $&b2v
+alterparam code = $&zc
 reset
 op
 let tk = v(tsense) + 273.15

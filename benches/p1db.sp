@@ -14,13 +14,14 @@ kunpass p1db bench: input 1-dB compression, one-tone transients at f0
 * ip1db_dbm, the 0 dB code's.
 .include $ROOT/spice/kp_core.spice
 .include $ROOT/spice/kp_top.spice
-.param c0=0 c1=0 c2=0 vpk=0.01 ftone=5.8g
+.param code=0 vpk=0.01 ftone=5.8g
 xdut inp inn outp outn b0 b1 b2 iref vdd 0 kp_top
 vdd vdd 0 {vdd}
 iref vdd iref 50u
-vb0 b0 0 {c0*vdd}
-vb1 b1 0 {c1*vdd}
-vb2 b2 0 {c2*vdd}
+* the loss code's bits, from the one parameter code = 4 b2 + 2 b1 + b0
+vb0 b0 0 {vdd*(code - 2*floor(code/2))}
+vb1 b1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vb2 b2 0 {vdd*floor(code/4)}
 * differential source: AC for the search, a sine of peak vpk (differential)
 vsp src_p 0 dc 0 ac 0.5 sin(0 {vpk/2} {ftone})
 vsn src_n 0 dc 0 ac -0.5 sin(0 {-vpk/2} {ftone})
@@ -46,12 +47,7 @@ set num_threads=1
 let code = 0
 while code < 8
   set cc = "$&code"
-  let b0v = code % 2
-  let b1v = floor(code / 2) % 2
-  let b2v = floor(code / 4)
-  alterparam c0 = $&b0v
-  alterparam c1 = $&b1v
-  alterparam c2 = $&b2v
+  alterparam code = $&code
   let idx = code + 1
   set ii = "$&idx"
   set ff = $f0l[$ii]

@@ -8,13 +8,14 @@ kunpass sp bench: four 50 ohm single-ended ports, every loss code
 * impedance.
 .include $ROOT/spice/kp_core.spice
 .include $ROOT/spice/kp_top.spice
-.param c0=0 c1=0 c2=0
+.param code=0
 xdut inp inn outp outn b0 b1 b2 iref vdd 0 kp_top
 vdd vdd 0 {vdd}
 iref vdd iref 50u
-vb0 b0 0 {c0*vdd}
-vb1 b1 0 {c1*vdd}
-vb2 b2 0 {c2*vdd}
+* the loss code's bits, from the one parameter code = 4 b2 + 2 b1 + b0
+vb0 b0 0 {vdd*(code - 2*floor(code/2))}
+vb1 b1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vb2 b2 0 {vdd*floor(code/4)}
 vp1 inp  0 dc 0 ac 1 portnum 1 z0 50
 vp2 inn  0 dc 0 ac 1 portnum 2 z0 50
 vp3 outp 0 dc 0 ac 1 portnum 3 z0 50
@@ -26,12 +27,7 @@ set wr_vecnames
 option numdgt=15
 let code = 0
 while code < 8
-  let b0v = code % 2
-  let b1v = floor(code / 2) % 2
-  let b2v = floor(code / 4)
-  alterparam c0 = $&b0v
-  alterparam c1 = $&b1v
-  alterparam c2 = $&b2v
+  alterparam code = $&code
   reset
   sp lin 2000 10meg 20g
   set cc = "$&code"

@@ -3,7 +3,7 @@
 * benches that need the 0 dB code; each runs it itself (benches share no
 * results). The including deck drives inp/inn from a differential AC source of
 * 1 V (+0.5 V and -0.5 V) through 50 ohm a side, loads outp/outn with 50 ohm a
-* side, and sets the code with .params c0 c1 c2.
+* side, and drives the bits from .param code (code = 4 b2 + 2 b1 + b0).
 * Sdd21 = 2 (v(outp) - v(outn)) / 1 V for 100 ohm at both ends.
 * f0 is the geometric centre of the -3 dB band (limits file, header).
 * It leaves, as variables: zcode (the 0 dB code), zf0 (its f0 in Hz), and
@@ -18,12 +18,7 @@ let zbest = 1e9
 let zcode = -1
 let zf0 = 0
 while code < 8
-  let b0v = code % 2
-  let b1v = floor(code / 2) % 2
-  let b2v = floor(code / 4)
-  alterparam c0 = $&b0v
-  alterparam c1 = $&b1v
-  alterparam c2 = $&b2v
+  alterparam code = $&code
   reset
   ac lin 1501 4.5g 7.5g
   let gdd = db(2*(v(outp) - v(outn)))
