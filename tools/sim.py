@@ -21,7 +21,7 @@ CONFIG = "signoff/kunpass.toml"
 
 
 def run_bench(bench, corner, at):
-    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner] + (["--at", at] if at else [])
+    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner] + [w for a in at for w in ("--at", a)]
     print("$ " + " ".join(cmd), flush=True)
     done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
@@ -46,8 +46,9 @@ def main():
     parser.add_argument("--temp")
     parser.add_argument("--vdd")
     args = parser.parse_args()
-    at = ",".join(f"{k}={v}" for k, v in (("temp", args.temp), ("vdd", args.vdd)) if v)
-    where = f"{args.corner}" + (f" at {at}" if at else "")
+    # one --at a quantity: signoff reads commas in a value as a sweep
+    at = [f"{k}={v}" for k, v in (("temp", args.temp), ("vdd", args.vdd)) if v]
+    where = f"{args.corner}" + (f" at {', '.join(at)}" if at else "")
 
     run_bench("sp", args.corner, at)
     folder = newest_run_folder("sp")

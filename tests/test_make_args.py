@@ -1,0 +1,40 @@
+"""A bad argument to `make sim` stops with a clear error before any simulation ("kunpass: developers", Rules).
+
+Runs `make sim` with an unknown corner and with TEMP and VDD outside the specification, and
+checks the message, the non-zero status and that no run folder of the sp bench appeared. The
+good point is checked with `make check-args` only, which simulates nothing.
+"""
+
+import os
+import subprocess
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+RUNS = os.path.join(ROOT, "build", "signoff", "kunpass.sim.sp")
+
+
+def make(*args):
+    return subprocess.run(["make", "--no-print-directory", *args], cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("args, says", [
+    (["CORNER=xx"], "unknown corner 'xx'"),
+    (["CORNER=ss", "TEMP=100"], "TEMP=100 is outside the specification's -40 to 85 C"),
+    (["CORNER=tt", "TEMP=-41"], "TEMP=-41 is outside"),
+    (["CORNER=tt", "VDD=1.5"], "VDD=1.5 is outside the specification's 1.08 to 1.32 V"),
+    (["CORNER=tt", "VDD=1.07"], "VDD=1.07 is outside"),
+    (["CORNER=tt", "VDD=abc"], "VDD=abc is outside"),
+])
+def test_bad_argument_stops_before_simulation(args, says):
+    before = os.path.getmtime(RUNS) if os.path.exists(RUNS) else None
+    done = make("sim", *args)
+    assert done.returncode != 0
+    assert says in done.stdout + done.stderr
+    after = os.path.getmtime(RUNS) if os.path.exists(RUNS) else None
+    assert after == before, "a simulation ran"
+
+
+def test_good_point_passes_the_check():
+    done = make("check-args", "CORNER=ss", "TEMP=-40", "VDD=1.08")
+    assert done.returncode == 0, done.stdout + done.stderr

@@ -69,3 +69,8 @@ Each failure met while building kunpass: symptom, cause, fix. Newest last.
 - Symptom: with the planted fault at 1.3x to 10x of cell 1's tail current the kick bench still passed (0.1 uV residual), though |S11| rose above 0 dB from 1.5x.
 - Cause: the port, through C01, and R_T load the resonators by about 3.7 mS at least; the pair needs more than that to oscillate, about 2 to 3 mA of tail.
 - Fix: not a design fault. The planted fault carries 3 mA extra, which oscillates; docs/review.md (L5) records the two thresholds.
+
+## make sim at a point of temperature and supply
+- Symptom: `make sim CORNER=ss TEMP=-40 VDD=1.08` stopped with "SIGNOFF ERROR: at.temp takes numbers".
+- Cause: tools/sim.py passed `--at temp=-40,vdd=1.08`; signoff reads commas in a value as a sweep of that quantity.
+- Fix: one `--at` a quantity (`--at temp=-40 --at vdd=1.08`); the command then printed the tables at that point.
