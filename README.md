@@ -91,11 +91,11 @@ it. `signoff/kunpass.toml` is the configuration; it includes `signoff/kunpass.li
 equal copy of the specification's locked limits. Only a last line of `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`, with its reason.
 
-`make test` took 27 min 13 s on 8 cores (run R3: `bash .ci/run`, which calls `make test`, in a
-fresh clone with an empty HOME, 2026-12-22; it ended SIGNOFF OPEN, exit 0, with both faults
-caught and the same figures as R1). The kick bench (about 13 min a corner) and the kick fault
-(about 17 min a corner) are the long pole; on 2 cores expect about three times as long, which
-was not run. CI allows 120 minutes.
+`make test` took 29 min 11 s on 8 cores (run R2: `bash .ci/run`, which calls `make test`, in a
+fresh clone of this tree with an empty HOME, 2026-12-23; it ended SIGNOFF OPEN, exit 0, with
+both faults caught and the same figures as R1). The kick bench (about 13 min a corner) and the
+kick fault (about 17 min a corner) are the long pole; on 2 cores expect about three times as
+long, which was not run. CI allows 120 minutes.
 
 ## Layout of the tree
 

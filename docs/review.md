@@ -5,10 +5,10 @@ plan (cases 1 to 3), each with the test or run that shows it and its status. Run
 
 - **R1**: `signoff run signoff/kunpass.toml -j 8`, 2026-12-22, every row at tt, ss and ff, on
   the schematic (nothing is drawn yet), with both `[[fault]]` entries.
-- **R3**: `bash .ci/run` (which calls `make test`) in a fresh clone with an empty HOME,
-  2026-12-22: the same figures as R1 for every row, and the project's own rows at every
-  corner (r1_passive 0.196 / 0.065 / 0.269 mS at tt / ss / ff); SIGNOFF OPEN, both faults
-  caught.
+- **R2**: `bash .ci/run` (which calls `make test`) in a fresh clone of this tree with an empty
+  HOME, 2026-12-23: the same figures as R1 for every row, and the project's own rows at every
+  corner (r1_passive 0.196 / 0.065 / 0.269 mS at tt / ss / ff); rppd_noise_ratio 1 at every
+  corner (the noise bench); SIGNOFF OPEN, both faults caught.
 - **Bx**: `signoff sim signoff/kunpass.toml BENCH --corner C` on the same tree, 2026-12-22, for
   the block benches (blk_res, blk_gm, blk_dac, blk_mirror, blk_buf), which R1 does not run for
   the specification's rows; the project's own rows in `signoff/kunpass.toml` run them in every
