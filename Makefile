@@ -43,13 +43,13 @@ test: deps
 	signoff run $(CONFIG) -j $(JOBS)
 
 layout:
-	@echo "make layout: not built yet; the drawn core is pending (signoff/pending: kunpass:layout)"; exit 1
+	@echo "make layout: not built yet; the drawn core is pending (signoff/pending: layout)"; exit 1
 
 model:
-	@echo "make model: not built yet; the model is pending (signoff/pending: kunpass:model, kunpass:spec:model_fit, kunpass:spec:sfdr)"; exit 1
+	@echo "make model: not built yet; the model is pending (signoff/pending: model, kunpass:spec:model_fit, kunpass:spec:sfdr)"; exit 1
 
 datasheet:
-	@echo "make datasheet: not built yet; the datasheet is pending (signoff/pending: kunpass:datasheet)"; exit 1
+	@echo "make datasheet: not built yet; the datasheet is pending (signoff/pending: datasheet)"; exit 1
 
 clean:
 	rm -rf build
