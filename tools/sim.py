@@ -21,23 +21,28 @@ CONFIG = "signoff/kunpass.toml"
 
 
 def run_bench(bench, corner, at):
+    """Runs one bench; returns its run folder. signoff's own summary line is cut after 30 figures."""
     cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner] + [w for a in at for w in ("--at", a)]
     print("$ " + " ".join(cmd), flush=True)
     done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        sys.exit(f"sim: {bench} failed (exit {done.returncode}):\n{done.stdout}{done.stderr}")
     head = done.stdout.splitlines()[0] if done.stdout else ""
-    if "=" not in head or "Error" in head:
-        sys.exit(f"sim: {bench} printed no figures:\n{done.stdout}{done.stderr}")
-    return dict(re.findall(r"(\w+)=([-+0-9.eE]+)", head))
+    if done.returncode != 0 or "=" not in head or "Error" in head:
+        sys.exit(f"sim: {bench} failed (exit {done.returncode}):\n{done.stdout}{done.stderr}")
+    return newest_run_folder(bench, "run.log")
 
 
-def newest_run_folder(bench):
-    found = glob.glob(os.path.join(ROOT, f"build/signoff/kunpass.sim.{bench}/spec/{bench}/**/sp_code0.data"),
+def newest_run_folder(bench, name):
+    found = glob.glob(os.path.join(ROOT, f"build/signoff/kunpass.sim.{bench}/spec/{bench}/**/{name}"),
                       recursive=True)
     if not found:
-        sys.exit(f"sim: no sp_code0.data under build/signoff/kunpass.sim.{bench}")
+        sys.exit(f"sim: no {name} under build/signoff/kunpass.sim.{bench}")
     return os.path.dirname(max(found, key=os.path.getmtime))
+
+
+def figures(folder):
+    """Every 'name = number' line the deck printed, from its run log."""
+    with open(os.path.join(folder, "run.log")) as handle:
+        return dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", handle.read(), re.M))
 
 
 def main():
@@ -50,8 +55,7 @@ def main():
     at = [f"{k}={v}" for k, v in (("temp", args.temp), ("vdd", args.vdd)) if v]
     where = f"{args.corner}" + (f" at {', '.join(at)}" if at else "")
 
-    run_bench("sp", args.corner, at)
-    folder = newest_run_folder("sp")
+    folder = run_bench("sp", args.corner, at)
     table = os.path.join(ROOT, "build", f"sim_sp_{args.corner}.txt")
     post = subprocess.run([sys.executable, os.path.join(ROOT, "benches/sp_post.py"), "--dir", folder,
                            "--table", table], capture_output=True, text=True)
@@ -61,7 +65,7 @@ def main():
     with open(table) as handle:
         print(handle.read())
 
-    figs = run_bench("p1db", args.corner, at)
+    figs = figures(run_bench("p1db", args.corner, at))
     print(f"==== kunpass, corner {where}: p1db bench, input P1dB per code (one-tone transients at f0) ====")
     print("code  P1dB (dBm)")
     for code in range(8):
