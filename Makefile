@@ -42,8 +42,13 @@ test: deps
 	@cat signoff/pending
 	signoff run $(CONFIG) -j $(JOBS)
 
+# The drawn core: one klayout.db script, IHP PCells placed one at a time.
+KLAYOUT_PATH_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE       ?= python3
+
 layout:
-	@echo "make layout: not built yet; the drawn core is pending (signoff/pending: layout)"; exit 1
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH_KIT) $(PYTHON_EXE) layout/kp_core.py build/layout/kp_core.gds
 
 model:
 	@echo "make model: not built yet; the model is pending (signoff/pending: model, kunpass:spec:model_fit, kunpass:spec:sfdr)"; exit 1

@@ -44,33 +44,33 @@ XMTN2 g2 b2 vbn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XMTP2 g2 b2b vbn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPD2 g2 b2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * tail1 units: bit 0 x1, bit 1 x2, bit 2 x4 (15 uA each)
-XMC_t1_b0a tail1 vbc s_t1_b0a vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t1_b0a s_t1_b0a g0 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMC_t1_b1a tail1 vbc s_t1_b1a vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t1_b1a s_t1_b1a g1 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMC_t1_b1b tail1 vbc s_t1_b1b vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t1_b1b s_t1_b1b g1 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMC_t1_b2a tail1 vbc s_t1_b2a vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t1_b2a s_t1_b2a g2 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMC_t1_b2b tail1 vbc s_t1_b2b vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t1_b2b s_t1_b2b g2 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMC_t1_b2c tail1 vbc s_t1_b2c vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t1_b2c s_t1_b2c g2 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMC_t1_b2d tail1 vbc s_t1_b2d vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t1_b2d s_t1_b2d g2 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t1_b0a tail1 vbc s_t1_b0a vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t1_b0a s_t1_b0a g0 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t1_b1a tail1 vbc s_t1_b1a vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t1_b1a s_t1_b1a g1 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t1_b1b tail1 vbc s_t1_b1b vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t1_b1b s_t1_b1b g1 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t1_b2a tail1 vbc s_t1_b2a vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t1_b2a s_t1_b2a g2 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t1_b2b tail1 vbc s_t1_b2b vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t1_b2b s_t1_b2b g2 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t1_b2c tail1 vbc s_t1_b2c vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t1_b2c s_t1_b2c g2 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t1_b2d tail1 vbc s_t1_b2d vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t1_b2d s_t1_b2d g2 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
 * tail2 units: bit 0 x1, bit 1 x2, bit 2 x4 (15 uA each)
-XMC_t2_b0a tail2 vbc s_t2_b0a vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t2_b0a s_t2_b0a g0 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMC_t2_b1a tail2 vbc s_t2_b1a vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t2_b1a s_t2_b1a g1 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMC_t2_b1b tail2 vbc s_t2_b1b vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t2_b1b s_t2_b1b g1 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMC_t2_b2a tail2 vbc s_t2_b2a vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t2_b2a s_t2_b2a g2 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMC_t2_b2b tail2 vbc s_t2_b2b vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t2_b2b s_t2_b2b g2 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMC_t2_b2c tail2 vbc s_t2_b2c vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t2_b2c s_t2_b2c g2 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMC_t2_b2d tail2 vbc s_t2_b2d vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t2_b2d s_t2_b2d g2 vss vss sg13_lv_nmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t2_b0a tail2 vbc s_t2_b0a vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t2_b0a s_t2_b0a g0 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t2_b1a tail2 vbc s_t2_b1a vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t2_b1a s_t2_b1a g1 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t2_b1b tail2 vbc s_t2_b1b vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t2_b1b s_t2_b1b g1 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t2_b2a tail2 vbc s_t2_b2a vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t2_b2a s_t2_b2a g2 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t2_b2b tail2 vbc s_t2_b2b vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t2_b2b s_t2_b2b g2 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t2_b2c tail2 vbc s_t2_b2c vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t2_b2c s_t2_b2c g2 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+XMC_t2_b2d tail2 vbc s_t2_b2d vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XMB_t2_b2d s_t2_b2d g2 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
 .ends kp_dac

@@ -5,7 +5,7 @@
 * and rn, i.e. G_neg = gm - gds of one device from each side to the virtual ground; common
 * mode sees two diodes (positive conductance).
 *
-* Pair: sg13_lv_nmos, w=7u l=0.13u, 4 fingers of 1.75 um, rfmode=1 (the kit's RF model:
+* Pair: sg13_lv_nmos, w=7u l=0.13u, 4 fingers of 1.75 um, (the kit's RF model:
 *   gate resistance and NQS, so the roll-off towards 3 f0 is modelled).
 *   - L at the minimum: the pair's C loads the resonator (~24 fF a side against ~550 fF);
 *     gds at L=0.13u costs ~7 % of gm (gm/gds ~15 at code 7), which is acceptable.
@@ -32,10 +32,12 @@
 *
 .subckt kp_gm rp rn tail vbn vbc vss
 * cross-coupled pair: M1 drives rp from rn, M2 drives rn from rp
-XM1 rp rn tail vss sg13_lv_nmos w=7u l=0.13u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u rfmode=1
-XM2 rn rp tail vss sg13_lv_nmos w=7u l=0.13u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u rfmode=1
+XM1 rp g1 tail vss sg13_lv_nmos w=7u l=0.13u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u
+XM2 rn g2 tail vss sg13_lv_nmos w=7u l=0.13u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u
+XRG1 rn g1 vss rppd w=1u l=2.06u b=0
+XRG2 rp g2 vss rppd w=1u l=2.06u b=0
 * base sink I_0 = 40 x 2.5 uA: cascode holds the bottom's drain at vbc - VGS, so the bottom
 * sees the reference's VDS whatever the tail does (tail >= 0.36 V at ss)
-XMC0 tail vbc s0 vss sg13_lv_nmos w=80u l=0.5u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u
-XMB0 s0 vbn vss vss sg13_lv_nmos w=40u l=1u ng=40 as=7.9p ad=7.6p ps=57.8u pd=55.2u
+XMC0 tail vbc s0 vss sg13_lv_nmos w=96u l=0.5u ng=48 as=15.8p ad=15.2p ps=99.8u pd=95.2u
+XMB0 s0 vbn vss vss sg13_lv_nmos w=48u l=1u ng=48 as=7.9p ad=7.6p ps=57.8u pd=55.2u
 .ends kp_gm
