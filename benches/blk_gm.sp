@@ -9,11 +9,14 @@ blk_gm: kp_gm negative conductance and capacitance against tail current, 5.8 GHz
 * rp and rn are held at vdd in DC by 1 H ideal inductors (open at RF), as the resonator's
 * midpoint holds them in the filter.
 * Cell A: its base sink off (vbn at vss), an ideal tail source stepped over the codes'
-*   nominal currents I_0 + code I_u (100 + 15 code uA) and over 100 to 600 uA.
+*   nominal currents I_0 + code I_u (2.5 uA a sink finger: N0 = 48 fingers in kp_gm's
+*   base sink, NU = 11 in a kp_dac unit; 120 + 27.5 code uA) and over 100 to 600 uA.
 * Cell B: its own base sink (I_0) biased by kp_mirror from 50 uA.
 * Each operating point is checked by KCL (the supply carries the tail current).
 
-.param ibias=250u
+.param ibias=250u n0=48 nu=11
+.csparam n0c={n0}
+.csparam nuc={nu}
 vdda vdda 0 {vdd}
 la1 vdda rpa 1
 la2 vdda rna 1
@@ -35,10 +38,10 @@ iinb rnb rpb dc 0 ac 0
 set num_threads=1
 let w0 = 2*pi*5.8e9
 set okall = 1
-* --- cell A, the codes' nominal currents: I_0 + code I_u = 100 + 15 code uA ---
+* --- cell A, the codes' nominal currents: I_0 + code I_u = 2.5 uA (N0 + code NU) ---
 foreach c 0 1 2 3 4 5 6 7
   set tag = code{$c}
-  let ival = 100e-6 + $c*15e-6
+  let ival = 2.5e-6*(n0c + $c*nuc)
   alter ita dc = $&ival
   op
   let vt = v(ta)
@@ -98,7 +101,7 @@ foreach iu 100 150 200 300 400 500 600
   destroy all
 end
 * --- roll-off towards 3 f0 at the code-7 current ---
-let ival = 205e-6
+let ival = 2.5e-6*(n0c + 7*nuc)
 alter ita dc = $&ival
 ac lin 1 15e9 15e9
 let y = 1/(v(rpa)-v(rna))

@@ -13,7 +13,7 @@ kunpass core_tail bench: kp_core alone, each tail's current per code
 * pass silently; signoff notes), 200 ns at each code with the bits stepped
 * every 200 ns, the mean of the last 20 ns.
 * Design: I_0 = N0 fingers, I_u = NU fingers, 2.5 uA a finger (kp_gm, kp_dac).
-.param n0=48 nu=9
+.param n0=48 nu=11
 .csparam itop={2.5u*(n0 + 7*nu)}
 xcore inp inn r1p r1n r2p r2n b0 b1 b2 iref vbn vbc vdd 0 kp_core
 vdd vdd 0 {vdd}

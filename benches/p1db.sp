@@ -12,9 +12,13 @@ kunpass p1db bench: input 1-dB compression, one-tone transients at f0
 * P1dB is interpolated linearly between the last two steps (gain in dB
 * against input power in dBm). Printed: p1db_code<c>_dbm per code and
 * ip1db_dbm, the 0 dB code's.
+* only = -1 runs every code (the row's run); only = c runs code c alone, so
+* that `make sim` can run the codes as separate simulations on free cores
+* (it then prints p1db_zcode, and ip1db_dbm only in the 0 dB code's run).
 .include $ROOT/spice/kp_core.spice
 .include $ROOT/spice/kp_top.spice
-.param code=0 vpk=0.01 ftone=5.8g
+.param code=0 vpk=0.01 ftone=5.8g only=-1
+.csparam onlyc={only}
 xdut inp inn outp outn b0 b1 b2 iref vdd 0 kp_top
 vdd vdd 0 {vdd}
 iref vdd iref 50u
@@ -40,12 +44,20 @@ let p1 = 0
 let found = 0
 let ip1 = 0
 let gain = 0
+let cend = 8
+let code = 0
 .endc
 .include $ROOT/benches/zero_db_code.inc
 .control
 set num_threads=1
 let code = 0
-while code < 8
+let cend = 8
+if onlyc >= 0
+  let code = onlyc
+  let cend = onlyc + 1
+  echo "p1db_zcode = $zcode"
+end
+while code < cend
   set cc = "$&code"
   alterparam code = $&code
   let idx = code + 1
@@ -100,8 +112,10 @@ while code < 8
   if code = $zcode
     let ip1 = p1
   end
+  if code = $zcode
+    echo "ip1db_dbm = $&ip1"
+  end
   let code = code + 1
 end
-echo "ip1db_dbm = $&ip1"
 .endc
 .end

@@ -2,16 +2,21 @@
 *
 * Code = 4 b2 + 2 b1 + b0; each tail carries I_0 (kp_gm's base sink) + code x I_u.
 * Unit sink (one instance pair per unit, never m): the kp_mirror convention,
-*   bottom  sg13_lv_nmos l=1u, 6 fingers of 1 um, gate = its bit's gate node g0/g1/g2
-*   cascode sg13_lv_nmos l=0.5u, 6 fingers of 2 um, gate vbc, drain on the tail
-*   I_u = 6 x 2.5 uA = 15 uA. With I_0 = 100 uA (kp_gm) code 7 gives 205 uA a cell,
-*   G_neg ~1.02 mS a side at tt, ~1.14 mS at ss (G_neg grows about as I^0.73 there, and
-*   is 12 % higher at ss). The top code is set by r1's passivity at ss: r1's bare ladder
-*   conductance falls to 1.20 mS near 8.2 GHz (series R dominant), so the pair must stay
-*   below it with margin at ss (blk_res prints r1's own net conductance at code 7). An off unit leaks
-*   ~60 nA at ff, 85 C (gate at vss, l=1u lv device): 0.4 uA a tail with all seven off.
+*   bottom  sg13_lv_nmos l=1u, NU fingers of 1 um, gate = its bit's gate node g0/g1/g2
+*   cascode sg13_lv_nmos l=0.5u, NU fingers of 2 um, gate vbc, drain on the tail
+*   NU = 11: I_u = 11 x 2.5 uA = 27.5 uA. With I_0 = 120 uA (kp_gm) code 7 gives 312.5 uA a
+*   cell. The top code is set between two corners that pull apart (design review D8): at ss
+*   (cold, most gm) r1's own net conductance at code 7 must stay positive from 10 MHz to
+*   20 GHz in every mismatch sample (row r1_passive; r1's bare ladder is least lossy near
+*   8 GHz, where the gate resistors of kp_gm have already cut G_neg), and at ff (hot, least
+*   gm) gain_top must keep 0.5 dB to spare above -1 dB. The sweep of NU, the gate resistor
+*   and the pair width that chose 11 is in docs/review.md (D8). The pair's VGS at ss,
+*   code 7 (row pair_headroom) caps the tail: 13 fingers took the tail to 0.345 V with the
+*   7 um pair, under the 0.36 V the sinks need.
+*   An off unit leaks ~60 nA at ff, 85 C (gate at vss, l=1u lv device).
 *   To change I_u: set ng=NU and w=NU um on every XMB*, ng=NU and w=2*NU um on every XMC*
-*   (14 units), with as/ad/ps/pd by the kit's rule (see kp_gm).
+*   (14 units), with as/ad/ps/pd by the kit's rule (see kp_gm); the layout script
+*   (layout/kp_sinks.py) has NU.
 * Bits 1, 2 have 2 and 4 units; units of one bit share its gate node, each tail has its own
 * units (t1_*, t2_*), so the two cells match unit for unit.
 *
@@ -19,7 +24,7 @@
 * its gate node to vbn through a transmission gate (XMTN/XMTP); at 0 the gate node is pulled
 * to vss (XMPD) and the units carry nothing. The cascodes stay at vbc. A local inverter per
 * bit makes the complement. Switch sizes are minimum-ish: they carry no DC current, only
-* charge the units' gates (14 to 56 um x 1 um); the NMOS of the gate conducts at vbn
+* charge the units' gates (11 to 44 um x 1 um a tail); the NMOS of the gate conducts at vbn
 * (VGS = vdd - vbn >= 0.6 V), the PMOS adds margin at ss.
 *
 * Junctions by the kit's rule (z1=0.34u, z2=0.38u; see kp_gm).
@@ -43,34 +48,34 @@ XMIN2 b2b b2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.2
 XMTN2 g2 b2 vbn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMTP2 g2 b2b vbn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPD2 g2 b2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* tail1 units: bit 0 x1, bit 1 x2, bit 2 x4 (15 uA each)
-XMC_t1_b0a tail1 vbc s_t1_b0a vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t1_b0a s_t1_b0a g0 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMC_t1_b1a tail1 vbc s_t1_b1a vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t1_b1a s_t1_b1a g1 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMC_t1_b1b tail1 vbc s_t1_b1b vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t1_b1b s_t1_b1b g1 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMC_t1_b2a tail1 vbc s_t1_b2a vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t1_b2a s_t1_b2a g2 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMC_t1_b2b tail1 vbc s_t1_b2b vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t1_b2b s_t1_b2b g2 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMC_t1_b2c tail1 vbc s_t1_b2c vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t1_b2c s_t1_b2c g2 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMC_t1_b2d tail1 vbc s_t1_b2d vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t1_b2d s_t1_b2d g2 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-* tail2 units: bit 0 x1, bit 1 x2, bit 2 x4 (15 uA each)
-XMC_t2_b0a tail2 vbc s_t2_b0a vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t2_b0a s_t2_b0a g0 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMC_t2_b1a tail2 vbc s_t2_b1a vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t2_b1a s_t2_b1a g1 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMC_t2_b1b tail2 vbc s_t2_b1b vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t2_b1b s_t2_b1b g1 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMC_t2_b2a tail2 vbc s_t2_b2a vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t2_b2a s_t2_b2a g2 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMC_t2_b2b tail2 vbc s_t2_b2b vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t2_b2b s_t2_b2b g2 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMC_t2_b2c tail2 vbc s_t2_b2c vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t2_b2c s_t2_b2c g2 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-XMC_t2_b2d tail2 vbc s_t2_b2d vss sg13_lv_nmos w=18u l=0.5u ng=9 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XMB_t2_b2d s_t2_b2d g2 vss vss sg13_lv_nmos w=9u l=1u ng=9 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+* tail1 units: bit 0 x1, bit 1 x2, bit 2 x4 (27.5 uA each)
+XMC_t1_b0a tail1 vbc s_t1_b0a vss sg13_lv_nmos w=22u l=0.5u ng=11 as=4.48p ad=4.48p ps=28.48u pd=28.48u
+XMB_t1_b0a s_t1_b0a g0 vss vss sg13_lv_nmos w=11u l=1u ng=11 as=2.24p ad=2.24p ps=16.48u pd=16.48u
+XMC_t1_b1a tail1 vbc s_t1_b1a vss sg13_lv_nmos w=22u l=0.5u ng=11 as=4.48p ad=4.48p ps=28.48u pd=28.48u
+XMB_t1_b1a s_t1_b1a g1 vss vss sg13_lv_nmos w=11u l=1u ng=11 as=2.24p ad=2.24p ps=16.48u pd=16.48u
+XMC_t1_b1b tail1 vbc s_t1_b1b vss sg13_lv_nmos w=22u l=0.5u ng=11 as=4.48p ad=4.48p ps=28.48u pd=28.48u
+XMB_t1_b1b s_t1_b1b g1 vss vss sg13_lv_nmos w=11u l=1u ng=11 as=2.24p ad=2.24p ps=16.48u pd=16.48u
+XMC_t1_b2a tail1 vbc s_t1_b2a vss sg13_lv_nmos w=22u l=0.5u ng=11 as=4.48p ad=4.48p ps=28.48u pd=28.48u
+XMB_t1_b2a s_t1_b2a g2 vss vss sg13_lv_nmos w=11u l=1u ng=11 as=2.24p ad=2.24p ps=16.48u pd=16.48u
+XMC_t1_b2b tail1 vbc s_t1_b2b vss sg13_lv_nmos w=22u l=0.5u ng=11 as=4.48p ad=4.48p ps=28.48u pd=28.48u
+XMB_t1_b2b s_t1_b2b g2 vss vss sg13_lv_nmos w=11u l=1u ng=11 as=2.24p ad=2.24p ps=16.48u pd=16.48u
+XMC_t1_b2c tail1 vbc s_t1_b2c vss sg13_lv_nmos w=22u l=0.5u ng=11 as=4.48p ad=4.48p ps=28.48u pd=28.48u
+XMB_t1_b2c s_t1_b2c g2 vss vss sg13_lv_nmos w=11u l=1u ng=11 as=2.24p ad=2.24p ps=16.48u pd=16.48u
+XMC_t1_b2d tail1 vbc s_t1_b2d vss sg13_lv_nmos w=22u l=0.5u ng=11 as=4.48p ad=4.48p ps=28.48u pd=28.48u
+XMB_t1_b2d s_t1_b2d g2 vss vss sg13_lv_nmos w=11u l=1u ng=11 as=2.24p ad=2.24p ps=16.48u pd=16.48u
+* tail2 units: bit 0 x1, bit 1 x2, bit 2 x4 (27.5 uA each)
+XMC_t2_b0a tail2 vbc s_t2_b0a vss sg13_lv_nmos w=22u l=0.5u ng=11 as=4.48p ad=4.48p ps=28.48u pd=28.48u
+XMB_t2_b0a s_t2_b0a g0 vss vss sg13_lv_nmos w=11u l=1u ng=11 as=2.24p ad=2.24p ps=16.48u pd=16.48u
+XMC_t2_b1a tail2 vbc s_t2_b1a vss sg13_lv_nmos w=22u l=0.5u ng=11 as=4.48p ad=4.48p ps=28.48u pd=28.48u
+XMB_t2_b1a s_t2_b1a g1 vss vss sg13_lv_nmos w=11u l=1u ng=11 as=2.24p ad=2.24p ps=16.48u pd=16.48u
+XMC_t2_b1b tail2 vbc s_t2_b1b vss sg13_lv_nmos w=22u l=0.5u ng=11 as=4.48p ad=4.48p ps=28.48u pd=28.48u
+XMB_t2_b1b s_t2_b1b g1 vss vss sg13_lv_nmos w=11u l=1u ng=11 as=2.24p ad=2.24p ps=16.48u pd=16.48u
+XMC_t2_b2a tail2 vbc s_t2_b2a vss sg13_lv_nmos w=22u l=0.5u ng=11 as=4.48p ad=4.48p ps=28.48u pd=28.48u
+XMB_t2_b2a s_t2_b2a g2 vss vss sg13_lv_nmos w=11u l=1u ng=11 as=2.24p ad=2.24p ps=16.48u pd=16.48u
+XMC_t2_b2b tail2 vbc s_t2_b2b vss sg13_lv_nmos w=22u l=0.5u ng=11 as=4.48p ad=4.48p ps=28.48u pd=28.48u
+XMB_t2_b2b s_t2_b2b g2 vss vss sg13_lv_nmos w=11u l=1u ng=11 as=2.24p ad=2.24p ps=16.48u pd=16.48u
+XMC_t2_b2c tail2 vbc s_t2_b2c vss sg13_lv_nmos w=22u l=0.5u ng=11 as=4.48p ad=4.48p ps=28.48u pd=28.48u
+XMB_t2_b2c s_t2_b2c g2 vss vss sg13_lv_nmos w=11u l=1u ng=11 as=2.24p ad=2.24p ps=16.48u pd=16.48u
+XMC_t2_b2d tail2 vbc s_t2_b2d vss sg13_lv_nmos w=22u l=0.5u ng=11 as=4.48p ad=4.48p ps=28.48u pd=28.48u
+XMB_t2_b2d s_t2_b2d g2 vss vss sg13_lv_nmos w=11u l=1u ng=11 as=2.24p ad=2.24p ps=16.48u pd=16.48u
 .ends kp_dac

@@ -13,9 +13,9 @@
 * adds to the resonator capacitance; the input pins see the top plate.
 .subckt kp_jinv inp inn r1p r1n r2p r2n
 * C01: 10.85 um square -> 1.5*117.7 + 0.16*10.85 = 178.3 fF
-XC01p inp r1p cap_cmim w=10.85u l=10.85u
-XC01n inn r1n cap_cmim w=10.85u l=10.85u
+XC01p inp r1p cap_cmim w=10.96u l=10.96u
+XC01n inn r1n cap_cmim w=10.96u l=10.96u
 * C12: 5.89 um square -> 1.5*34.7 + 0.16*5.89 = 53.0 fF
-XC12p r1p r2p cap_cmim w=5.89u l=5.89u
-XC12n r1n r2n cap_cmim w=5.89u l=5.89u
+XC12p r1p r2p cap_cmim w=6.01u l=6.01u
+XC12n r1n r2n cap_cmim w=6.01u l=6.01u
 .ends kp_jinv

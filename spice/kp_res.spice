@@ -50,21 +50,26 @@ Rn3  n3s mid {rs}
 .ends kp_res
 
 * The two resonators, sized apart since their end loads differ (design
-* review B3). Each: b = 20 mS a side at its end with its loads, at 5.73 GHz
-* alone, which puts the coupled filter's f0 (geometric centre of the -3 dB
-* band) at 5.80 GHz at tt; the capacitive J-inverters (J = w C) tilt the
-* passband up by about 70 MHz. Loss: series R 80 %, shunt G 20 %, scaled so
-* the bare ladder's Q at 5.80 GHz is 10.
-* Loads assumed for the sizing (per side, odd mode): the pair ~24 fF, the
-* buffer ~66 fF (with R_T and stoppers), C12 53 fF; r1 sees C01 = 178 fF in
-* series with the 50 ohm port. The resonator bench prints what they give.
+* review B3). Each: b = 20 mS a side at its end with its loads. Both sit at
+* one f0 in place, set by tools/recentre.py so that the filter's f0 range over
+* the codes is centred on 5.80 GHz at tt; the capacitive J-inverters (J = w C)
+* tilt the passband up by about 60 MHz from the resonators' own f0. Loss:
+* series R 80 %, shunt G 20 %, scaled so the bare ladder's Q at 5.80 GHz is 10.
+* Re-centring (architecture, "Layout of the core"): ls and cs scaled together
+* (the section impedance stays), then ql and qc until Q is 10 again; the
+* ladders follow the core's capacitance, never the core the ladders.
+* Schematic core, tt (blk_res, run S2 in docs/review.md): r1 and r2 in place
+* at 5.742 GHz, b 20.20 and 20.25 mS; filter f0 5.770 to 5.830 GHz.
+* Loads (per side, odd mode): the pair ~40 fF at code 7 with its gate
+* resistors, the buffer ~115 fF (with R_T and stoppers), C12 55 fF; r1 sees
+* C01 = 182 fF in series with the 50 ohm port.
 *
-* r1: ladder end load ~0.24 pF -> section impedance sqrt(ls/cs) = 42.3 ohm.
+* r1: section impedance sqrt(ls/cs) = 42.3 ohm.
 .subckt kp_res1 rp rn mid
-xr rp rn mid kp_res ls=472.0p cs=263.4f ql=14.46 qc=57.83
+xr rp rn mid kp_res ls=462.10p cs=257.88f ql=14.617 qc=58.463
 .ends kp_res1
-* r2: end load ~0.14 pF -> 40.4 ohm (a lighter end load needs a lower section
-* impedance for the same b; design review O4).
+* r2: 41.8 ohm (its end loads differ; b, not the section impedance, is the
+* budget; design review O4).
 .subckt kp_res2 rp rn mid
-xr rp rn mid kp_res ls=492.5p cs=281.3f ql=14.04 qc=56.15
+xr rp rn mid kp_res ls=482.72p cs=275.71f ql=14.190 qc=56.752
 .ends kp_res2

@@ -5,11 +5,14 @@
 
 Prints the sp bench's table (per-code f0, bandwidth, gain, rejection and reflection peaks, then
 |Sdd21|, |Sdd11| and |Sdd22| in dB from 10 MHz to 20 GHz with the codes as columns) and the p1db
-bench's input P1dB per code. The Makefile checks the arguments before this runs. Any failed
-simulation or missing figure stops it with a non-zero status.
+bench's input P1dB per code. The p1db bench's eight codes run as eight simulations (the deck's
+parameter `only`), as many at once as there are cores, and each code's line is printed as soon as
+its run ends. The Makefile checks the arguments before this runs. Any failed simulation or
+missing figure stops it with a non-zero status.
 """
 
 import argparse
+import concurrent.futures
 import glob
 import os
 import re
@@ -29,6 +32,23 @@ def run_bench(bench, corner, at):
     if done.returncode != 0 or "=" not in head or "Error" in head:
         sys.exit(f"sim: {bench} failed (exit {done.returncode}):\n{done.stdout}{done.stderr}")
     return newest_run_folder(bench, "run.log")
+
+
+def run_p1db_code(code, corner, at):
+    """One code of the p1db bench in its own output folder; returns the figures it printed.
+
+    The row ip1db_dbm is printed only in the 0 dB code's run, so signoff's exit status (it
+    finds the row unmeasured in the other runs) is not the test here: the code's own figure is.
+    """
+    out = f"build/sim_p1db_{corner}/code{code}"
+    cmd = ["signoff", "sim", CONFIG, "p1db", "--corner", corner, "-j", "1", "--out", out,
+           "--at", f"only={code}"] + [w for a in at for w in ("--at", a)]
+    done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    logs = glob.glob(os.path.join(ROOT, out, "spec/p1db/**/run.log"), recursive=True)
+    figs = figures(os.path.dirname(logs[0])) if len(logs) == 1 else {}
+    if f"p1db_code{code}_dbm" not in figs or "p1db_zcode" not in figs:
+        sys.exit(f"sim: p1db code {code} failed (exit {done.returncode}):\n{done.stdout}{done.stderr}")
+    return figs
 
 
 def newest_run_folder(bench, name):
@@ -65,18 +85,26 @@ def main():
     with open(table) as handle:
         print(handle.read())
 
-    figs = figures(run_bench("p1db", args.corner, at))
-    print(f"==== kunpass, corner {where}: p1db bench, input P1dB per code (one-tone transients at f0) ====")
+    jobs = max(1, min(8, os.cpu_count() or 1))
+    print(f"==== kunpass, corner {where}: p1db bench, input P1dB per code (one-tone transients at f0; "
+          f"eight runs, {jobs} at a time, each code printed as it ends) ====", flush=True)
+    p1 = {}
+    zero = set()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = {pool.submit(run_p1db_code, code, args.corner, at): code for code in range(8)}
+        for done in concurrent.futures.as_completed(runs):
+            code = runs[done]
+            figs = done.result()
+            p1[code] = float(figs[f"p1db_code{code}_dbm"])
+            zero.add(int(float(figs["p1db_zcode"])))
+            print(f"p1db: code {code} done: input P1dB {p1[code]:.2f} dBm", flush=True)
+    if len(zero) != 1:
+        sys.exit(f"sim: the p1db runs disagree on the 0 dB code: {sorted(zero)}")
+    zcode = zero.pop()
     print("code  P1dB (dBm)")
     for code in range(8):
-        name = f"p1db_code{code}_dbm"
-        if name not in figs:
-            sys.exit(f"sim: p1db printed no {name}")
-        print(f"{code:>4}  {float(figs[name]):9.2f}")
-    if "ip1db_dbm" not in figs:
-        sys.exit("sim: p1db printed no ip1db_dbm")
-    print(f"input P1dB at the 0 dB code: {float(figs['ip1db_dbm']):.2f} dBm")
-
+        print(f"{code:>4}  {p1[code]:9.2f}" + ("   <- 0 dB code" if code == zcode else ""))
+    print(f"input P1dB at the 0 dB code ({zcode}): {p1[zcode]:.2f} dBm")
 
 if __name__ == "__main__":
     main()
