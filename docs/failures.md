@@ -74,3 +74,42 @@ Each failure met while building kunpass: symptom, cause, fix. Newest last.
 - Symptom: `make sim CORNER=ss TEMP=-40 VDD=1.08` stopped with "SIGNOFF ERROR: at.temp takes numbers".
 - Cause: tools/sim.py passed `--at temp=-40,vdd=1.08`; signoff reads commas in a value as a sweep of that quantity.
 - Fix: one `--at` a quantity (`--at temp=-40 --at vdd=1.08`); the command then printed the tables at that point.
+
+## Plain pair lost r1's passivity margin
+- Symptom: with the pair in the plain MOS form that the layout draws (no rfmode), r1's own net conductance at code 7, ss fell from 0.065 mS to 0.032 mS (blk_res, schematic).
+- Cause: the RF form's gate resistance and NQS had rolled the pair's G_neg off towards 8 GHz, where r1's bare ladder is least lossy; the plain model keeps G_neg up there.
+- Fix: drawn poly gate resistors (rppd 1u x 2u, ~580 ohm) in series with each cross-coupled gate; the top code raised to make up G_neg at f0 (docs/review.md, D8).
+
+## Top code capped by the pair's headroom
+- Symptom: with 13-finger DAC units and the 7 um pair, pair_headroom at ss read 0.345 V against 0.36 V (blk_gm).
+- Cause: 347 uA at code 7 took the pair's VGS at ss past 0.72 V.
+- Fix: pair widened to 9 um (4 fingers of 2.25 um) and the unit cut to 11 fingers; the tail at ss, code 7 is then 0.379 V.
+
+## code_step overshoot measured against the wrong direction
+- Symptom: the first code_step run printed a large overshoot for the 7 -> 0 step, though the envelope fell monotonically to its final value.
+- Cause: the overshoot was taken as the envelope's largest excursion from the final value on either side, which for a falling step counts the start.
+- Fix: overshoot beyond the final value in the step's own direction (above it for 0 -> 7, below it for 7 -> 0).
+
+## core_tail read no code change
+- Symptom: the first core_tail run printed each tail's current falling slowly from 120 uA over the codes, not monotonic.
+- Cause: the resonator ends were held at vdd by 1 H inductors, as in the AC benches; in a transient they hold the tail current through every code step.
+- Fix: 1 ohm ties to vdd (no RF in that bench).
+
+## p1db's one-code runs lost the loop's end
+- Symptom: `signoff sim ... p1db --at only=7` stopped with "vector cend is not available".
+- Cause: `cend` was made after the AC search, in that analysis's plot, and the first transient's plot hid it.
+- Fix: made in the first control block, before any analysis, with the loop's other state.
+
+## Sink array (layout/kp_sinks.py)
+- Symptom: lvs mismatch, four groups of three cascode fingers with floating gates. Cause: the vbc poly bar of a cascode row stopped at the dummy slots and cut off the outer slots. Fix: the bar runs over the inner dummies, 0.22 um above their poly ends.
+- Symptom: drc M3.b between the Metal3 landing pads of neighbouring tail connections (0.20 um apart). Fix: pads of 0.3 x 0.5 um.
+
+## Pair cell (layout/kp_pair.py)
+- Symptom: lvs found 3 nmos in the layout against 2 in the schematic with the end dummies' gates on vss.
+- Cause: signoff drops a dummy only when its drain, gate and source are one net, and the dummies share the tail diffusion.
+- Fix: the dummies' gates on tail (VGS = 0, off).
+- Symptom: after the gate resistor went from 2.06 to 2.0 um, lvs lost g1 and g2 and drc found M1.b in the cell. Cause: the resistor's placement was recomputed from its length, which moved its bottom contact off the Metal1 that joins it to the gate bar. Fix: the body's bottom stays where the wiring was drawn; the top contact (RG_L + 0.2 to 0.36 um above it) still meets the drain strip's Metal1.
+
+## Top of the drawn core (layout/kp_core.py)
+- Symptom: V3.b (Via3 space) in the channel between the sink array and kp_bias. Cause: a net's column from the array and its column from kp_bias met its track at overlapping x, each with its own via row. Fix: one via row per run of overlapping columns of a net.
+- Symptom: the script stopped with "channel: 16.20 um high, needs 16.20". Cause: the height was compared in floating point. Fix: a 1 nm tolerance.
