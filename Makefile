@@ -10,7 +10,7 @@ VDD        ?=
 CORNERS    := tt ss ff
 JOBS       ?= $(shell nproc)
 
-.PHONY: all deps check-args sim corners test layout model datasheet clean
+.PHONY: all deps check-args sim corners test layout extract model datasheet clean
 
 all: test
 
@@ -29,17 +29,18 @@ check-args:
 	  || { echo "error: VDD=$(VDD) is outside the specification's 1.08 to 1.32 V"; exit 2; }; fi
 
 # S-parameters at every code as a table, then the per-code figures and P1dB.
-sim: check-args deps
+sim: check-args deps extract
 	@$(PYTHON) tools/sim.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
 
 # Every row at every corner.
-corners: deps
+corners: deps extract
 	signoff run $(CONFIG) -j $(JOBS)
 
-test: deps
+test: deps extract
 	$(PYTHON) -m pytest -q tests
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
+	signoff run signoff/kp_core.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 # The drawn core: one klayout.db script, IHP PCells placed one at a time.
@@ -49,6 +50,16 @@ PYTHON_EXE       ?= python3
 layout:
 	@mkdir -p build/layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH_KIT) $(PYTHON_EXE) layout/kp_core.py build/layout/kp_core.gds
+
+# The core's extraction that the filter's benches simulate: Magic's wiring capacitors on the
+# schematic's devices (tools/core_netlist.py says why).
+extract: layout
+	signoff extract signoff/kp_core.toml kp_core
+	$(PYTHON) tools/core_netlist.py build/extracted/kp_core.spice build/extracted/kp_core_sim.spice
+
+# The drawn core's picture for the docs (committed: docs/kp_core_layout.png).
+layout-png: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH_KIT) $(PYTHON_EXE) layout/kp_core_png.py build/layout/kp_core.gds docs/kp_core_layout.png
 
 model:
 	@echo "make model: not built yet; the model is pending (signoff/pending: model, kunpass:spec:model_fit, kunpass:spec:sfdr)"; exit 1
