@@ -1,4 +1,5 @@
 kunpass block bench: kp_buf output buffer (gain, Zout, S22, input admittance, bias, compression)
+.include $ROOT/spice/kp_buf.spice
 *
 * Three copies of the buffer, each biased by its own kp_mirror from 50 uA:
 *   A  forward: driven from an r2-like source, 50 ohm loads; gain, input

@@ -17,6 +17,8 @@ kunpass resonator bench: each resonator's f0, slope b and G_r in place
 *    for r1 with the input pins open (1 Gohm to ground for DC).
 .include $ROOT/spice/kp_core.spice
 .include $ROOT/spice/kp_top.spice
+.include $ROOT/spice/kp_res.spice
+.include $ROOT/spice/kp_buf.spice
 .param code=3 rport=50
 vdd vdd 0 {vdd}
 * the loss code's bits, from the one parameter code = 4 b2 + 2 b1 + b0

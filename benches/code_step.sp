@@ -17,6 +17,8 @@ kunpass code_step bench: the loss code stepped 0 -> 7 -> 0 under a tone at f0
 * benches/code_step_post.py demodulates the envelope and prints the figures.
 .include $ROOT/spice/kp_core.spice
 .include $ROOT/spice/kp_top.spice
+.include $ROOT/spice/kp_res.spice
+.include $ROOT/spice/kp_buf.spice
 .param code=0 vpk=0 ftone=5.8g
 xdut inp inn outp outn b0 b1 b2 iref vdd 0 kp_top
 vdd vdd 0 {vdd}

@@ -14,6 +14,8 @@ kunpass kick bench: supply-step kick and ringing, every loss code
 * that residual over the same measure from 20 to 40 ns (after the step).
 .include $ROOT/spice/kp_core.spice
 .include $ROOT/spice/kp_top.spice
+.include $ROOT/spice/kp_res.spice
+.include $ROOT/spice/kp_buf.spice
 .param code=0
 xdut inp inn outp outn b0 b1 b2 iref vsup 0 kp_top
 vdd vsup 0 pwl(0 {vdd} 20n {vdd} 20.01n {vdd+0.06})

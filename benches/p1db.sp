@@ -17,6 +17,8 @@ kunpass p1db bench: input 1-dB compression, one-tone transients at f0
 * (it then prints p1db_zcode, and ip1db_dbm only in the 0 dB code's run).
 .include $ROOT/spice/kp_core.spice
 .include $ROOT/spice/kp_top.spice
+.include $ROOT/spice/kp_res.spice
+.include $ROOT/spice/kp_buf.spice
 .param code=0 vpk=0.01 ftone=5.8g only=-1
 .csparam onlyc={only}
 xdut inp inn outp outn b0 b1 b2 iref vdd 0 kp_top

@@ -8,6 +8,8 @@ kunpass sp bench: four 50 ohm single-ended ports, every loss code
 * impedance.
 .include $ROOT/spice/kp_core.spice
 .include $ROOT/spice/kp_top.spice
+.include $ROOT/spice/kp_res.spice
+.include $ROOT/spice/kp_buf.spice
 .param code=0
 xdut inp inn outp outn b0 b1 b2 iref vdd 0 kp_top
 vdd vdd 0 {vdd}

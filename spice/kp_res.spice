@@ -66,10 +66,10 @@ Rn3  n3s mid {rs}
 *
 * r1: section impedance sqrt(ls/cs) = 42.3 ohm.
 .subckt kp_res1 rp rn mid
-xr rp rn mid kp_res ls=462.10p cs=257.88f ql=14.617 qc=58.463
+xr rp rn mid kp_res ls=452.26p cs=252.39f ql=14.782 qc=59.123
 .ends kp_res1
 * r2: 41.8 ohm (its end loads differ; b, not the section impedance, is the
 * budget; design review O4).
 .subckt kp_res2 rp rn mid
-xr rp rn mid kp_res ls=482.72p cs=275.71f ql=14.190 qc=56.752
+xr rp rn mid kp_res ls=474.04p cs=270.76f ql=14.334 qc=57.328
 .ends kp_res2
