@@ -8,12 +8,13 @@ Why: Magic's netlist (`signoff extract`) has one PSP instance per drawn finger, 
 most of them the 1 um fingers of the sink array; an sp run of the whole filter on it takes
 about 16 times as long as on the schematic, and the kick, p1db and code_step transients would
 not fit CI. The sinks carry DC and load only the tails, which the odd mode does not see.
-So every MOS instance whose fingers share all four nets with others, and that touches no
-resonator node (r1p, r1n, r2p, r2n), is merged with them: w summed, ng the number of fingers,
-as/ad/ps/pd summed (the kit's model takes given junctions as they are). Everything else is
-Magic's, line for line: the pairs finger by finger (a pair drawn as one ng=4 instance reads
-0.046 mS more of r1's own net conductance at ss than its fingers do: docs/failures.md), the
-switches, resistors, MIM capacitors, every wiring capacitor and the floating-conductor ties.
+So the MOS fingers that touch no resonator node (r1p, r1n, r2p, r2n) are grouped by their
+four nets, and each group becomes one instance: w summed, ng the number of fingers,
+as/ad/ps/pd summed (the kit's model takes given junctions as they are); a lone finger (a
+switch) becomes an instance of ng=1 with its own sizes. Everything else is Magic's, line for
+line: the pairs finger by finger (a pair drawn as one ng=4 instance reads 0.046 mS more of
+r1's own net conductance at ss than its fingers do: docs/failures.md), the resistors, the
+MIM capacitors, every wiring capacitor and the floating-conductor ties.
 signoff takes the result as the project's own extraction (`extracted` in kp_core's [[cell]]),
 matches it against the schematic (netgen merges parallel devices too) and checks that it holds
 Magic's capacitance. Any line it can't read stops it (exit 1).
