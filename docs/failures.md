@@ -113,3 +113,13 @@ Each failure met while building kunpass: symptom, cause, fix. Newest last.
 ## Top of the drawn core (layout/kp_core.py)
 - Symptom: V3.b (Via3 space) in the channel between the sink array and kp_bias. Cause: a net's column from the array and its column from kp_bias met its track at overlapping x, each with its own via row. Fix: one via row per run of overlapping columns of a net.
 - Symptom: the script stopped with "channel: 16.20 um high, needs 16.20". Cause: the height was compared in floating point. Fix: a 1 nm tolerance.
+
+## Magic's one-instance-a-finger netlist too slow for CI
+- Symptom: an sp run of the whole filter at one corner took 83 s on Magic's extraction of kp_core against 5 s on the schematic; 30 samples at three corners, and the kick, p1db and code_step transients, would not fit CI.
+- Cause: Magic writes one PSP instance per drawn finger: 687 devices, most of them the 1 um fingers of the sink array.
+- Fix: tools/core_netlist.py merges the fingers that share all four nets and touch no resonator node (w, ng and junctions summed) and keeps the rest of Magic's netlist line for line; signoff takes it as the project's extraction (`extracted`) and matches it against the schematic. On sp at tt it reads the same as Magic's netlist to 1e-6 dB in gain and 1e-7 GHz in f0 and bandwidth, in 6.5 s.
+
+## A pair merged into one instance read r1's passivity high
+- Symptom: a first merged netlist that wrote each pair device as one ng=4 instance read r1's own net conductance at code 7, ss as 0.226 mS, against 0.180 mS on Magic's netlist (blk_res, nominal, before re-centring).
+- Cause: the kit's PSP instance with nf = 4 is not the same at 8 GHz as its four fingers as separate instances; junction areas were not the cause (Magic's junctions on an ng=4 instance read 0.226 mS too).
+- Fix: the pairs stay finger by finger, as Magic extracts them; only the sinks, switches and bias devices, off the resonator nodes, are merged.
