@@ -4,7 +4,7 @@ blk_gm: kp_gm negative conductance and capacitance against tail current, 5.8 GHz
 *   For the odd mode the cell is two equal halves in series about a virtual ground,
 *   so each side is Y_side = 2 Y_diff:  G_neg = -2 Re(Y_diff)  (positive = negative
 *   conductance offered to the resonator), C = 2 Im(Y_diff) / w.
-*   gm/ID: the device's own gm (PSP operating point) over ID = I_tail / 2; the ratio
+*   gm/ID: the device's own gm (PSP operating point, its four fingers summed) over ID = I_tail / 2; the ratio
 *   G_neg/ID is printed beside it (G_neg = gm - gds - losses).
 * rp and rn are held at vdd in DC by 1 H ideal inductors (open at RF), as the resonator's
 * midpoint holds them in the filter.
@@ -45,8 +45,8 @@ foreach c 0 1 2 3 4 5 6 7
   alter ita dc = $&ival
   op
   let vt = v(ta)
-  let idev = @n.xa.xm1.nsg13_lv_nmos[ids]
-  let gmd = @n.xa.xm1.nsg13_lv_nmos[gm]
+  let idev = (@n.xa.xm1a.nsg13_lv_nmos[ids] + @n.xa.xm1b.nsg13_lv_nmos[ids] + @n.xa.xm1c.nsg13_lv_nmos[ids] + @n.xa.xm1d.nsg13_lv_nmos[ids])
+  let gmd = (@n.xa.xm1a.nsg13_lv_nmos[gm] + @n.xa.xm1b.nsg13_lv_nmos[gm] + @n.xa.xm1c.nsg13_lv_nmos[gm] + @n.xa.xm1d.nsg13_lv_nmos[gm])
   let kcl = abs(-i(vdda) - ival - @n.xa.xmb0.nsg13_lv_nmos[ids])/ival
   if kcl > 1e-3
     set okall = 0
@@ -76,8 +76,8 @@ foreach iu 100 150 200 300 400 500 600
   alter ita dc = $&ival
   op
   let vt = v(ta)
-  let idev = @n.xa.xm1.nsg13_lv_nmos[ids]
-  let gmd = @n.xa.xm1.nsg13_lv_nmos[gm]
+  let idev = (@n.xa.xm1a.nsg13_lv_nmos[ids] + @n.xa.xm1b.nsg13_lv_nmos[ids] + @n.xa.xm1c.nsg13_lv_nmos[ids] + @n.xa.xm1d.nsg13_lv_nmos[ids])
+  let gmd = (@n.xa.xm1a.nsg13_lv_nmos[gm] + @n.xa.xm1b.nsg13_lv_nmos[gm] + @n.xa.xm1c.nsg13_lv_nmos[gm] + @n.xa.xm1d.nsg13_lv_nmos[gm])
   let kcl = abs(-i(vdda) - ival - @n.xa.xmb0.nsg13_lv_nmos[ids])/ival
   if kcl > 1e-3
     set okall = 0
@@ -122,8 +122,8 @@ alter @iinb[acmag] = 1
 op
 let vt = v(tb)
 let i0 = @n.xb.xmb0.nsg13_lv_nmos[ids]
-let idev = @n.xb.xm1.nsg13_lv_nmos[ids]
-let gmd = @n.xb.xm1.nsg13_lv_nmos[gm]
+let idev = (@n.xb.xm1a.nsg13_lv_nmos[ids] + @n.xb.xm1b.nsg13_lv_nmos[ids] + @n.xb.xm1c.nsg13_lv_nmos[ids] + @n.xb.xm1d.nsg13_lv_nmos[ids])
+let gmd = (@n.xb.xm1a.nsg13_lv_nmos[gm] + @n.xb.xm1b.nsg13_lv_nmos[gm] + @n.xb.xm1c.nsg13_lv_nmos[gm] + @n.xb.xm1d.nsg13_lv_nmos[gm])
 let vbnv = v(vbn)
 let vbcv = v(vbc)
 let kcl = abs(2*idev - i0)/i0

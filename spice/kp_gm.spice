@@ -5,15 +5,18 @@
 * and rn, i.e. G_neg = gm - gds of one device from each side to the virtual ground; common
 * mode sees two diodes (positive conductance).
 *
-* Pair: sg13_lv_nmos w=7u l=0.13u, 4 fingers of 1.75 um, the kit's plain MOS model (no
-*   rfmode): the device form that the layout draws and the extraction gives back.
+* Pair: sg13_lv_nmos w=9u l=0.13u a device, 4 fingers of 2.25 um, the kit's plain MOS model
+*   (no rfmode), written finger by finger: the form that the extraction gives back (Magic
+*   writes one instance a finger). One ng=4 instance is not the same at 8 GHz: it read r1's
+*   own net conductance at ss 0.046 mS higher than its fingers (docs/failures.md). Junctions
+*   as drawn: each finger has half of a shared 0.38 um strip on each side (0.4275 pF).
 *   - L at the minimum: the pair's C loads the resonator (~30 fF a side against ~550 fF);
 *     gds at L=0.13u costs ~7 % of gm, which is acceptable.
 *   - W=7u sets two budgets that pull apart: gm/ID >= 9 at code 7, tt (a wider pair runs
 *     in weaker inversion) and VGS <= 0.72 V at code 7, ss (a narrower pair needs more
 *     VGS; blk_gm prints both).
-*   - Drains on the inner diffusions (ng even), the smaller drain area loads rp/rn.
-*   - Two separate instances (no m): each gets its own mismatch draw; ABBA in layout.
+*   - Separate instances (no m): each finger gets its own mismatch draw, as drawn; ABBA in
+*     layout (layout/kp_pair.py: two pieces of two fingers a device).
 * Gate resistors RG1/RG2, rppd 1u x 2.06u (~600 ohm), in series with each cross-coupled
 *   gate: with the pair's Cgs they roll G_neg off above f0, so the cell's negative
 *   conductance is spent near 5.8 GHz and not near 8 GHz, where r1's bare ladder is least
@@ -38,8 +41,15 @@
 *
 .subckt kp_gm rp rn tail vbn vbc vss
 * cross-coupled pair: M1 drives rp from rn, M2 drives rn from rp
-XM1 rp g1 tail vss sg13_lv_nmos w=9u l=0.13u ng=4 as=2.385p ad=1.710p ps=15.62u pd=10.52u
-XM2 rn g2 tail vss sg13_lv_nmos w=9u l=0.13u ng=4 as=2.385p ad=1.710p ps=15.62u pd=10.52u
+* M1 (drain rp, gate g1) and M2 (drain rn, gate g2), each as its four 2.25 um fingers
+XM1a rp g1 tail vss sg13_lv_nmos w=2.25u l=0.13u ng=1 as=0.4275p ad=0.4275p ps=2.63u pd=2.63u
+XM1b rp g1 tail vss sg13_lv_nmos w=2.25u l=0.13u ng=1 as=0.4275p ad=0.4275p ps=2.63u pd=2.63u
+XM1c rp g1 tail vss sg13_lv_nmos w=2.25u l=0.13u ng=1 as=0.4275p ad=0.4275p ps=2.63u pd=2.63u
+XM1d rp g1 tail vss sg13_lv_nmos w=2.25u l=0.13u ng=1 as=0.4275p ad=0.4275p ps=2.63u pd=2.63u
+XM2a rn g2 tail vss sg13_lv_nmos w=2.25u l=0.13u ng=1 as=0.4275p ad=0.4275p ps=2.63u pd=2.63u
+XM2b rn g2 tail vss sg13_lv_nmos w=2.25u l=0.13u ng=1 as=0.4275p ad=0.4275p ps=2.63u pd=2.63u
+XM2c rn g2 tail vss sg13_lv_nmos w=2.25u l=0.13u ng=1 as=0.4275p ad=0.4275p ps=2.63u pd=2.63u
+XM2d rn g2 tail vss sg13_lv_nmos w=2.25u l=0.13u ng=1 as=0.4275p ad=0.4275p ps=2.63u pd=2.63u
 XRG1 rn g1 vss rppd w=1u l=2u b=0
 XRG2 rp g2 vss rppd w=1u l=2u b=0
 * base sink I_0 = 48 x 2.5 uA: cascode holds the bottom's drain at vbc - VGS, so the bottom
