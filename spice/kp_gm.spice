@@ -26,7 +26,8 @@
 *   lossy (about 1.2 mS, series R dominant) and sets r1's passivity at ss. The plain pair
 *   without them kept only 0.032 mS of r1's own net conductance at code 7, ss
 *   (docs/failures.md); with them the top code is raised to make up G_neg at f0 (kp_dac),
-*   and by 15 GHz the cell is a loss: G_neg -0.71 mS at code 7, tt (blk_gm). Poly, drawn beside the pair: no extra device junction on rp/rn.
+*   and by 15 GHz the cell is a loss: G_neg -0.71 mS at code 7, tt (blk_gm). Poly, drawn
+*   beside the pair: no extra device junction on rp/rn.
 *
 * Base sink (I_0), wide-swing cascode, the convention of kp_mirror:
 *   bottom  sg13_lv_nmos l=1u, fingers of 1 um, gate vbn: 2.5 uA per finger (per um of W)
