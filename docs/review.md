@@ -14,6 +14,31 @@ plan (cases 1 to 3), each with the test or run that shows it and its status. Run
   the specification's rows; the project's own rows in `signoff/kunpass.toml` run them in every
   later `signoff run`.
 
+- **R3**: `signoff run signoff/kunpass.toml -j 8` in a fresh clone, 2026-12-23, on the drawn
+  and extracted core (the netlist of `make extract`), every row at tt, ss and ff, the sp rows
+  and r1_passive in 30 fixed-seed mismatch samples at each corner, with the faults.
+- **R4**: `signoff sim signoff/kunpass.toml sp kick p1db power noise code_step blk_res blk_gm
+  blk_dac blk_mirror blk_buf --schematic -j 3`, 2026-12-23: the same tree on the schematic
+  core, for the README's schematic column.
+- **R5**: `signoff run signoff/kp_core.toml`, 2026-12-23: drc, lvs and pex of the drawn core,
+  its rows (core_tail, stray) and its two layout faults.
+- **S1**: the sweep that set the top code (design review D8), 2026-12-23, `signoff sim` of sp
+  at ff, blk_res at ss (30 samples each) and blk_gm at ss on the schematic, with the pair then
+  written as one ng=4 instance a device (table under D8).
+- **A1**: before and after re-centring the ladders for the extracted core (D4), 2026-12-23:
+  `signoff sim ... blk_res --corner ss` and `sp --corner ff`, 30 samples each, on the
+  extraction.
+- **M1**: Magic's own netlist of kp_core against the merged one of tools/core_netlist.py,
+  2026-12-23: `signoff sim ... sp --corner tt --samples 0` and `blk_res --corner ss
+  --samples 0`, each on both netlists.
+- **C1**: an ideal capacitor added from r1p to r2p and r1n to r2n (0, 12, 30, 60, 100 fF)
+  on the extracted core, `signoff sim ... sp --corner ff --samples 0`, 2026-12-23.
+- **F1**: the DAC unit ten times over (tests/faults/dac_unit_tenfold.patch) on the schematic,
+  `signoff sim ... kick --corner tt --schematic`, 2026-12-23.
+
+The rows tagged B, L, O and cases 1 and 2 below give the first cut's figures (R1, R2, Bx);
+the present design's are under D1-D8 and in the README.
+
 k is the pair's G_neg against a resonator's conductance. G_r is the bare ladder's conductance
 at 5.80 GHz (r1 1.627 mS, r2 1.660 mS, Bx blk_res); the second review's case 1 also judges k
 against the ladder's least conductance over the band (r1 1.197 mS near 8.2 GHz).
@@ -36,4 +61,40 @@ against the ladder's least conductance over the band (r1 1.197 mS near 8.2 GHz).
 | O4 | the resonator described by its section impedance widens the band | blk_res; sp at tt | closed: b 19.99 and 20.08 mS in place (Bx); bandwidth 0.80 to 0.85 GHz at tt, rej_7g0 12.04 dB (R1) |
 | case 1 | the ladder's loss split decides \|S11\| | blk_res at every corner | fixed: series R carries 80 % of each ladder's loss at 5.8 GHz; the top code is set from r1's least bare-ladder conductance over the band (1.197 mS near 8.2 GHz), not from G_r at 5.8 GHz: the first cut's tail (0.255 mA at code 7) gave +0.013 dB of \|S11\| at ss, the tail is now 0.205 mA. Rows r1_passive and r2_passive |
 | case 2 | Q 10 "in place" made the ladder lossier than Q 10 | blk_res | fixed: each bare ladder has Q 10 at 5.80 GHz (rows r1_ladder_q, r2_ladder_q); G_r in place is 1.63 and 1.66 mS, and k, the tail and the gain are sized against it |
-| case 3 | no bench is tied to an extracted core | - | not built yet: the core is not drawn (pending: layout, extraction). Rule for that issue: kp_core gets `layout` and `parasitics` in its `[[cell]]`, so sp, kick and p1db simulate the netlist signoff extracts (schematic port order); signoff fails a row whose layout is missing |
+| case 3 | no bench is tied to an extracted core | R3, R5 | closed: kp_core has `layout`, `parasitics = "c"` and `extracted` in its `[[cell]]` of signoff/kunpass.toml; sp, kick, p1db, noise, power, code_step and blk_res simulate its extraction (signoff's line reads "met"); see D1 |
+
+## Review of the first cut and of the plan for the drawn core (D1-D8)
+
+| tag | finding | shown by | status |
+|---|---|---|---|
+| D1 | the extracted rows could keep simulating the schematic | R3; M1 | closed: kp_core is a `[[cell]]` with `layout`, `parasitics = "c"` and `extracted = "build/extracted/kp_core_sim.spice"` (`make extract`: Magic's extraction with the sink fingers merged, tools/core_netlist.py; signoff matches it against the schematic). kp_buf (schematic by the architecture) and the ladders (never drawn) are the decks' fixture, not cells, so every row's line in R3 reads "met" on the extraction. Figures moved: with the ladders centred for the schematic core, f0 over the codes at tt went from 5.770-5.830 GHz (schematic, pair then one ng=4 instance a device) to 5.680-5.738 GHz on the extraction (about 18 fF of wiring on each r1 node, and the pair's fingers), before the ladders were re-centred (D4); the merged netlist reads Magic's own within 1e-6 dB of gain and 1e-7 GHz of f0 and bandwidth on sp at tt, and the same r1 own net conductance at ss (0.18029 mS, M1) |
+| D2 | the planted over-compensation would miss the extracted core | R3; F1 | closed: the ideal 3 mA sink in kp_core.spice is gone; tests/faults/dac_unit_tenfold.patch sizes the DAC unit ten times over (110 fingers) in both spice/kp_dac.spice and layout/kp_sinks.py, rebuilt by `make extract`, so the core still matches its schematic and the rows run on its extraction. Entries dac_unit_tenfold_s11 and dac_unit_tenfold_kick (R3). On the schematic the same slip leaves 195 mV of ringing in the kick bench at tt (F1) |
+| D3 | the layout's own faults need the configuration that has lvs | R5; R3 | closed: signoff/kp_core.toml (kind analog: drc, lvs, pex) catches c12_plate_small (C12n drawn 5.86 um for 6.01 um) by lvs, and r1_r2_overlap (a Metal4 plate under each C01 bottom plate strapped to C12's bottom plate: 11.6 fF same side, lvs clean) by its stray row. In kunpass.toml the same overlap was expected to fail rej_7g0; it moves rej_7g0 at ff by 0.24 dB only (10.99 to 10.75 dB, worst sample, R3), since this design's 7.0 GHz rejection moves about 0.03 dB a fF of same-side coupling, not 0.2 (C1: 11.08, 10.74, 10.05, 8.73 dB at 0, 12, 30, 60 fF), while the band widens by about 0.01 GHz a fF (bw_max at ff 0.83 to 0.93 GHz at 12 fF). That entry stays as a listed miss (signoff/pending); r1_r2_overlap_bw (fails bw_high) catches it |
+| D4 | re-centring the ladders can move k by more than the margins | A1 | closed: tools/recentre.py scales each ladder's ls and cs together (section impedance kept: 42.3 and 41.8 ohm) and then ql, qc to Q 10. On the extraction, 30 samples: r1's own net conductance at code 7, ss, worst 0.158 mS before, 0.142 mS after; gain_top at ff, worst -0.236 dB before, -0.115 dB after (A1). r1: ls 462.10 -> 452.26 pH, cs 257.88 -> 252.39 fF |
+| D5 | the extracted pair is not the simulated pair | R3; M1 | closed: the pair is the kit's plain MOS (no rfmode), and kp_gm writes it finger by finger as the extraction gives it back; the merged netlist keeps the pair's fingers as Magic extracts them (one ng=4 instance read r1's own net conductance at ss 0.046 mS high, M1; docs/failures.md). r1_passive at ss on the extraction, 30 samples: worst 0.142 mS (sample 21), range 0.142 to 0.207 (R3) |
+| D6 | the floorplan contradicted itself | R5 | closed: signal top to bottom, p left and n right (docs/kp_core_layout.png); r1 and r2 wires never run side by side. From the extraction (stray bench, rows stray_same_side and stray_cross <= 2 fF): same side 0.73 fF (r1p-r2p, r1n-r2n), cross 0.005 fF (R5) |
+| D7 | changing the code while running is untested | R3 | closed: code_step at every corner (tone at f0, code 0 -> 7 at 20 ns, 7 -> 0 at 170 ns): envelope within 0.1 dB after 73.2 / 93.8 / 81.3 ns at tt / ss / ff (row <= 100 ns), overshoot 0.025 / 0.032 / 0.017 dB (row <= 0.5 dB), vbn steps 11.6 / 9.0 / 10.9 mV on the way up (R3). The rise is set by vbn's recovery after the bit-2 units' gates take their charge from it; the link R0 is not the limit (85.8 ns at ss on the schematic with R0 2 kohm or ~0.6 kohm) |
+| D8 | gain_top at ff is the thinnest binding margin | S1; A1; R3 | closed: the gate resistors that hold r1's passivity (docs/failures.md) cut G_neg at f0, and the corners pull apart; S1 swept the top code, the gate resistor and the pair (table below) and chose a 9 um pair, 2 um gate resistors (~580 ohm), 11-finger DAC units (27.5 uA, 312.5 uA a cell at code 7) and the band widened 2 % (C01 182 fF, C12 55 fF) for bw_low. Before (the first cut, the review's own 30-sample figures): gain_top at ff -0.86 dB worst, r1's own net conductance at ss 0.042 mS worst. After, extracted, 30 samples (R3): gain_top at ff -0.115 dB worst (0.885 dB to spare), r1_passive at ss 0.142 mS worst |
+
+S1, the D8 sweep (schematic, pair as one ng=4 instance a device, 30 samples; ladders as
+centred for the first cut; gain_top and bw_low at ff, r1_passive and pair_headroom at ss;
+pair_headroom from blk_gm at the unit's code-7 current, not run for every point):
+
+| pair, gate R, unit | band | gain_top ff | bw_low ff | r1_passive ss | pair_headroom ss | f0_shift |
+|---|---|---|---|---|---|---|
+| 7 um, 2.06 um, 10 fingers | first cut | -0.518 dB | 0.723 GHz | 0.087 mS | - | 42 MHz (ff) |
+| 7 um, 2.5 um, 10 | first cut | -0.750 | 0.726 | 0.184 | - | 46 (ff) |
+| 7 um, 2.5 um, 11 | first cut | -0.542 | 0.720 | 0.136 | - | 50 (ff) |
+| 7 um, 3 um, 11 | first cut | -0.827 | 0.724 | 0.248 | - | 54 (ff) |
+| 7 um, 3 um, 12 | first cut | -0.630 | 0.719 | 0.205 | - | 58 (ff) |
+| 7 um, 3 um, 13 | first cut | -0.435 | 0.713 | 0.162 | 0.345 V (fails) | 62 (ff) |
+| 9 um, 2.4 um, 13 | first cut | -0.280 | 0.697 (fails) | 0.121 | 0.371 V | 68 (ff) |
+| 8 um, 2.7 um, 13 | first cut | -0.371 | 0.705 | 0.147 | 0.359 V (fails) | 66 (ff) |
+| 9 um, 2.4 um, 13 | +2 % | -0.156 | 0.718 | 0.121 | 0.371 V | 81 (ss, fails) |
+| 9 um, 2.4 um, 12 | +2 % | -0.364 | 0.723 | 0.169 | 0.375 V | 76 (ss) |
+| 9 um, 2 um, 12 | +2 % | -0.036 | 0.719 | 0.041 | 0.375 V | 70 (ss) |
+| 9 um, 2 um, 11 (chosen) | +2 % | -0.257 | 0.724 | 0.093 | 0.379 V | 65 (ss) |
+
+A buffer at 4.0 mA a side (followers and sinks scaled with it) in place of 3.2 mA raised
+the top code's gain at tt by 0.04 dB only, on the design of that moment (7 um pair, 9-finger units) (sp at tt, nominal, 2026-12-23): its larger input capacitance
+and conductance load r2 about as much as its gain rises, so the buffer was left at 3.2 mA.
