@@ -6,9 +6,12 @@ cross-coupled sg13_lv NMOS pair whose negative conductance appears only differen
 coupled by MIM capacitors acting as J-inverters; a 3-bit tail-current code sets the insertion
 loss while f0 and the 3-dB bandwidth stay put. Ports are differential 100 ohm (50 ohm a side),
 AC-coupled at both ends; the output is a source-follower buffer behind a 1040 ohm termination.
-This tree holds the first cut in transistors: every block as a hand-written SPICE subcircuit, a
-bench for every row, and the sign-off configuration. The model, the drawn and extracted core
-and mismatch are not built yet (`signoff/pending`).
+This tree holds the filter with its core drawn: every block as a hand-written SPICE
+subcircuit, the core (both gm cells, the DAC, the mirror and the J-inverter capacitors) as one
+klayout.db script on the kit's PCells, a bench for every row, and the sign-off configurations.
+Every "(extracted)" row runs on the core's extraction, in 30 fixed-seed mismatch samples where
+the specification asks. The Python model, SFDR and the datasheet are the next issue's
+(`signoff/pending`).
 
 ## Block diagram
 
@@ -24,85 +27,127 @@ and mismatch are not built yet (`signoff/pending`).
                  | tail1                         | tail2
                  +----------- [kp_dac] ----------+   b2 b1 b0 (pins): code x I_u a tail
                               [kp_mirror] <- iref (50 uA from the bench)
-   kp_core = kp_gm x2 + kp_dac + kp_mirror + kp_jinv (C01, C12);  kp_top = kp_core + ladders + kp_buf
+   kp_core = kp_gm x2 + kp_dac + kp_mirror + kp_jinv (C01, C12), drawn;  kp_top = kp_core + ladders + kp_buf
 ```
 
 | block | file | what it is |
 |---|---|---|
-| kp_gm | `spice/kp_gm.spice` | cross-coupled pair 7u/0.13u, base cascode sink I_0 = 100 uA |
-| kp_dac | `spice/kp_dac.spice` | 1-2-4 unit cascode sinks a tail, I_u = 15 uA; bits switch the sinks' gates |
+| kp_gm | `spice/kp_gm.spice` | cross-coupled pair 9u/0.13u a device (four 2.25 um fingers), ~580 ohm poly gate resistors, base cascode sink I_0 = 120 uA |
+| kp_dac | `spice/kp_dac.spice` | 1-2-4 unit cascode sinks a tail, I_u = 27.5 uA (312.5 uA a cell at code 7); bits switch the sinks' gates |
 | kp_mirror | `spice/kp_mirror.spice` | wide-swing cascode mirror, vbn and vbc from iref |
-| kp_jinv | `spice/kp_jinv.spice` | cap_cmim C01 = 178 fF, C12 = 53 fF |
+| kp_jinv | `spice/kp_jinv.spice` | cap_cmim C01 = 182 fF, C12 = 55 fF |
 | kp_buf | `spice/kp_buf.spice` | R_T (rppd), 50 ohm gate stoppers, followers, 3.2 mA cascode sinks, 4.5 pF DC blocks |
 | kp_res, kp_res1, kp_res2 | `spice/kp_res.spice` | ideal ladders, three pi sections a half, bare Q 10 at 5.80 GHz, series R 80 % of the loss |
-| kp_core, kp_top | `spice/kp_core.spice`, `spice/kp_top.spice` | the levels above, included by every deck |
+| kp_core | `spice/kp_core.spice`; drawn by `layout/kp_core.py` (with `kp_sinks.py`, `kp_pair.py`, `kp_bias.py`) | the drawn core, 193 x 143 um ([picture](docs/kp_core_layout.png)) |
+| kp_top | `spice/kp_top.spice` | the whole filter, included by every row's deck |
 
 ## Results
 
-Run R1: `signoff run signoff/kunpass.toml -j 8` on 2026-12-22, on the schematic (no layout is
-drawn yet, so no row is judged extracted). Figures are the worst over the eight loss codes,
-as the rows define them.
+Two runs of the same tree, 2026-12-23 (`docs/review.md` names every run):
+- **R3**, extracted: `signoff run signoff/kunpass.toml -j 8` in a fresh clone, after `make
+  extract`. The core is simulated from its extraction (capacitance only); the ladders (ideal,
+  outside the core) and the buffer (schematic, as the architecture says) are the decks'
+  fixture. Every row's line reads "met".
+- **R4**, schematic: `signoff sim signoff/kunpass.toml sp kick p1db power noise code_step
+  blk_res blk_gm blk_dac blk_mirror blk_buf --schematic -j 3`: the same benches with the
+  core's schematic. The ladders are centred for the extracted core, so on the schematic f0
+  sits about 50 MHz higher (f0_high reads 5.953 GHz at ff, rej_7g0 9.999 dB at ff there);
+  the column shows what the layout adds, the extracted one is the design's.
+
+Each cell: schematic (R4) / extracted (R3), the worst over the eight codes as the rows define
+them; where a row has 30 mismatch samples, the figure is the worst sample's and the range over
+the 30 extracted samples follows in brackets.
 
 | row | limit | tt | ss (1.08 V, -40 C) | ff (1.32 V, 85 C) | status |
 |---|---|---|---|---|---|
-| f0_shift | <= 80 MHz | 15.75 | 15.75 | 14.39 | met on the schematic; extracted: pending |
-| bw_low | >= 0.7 GHz | 0.802 | 0.852 | 0.748 | met on the schematic; extracted: pending |
-| bw_high | <= 1.0 GHz | 0.846 | 0.891 | 0.796 | met on the schematic; extracted: pending |
-| gain_top | >= -1 dB | 0.42 | 1.69 | -0.75 | met on the schematic; extracted: pending |
-| rej_4g6 | >= 10 dB | 19.4 | 18.0 | 20.9 | met on the schematic; extracted: pending |
-| rej_7g0 | >= 10 dB | 12.04 | 12.24 | 11.97 | met on the schematic; extracted: pending |
-| s11_peak | <= 0 dB | -4.0e-7 | -4.8e-7 | -3.2e-7 | met on the schematic; extracted: pending |
-| s22_peak | <= 0 dB | -0.0020 | -0.0023 | -0.0017 | met on the schematic; extracted: pending |
-| kick | <= 1 mV | 1.1e-4 | 1.6e-4 | 2.4e-5 | met on the schematic; extracted: pending |
-| p1db | >= -24 dBm | -10.58 | -10.27 | -10.62 | met on the schematic; extracted: pending |
-| power | <= 20 mW | 8.24 | - | - | met (tt only, as the row says) |
+| f0_shift | <= 80 MHz | 69.4 / 60.4 (58.3 to 60.4) | 75.4 / 65.6 (63.2 to 65.6) | 62.9 / 54.4 (52.5 to 54.4) | met |
+| bw_low | >= 0.7 GHz | 0.824 / 0.807 (0.807 to 0.812) | 0.871 / 0.857 (0.857 to 0.864) | 0.772 / 0.751 (0.751 to 0.755) | met |
+| bw_high | <= 1.0 GHz | 0.907 / 0.885 (0.880 to 0.885) | 0.952 / 0.931 (0.924 to 0.931) | 0.857 / 0.833 (0.829 to 0.833) | met |
+| gain_top | >= -1 dB | 0.47 / 0.94 (0.94 to 1.33) | 1.62 / 2.10 (2.10 to 2.50) | -0.60 / -0.11 (-0.11 to 0.28) | met |
+| rej_4g6 | >= 10 dB | 19.7 / 19.3 (19.3 to 19.5) | 18.2 / 17.8 (17.8 to 18.0) | 21.2 / 20.9 (20.9 to 21.1) | met |
+| rej_7g0 | >= 10 dB | 10.13 / 11.07 (11.07 to 11.23) | 10.38 / 11.28 (11.28 to 11.47) | 10.00 / 10.99 (10.99 to 11.13) | met |
+| s11_peak | <= 0 dB | -3.9e-7 / -3.9e-7 | -4.7e-7 / -4.7e-7 | -3.1e-7 / -3.2e-7 | met |
+| s22_peak | <= 0 dB | -0.0020 / -0.0020 | -0.0022 / -0.0022 | -0.0017 / -0.0017 | met |
+| kick | <= 1 mV | 1.1e-4 / 8.7e-5 | 1.7e-4 / 1.6e-4 | 4.9e-5 / 6.7e-5 | met |
+| p1db | >= -24 dBm | -9.96 / -10.35 | -9.99 / -10.31 | -10.44 / -11.19 | met |
+| power | <= 20 mW | 8.50 / 8.50 | - | - | met (tt only, as the row says) |
 | sfdr | >= 52 dB | - | - | - | pending: the model is not built |
 | model_fit | <= 0.5 dB | - | - | - | pending: the model is not built |
-| nf (stretch) | <= 12 dB | 10.88 | 9.94 | 11.99 | met on the schematic |
-| f0_low (stretch) | >= 5.7 GHz | 5.784 | 5.727 | 5.847 | met on the schematic |
-| f0_high (stretch) | <= 5.9 GHz | 5.799 | 5.743 | 5.861 | met on the schematic |
+| nf (stretch) | <= 12 dB | 11.56 / 11.35 | 10.40 / 10.23 | 12.58 / 12.18 | missed at ff (stretch: printed, gates nothing) |
+| f0_low (stretch) | >= 5.7 GHz | 5.817 / 5.770 | 5.746 / 5.703 | 5.891 / 5.841 | met |
+| f0_high (stretch) | <= 5.9 GHz | 5.886 / 5.830 | 5.820 / 5.767 | 5.953 / 5.894 | met on the extraction |
 
-The project's own rows, in `signoff/kunpass.toml`, judge the block benches at every corner:
-each resonator's own net conductance at code 7 stays positive from 10 MHz to 20 GHz
-(r1_passive, r2_passive), each bare ladder has Q 10 (r1_ladder_q, r2_ladder_q), the buffer's
-input conductance stays positive (buf_gin), the DAC is monotonic, and the sinks keep their
-headroom at ss (dac_headroom, pair_headroom, buf_headroom); mirror_overhead holds the
-mirror's budget. `docs/review.md` names, for each design-review finding, the run that closes
-it and its figure.
+The thinnest binding margins on the extraction: rej_7g0 at ff (0.99 dB), bw_low at ff
+(0.051 GHz), f0_shift at ss (14 MHz), gain_top at ff (0.89 dB).
+
+The project's own rows, in `signoff/kunpass.toml`, judge the block benches at every corner
+(R3): r1's own net conductance at code 7 stays positive from 10 MHz to 20 GHz in every sample
+(r1_passive, extracted: worst 0.243 / 0.142 / 0.291 mS at tt / ss / ff), r2's likewise
+(2.62 mS at ss), each bare ladder has Q 10, the buffer's input conductance stays positive
+(28.3 uS at ss), the DAC is monotonic, the sinks keep their headroom at ss (tail sinks 68.7 mV,
+pair's tail 0.379 V, buffer sinks 57.9 mV) and mirror_overhead holds its budget (62 uA). A
+code step 0 -> 7 -> 0 under a tone at f0 (code_step, design review D7) settles to 0.1 dB in
+73 / 94 / 81 ns (row <= 100 ns) with 0.03 dB of overshoot at most. `signoff/kp_core.toml`
+judges the drawn core alone (R5): drc zero, lvs match, each tail's current at code 7 within
+0.22 to 3.2 % of the design's I_0 + 7 I_u, the DAC monotonic, and the stray r1-r2 coupling
+0.73 fF same side and 0.005 fF cross (each <= 2 fF). `docs/review.md` names, for each
+design-review finding, the run that closes it and its figure.
 
 ## Use
 
-On a fresh machine of the project's kind (chip: ngspice 45, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff` on the PATH), two commands do all the set-up and the work; each
-installs the Python packages it needs (`requirements.txt`) first:
+On a fresh machine of the project's kind (chip: ngspice 45, KLayout's Python module, the IHP
+SG13G2 kit under `$PDK_ROOT`, and `signoff` on the PATH), two commands do all the set-up and
+the work; each installs the Python packages it needs (`requirements.txt`) first and draws and
+extracts the core (`make extract`) before it simulates:
 
     make sim CORNER=tt          # S21, S11, S22 at every code, then f0, BW, gain, rejection, P1dB per code
-    make test                   # the tests, signoff/pending, then signoff run (what CI runs)
+    make test                   # the tests, signoff/pending, then signoff run on both configurations (what CI runs)
 
 `make sim CORNER=ss TEMP=-40 VDD=1.08` runs the same at that point. The corners are tt, ss and
 ff; TEMP must lie in -40 to 85 C and VDD in 1.08 to 1.32 V, or make stops with an error before
-any simulation. `make corners` runs `signoff run` over every corner. `make layout`,
-`make model` and `make datasheet` are not built yet and say so.
+any simulation. `make sim` prints a line for each code of the p1db bench as it ends; the
+eight codes run as separate simulations, as many at once as there are cores. `make corners`
+runs `signoff run` over every corner.
+
+`make layout` draws the core into `build/layout/kp_core.gds`; `make extract` extracts it
+(`signoff extract`, Magic) and writes the netlist the filter's benches simulate,
+`build/extracted/kp_core_sim.spice` (tools/core_netlist.py: Magic's netlist with the sink
+array's parallel fingers merged, since one PSP instance a finger made an sp run 16 times
+slower; on sp at tt it reads Magic's own netlist within 1e-6 dB, run M1 of docs/review.md).
+`make layout-png` redraws `docs/kp_core_layout.png`. `python3 tools/recentre.py` re-centres
+the two ladders on the extracted core at tt (their electrical length at a fixed section
+impedance, then Q 10 again). `make model` and `make datasheet` are not built yet and say so.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool on the chip machines; `signoff help` describes
-it. `signoff/kunpass.toml` is the configuration; it includes `signoff/kunpass.limits.toml`, an
-equal copy of the specification's locked limits. Only a last line of `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`, with its reason.
+it. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that
+failed stands in `signoff/pending`, with its reason. Two configurations:
+- `signoff/kunpass.toml` (kind models): every row of the specification, on the extracted core;
+  it includes `signoff/kunpass.limits.toml`, an equal copy of the specification's locked
+  limits. Faults: the DAC unit ten times over in both schematic and layout script (must fail
+  s11_peak and kick), an r1-r2 metal overlap that lvs can't see (must fail rej_7g0: a listed
+  miss, see `signoff/pending`; and bw_high, which it fails).
+- `signoff/kp_core.toml` (kind analog): drc, lvs and pex of the drawn core, its rows on the
+  extraction (each tail's current, the DAC's monotonicity, the stray r1-r2 coupling) and two
+  layout faults (a C12 plate drawn 5 % small, caught by lvs; the r1-r2 overlap, caught by the
+  stray row).
 
-`make test` took 29 min 11 s on 8 cores (run R2: `bash .ci/run`, which calls `make test`, in a
-fresh clone of this tree with an empty HOME, 2026-12-23; it ended SIGNOFF OPEN, exit 0, with
-both faults caught and the same figures as R1). The kick bench (about 13 min a corner) and the
-kick fault (about 17 min a corner) are the long pole; on 2 cores expect about three times as
-long, which was not run. CI allows 120 minutes.
+CI_TIME_PLACEHOLDER
 
 ## Layout of the tree
 
 - `spice/`: one block a file; `benches/`: plain ngspice decks, one a row family and one a block,
-  and the sp bench's post script; `tools/sim.py`: the `make sim` printer.
-- `signoff/`: the configuration, the locked limits copy, `pending`.
+  their post scripts, and `stray.py` (the r1-r2 coupling read from the extraction).
+- `layout/`: `kp_core.py` (the top level: floorplan, capacitors, wires, ports) with the sink
+  array (`kp_sinks.py`), the pair cell (`kp_pair.py`) and the bias block (`kp_bias.py`), each
+  a klayout.db script placing the kit's PCells; `kp_core_png.py` draws the PNG.
+- `tools/`: `sim.py` (the `make sim` printer), `core_netlist.py` (the simulated extraction),
+  `recentre.py` (the ladders' re-centring).
+- `signoff/`: the two configurations, the locked limits copy, `pending`.
 - `tests/`: `test_sp_post.py` (the sp post script on a passive network, design review L4),
+  `test_make_args.py` (bad arguments stop make), `test_core_netlist.py`, `test_stray.py`;
   `cases/` (test inputs the project writes), `faults/` (planted bugs for `[[fault]]`).
 - `docs/review.md`: the design review's findings and the runs that close them;
-  `docs/failures.md`: each design failure met, with its cause and fix.
+  `docs/failures.md`: each design failure met, with its cause and fix;
+  `docs/kp_core_layout.png`: the drawn core (made by `make layout-png`).
