@@ -47,9 +47,13 @@ test: deps extract
 KLAYOUT_PATH_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE       ?= python3
 
+# The kit's PCell library writes its preprocessed modules to a fixed name in the temporary
+# folder and removes them; two scripts at once (signoff's faults run in parallel) collide
+# there, so each run gets a folder of its own.
 layout:
 	@mkdir -p build/layout
-	KLAYOUT_PATH=$(KLAYOUT_PATH_KIT) $(PYTHON_EXE) layout/kp_core.py build/layout/kp_core.gds
+	tmp=$$(mktemp -d) && KLAYOUT_PATH=$(KLAYOUT_PATH_KIT) TMPDIR=$$tmp $(PYTHON_EXE) layout/kp_core.py build/layout/kp_core.gds; \
+	  rc=$$?; rm -rf "$$tmp"; exit $$rc
 
 # The core's extraction that the filter's benches simulate: Magic's wiring capacitors on the
 # schematic's devices (tools/core_netlist.py says why).
@@ -59,7 +63,8 @@ extract: layout
 
 # The drawn core's picture for the docs (committed: docs/kp_core_layout.png).
 layout-png: layout
-	KLAYOUT_PATH=$(KLAYOUT_PATH_KIT) $(PYTHON_EXE) layout/kp_core_png.py build/layout/kp_core.gds docs/kp_core_layout.png
+	tmp=$$(mktemp -d) && KLAYOUT_PATH=$(KLAYOUT_PATH_KIT) TMPDIR=$$tmp $(PYTHON_EXE) layout/kp_core_png.py build/layout/kp_core.gds docs/kp_core_layout.png; \
+	  rc=$$?; rm -rf "$$tmp"; exit $$rc
 
 model:
 	@echo "make model: not built yet; the model is pending (signoff/pending: model, kunpass:spec:model_fit, kunpass:spec:sfdr)"; exit 1

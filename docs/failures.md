@@ -123,3 +123,8 @@ Each failure met while building kunpass: symptom, cause, fix. Newest last.
 - Symptom: a first merged netlist that wrote each pair device as one ng=4 instance read r1's own net conductance at code 7, ss as 0.226 mS, against 0.180 mS on Magic's netlist (blk_res, nominal, before re-centring).
 - Cause: the kit's PSP instance with nf = 4 is not the same at 8 GHz as its four fingers as separate instances; junction areas were not the cause (Magic's junctions on an ng=4 instance read 0.226 mS too).
 - Fix: the pairs stay finger by finger, as Magic extracts them; only the sinks, switches and bias devices, off the resonator nodes, are merged.
+
+## Two layout builds at once crashed in the kit's PCell library
+- Symptom: in the first CI run, kp_core.toml's fault c12_plate_small failed its build ("FileNotFoundError: /tmp/rfnmos_code_pre.py" from sg13g2_pycell_lib), which signoff counts as no catch.
+- Cause: the kit's PCell library writes each preprocessed module to a fixed name in the temporary folder and deletes it after import; signoff runs the two faults' builds (`make layout`) at once, and one deleted the other's file.
+- Fix: `make layout` and `make layout-png` give each run a temporary folder of its own (TMPDIR from mktemp -d).
