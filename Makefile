@@ -16,7 +16,7 @@ all: test
 
 # Python packages the benches' scripts and the tests import.
 deps:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "error: ngspice not found (the chip machine has it on PATH)"; exit 1; }
 	@command -v signoff >/dev/null || { echo "error: signoff not found: the project's sign-off tool is needed"; exit 1; }
 
@@ -69,8 +69,24 @@ layout-png: layout
 model:
 	@echo "make model: not built yet; the model is pending (signoff/pending: model, kunpass:spec:model_fit, kunpass:spec:sfdr)"; exit 1
 
+# The datasheet (docs/datasheet.md) and its plots (docs/plots/) from a finished sign-off run
+# and a schematic run of the same tree; NAME is the run's name and date, as the datasheet
+# cites it. It stops, writing nothing, if a file or figure it needs is missing.
+#   make datasheet NAME="R3, 2026-12-23" [RUN=build/signoff/kunpass] [SCHEMATIC=build/schem]
+#                  [SCHEMATIC_NAME="..."] [CORE=build/signoff/kp_core]   (kp_core's own run, quoted under Layout)
+# The schematic run: signoff sim signoff/kunpass.toml sp kick p1db power noise code_step \
+#   blk_res blk_gm blk_dac blk_mirror blk_buf --schematic --out build/schem
+RUN        ?= build/signoff/kunpass
+SCHEMATIC  ?= build/schem
+NAME       ?=
+SCHEMATIC_NAME ?=
+CORE       ?=
+
 datasheet:
-	@echo "make datasheet: not built yet; the datasheet is pending (signoff/pending: datasheet)"; exit 1
+	@[ -n "$(NAME)" ] || { echo 'error: make datasheet needs NAME, the run'"'"'s name and date, e.g. NAME="R3, 2026-12-23"'; exit 2; }
+	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) tools/datasheet.py --run $(RUN) --schematic $(SCHEMATIC) --name "$(NAME)" \
+	  $(if $(SCHEMATIC_NAME),--schematic-name "$(SCHEMATIC_NAME)") $(if $(CORE),--core $(CORE))
 
 clean:
 	rm -rf build
