@@ -285,7 +285,7 @@ PINS = {
     "kp_top": [
         ("inp, inn", "in", "RF input, differential 100 ohm (50 ohm a side), AC-coupled on chip by C01: no DC"),
         ("outp, outn", "out", "RF output, source followers through on-chip MIM DC blocks, into 50 ohm a side"),
-        ("b0, b1, b2", "in", "loss code = 4 b2 + 2 b1 + b0, each driven 0 or vdd; tail current a cell 100 uA + code x 15 uA"),
+        ("b0, b1, b2", "in", "loss code = 4 b2 + 2 b1 + b0, each driven 0 or vdd; tail current a cell I_0 + code x I_u, 120 uA + code x 27.5 uA (kp_gm, kp_dac)"),
         ("iref", "in", "bias reference: sinks 50 uA from a source tied to vdd"),
         ("vdd", "supply", "1.08 to 1.32 V"),
         ("vss", "ground", "0 V"),
