@@ -16,7 +16,7 @@ all: test
 
 # Python packages the benches' scripts and the tests import.
 deps:
-	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@$(PYTHON) -c "import numpy, pytest, matplotlib, skrf" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "error: ngspice not found (the chip machine has it on PATH)"; exit 1; }
 	@command -v signoff >/dev/null || { echo "error: signoff not found: the project's sign-off tool is needed"; exit 1; }
 
@@ -66,8 +66,18 @@ layout-png: layout
 	tmp=$$(mktemp -d) && KLAYOUT_PATH=$(KLAYOUT_PATH_KIT) TMPDIR=$$tmp $(PYTHON_EXE) layout/kp_core_png.py build/layout/kp_core.gds docs/kp_core_layout.png; \
 	  rc=$$?; rm -rf "$$tmp"; exit $$rc
 
-model:
-	@echo "make model: not built yet; the model is pending (signoff/pending: model, kunpass:spec:model_fit, kunpass:spec:sfdr)"; exit 1
+# The model against the transistors at one corner: the model bench through signoff sim
+# (block simulations of the extracted core's cells and of the buffer, the whole filter's AC),
+# then its table per code and where its Touchstone files are.
+MODEL_RUNS := build/signoff/kunpass.sim.model/spec/model
+
+model: check-args deps extract
+	signoff sim $(CONFIG) model --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
+	@log=$$(ls -t $(MODEL_RUNS)/*/command.log | head -1); \
+	  grep -q '^sfdr_db = ' $$log || { echo "make model: the model bench gave no figures; see $$log"; exit 1; }; \
+	  sed -n '/^code /,/^ *7 /p' $$log; \
+	  grep -E '^(model|trans)_(nf|iip3)|^(s21_error_db|sfdr_db|model_zcode) |^model: (two-tone|noise shares)' $$log; \
+	  grep '^model: Touchstone' $$log
 
 # The datasheet (docs/datasheet.md) and its plots (docs/plots/) from a finished sign-off run
 # and a schematic run of the same tree; NAME is the run's name and date, as the datasheet

@@ -38,3 +38,19 @@ def test_bad_argument_stops_before_simulation(args, says):
 def test_good_point_passes_the_check():
     done = make("check-args", "CORNER=ss", "TEMP=-40", "VDD=1.08")
     assert done.returncode == 0, done.stdout + done.stderr
+
+
+MODEL_RUNS = os.path.join(ROOT, "build", "signoff", "kunpass.sim.model")
+
+
+@pytest.mark.parametrize("args, says", [
+    (["CORNER=xx"], "unknown corner 'xx'"),
+    (["CORNER=tt", "VDD=1.5"], "VDD=1.5 is outside the specification's 1.08 to 1.32 V"),
+])
+def test_bad_argument_stops_make_model(args, says):
+    before = os.path.getmtime(MODEL_RUNS) if os.path.exists(MODEL_RUNS) else None
+    done = make("model", *args)
+    assert done.returncode != 0
+    assert says in done.stdout + done.stderr
+    after = os.path.getmtime(MODEL_RUNS) if os.path.exists(MODEL_RUNS) else None
+    assert after == before, "a simulation ran"

@@ -128,3 +128,23 @@ Each failure met while building kunpass: symptom, cause, fix. Newest last.
 - Symptom: in the first CI run, kp_core.toml's fault c12_plate_small failed its build ("FileNotFoundError: /tmp/rfnmos_code_pre.py" from sg13g2_pycell_lib), which signoff counts as no catch.
 - Cause: the kit's PCell library writes each preprocessed module to a fixed name in the temporary folder and deletes it after import; signoff runs the two faults' builds (`make layout`) at once, and one deleted the other's file.
 - Fix: `make layout` and `make layout-png` give each run a temporary folder of its own (TMPDIR from mktemp -d).
+
+## Model: the cubic term from a DC sweep read IIP3 3 dB low
+- Symptom: the model's IIP3 at the two-tone transient's tones (5.7 and 5.8 GHz, 0 dB code, tt) read -4.91 dBm against the transistors' -1.81 dBm.
+- Cause: g3 was fitted to the cells' differential DC I-V (27.7 mA/V^3 a side at code 4); driven at f0 the cell compresses less than half as much (12.1 mA/V^3): its tail node and gates do not follow the drain voltage at f0 and 2 f0 as they do at DC.
+- Fix: g3 and the P1dB describing function from the cells driven at f0 with growing amplitude (model/decks/g3rf.sp); the model then reads -2.39 dBm against -1.81 dBm. The DC sweep stays as a check of the cells' low-frequency conductance against the AC read.
+
+## Model: the noise spectra were not written
+- Symptom: the buffer deck stopped at "no such vector inoise_spectrum" after `noise ... lin 41 4g 8g`.
+- Cause: ngspice leaves the integrated-noise plot current after a swept .noise; the spectra are in the plot before it.
+- Fix: `setplot previous` after each `noise` before `wrdata`.
+
+## Model: P1dB's iteration diverged
+- Symptom: "describing function did not converge at -8.5 dBm", with overflow, at code 2.
+- Cause: the cells' nonlinearity was a fifth-order polynomial fitted over |vd| <= 0.1 V, and a damped fixed-point iteration; near P1dB r1 swings about 0.3 V a side, where the polynomial runs away.
+- Fix: the describing function taken from the amplitude sweep itself (interpolated in A^2, up to 1.0 V differential), Newton's method from the last power's solution; a swing beyond the sweep stops the search and prints P1dB as a lower bound.
+
+## Model fault: slips in the blocks the model simulates left SFDR above the limit
+- Symptom: a first planted slip, kp_buf's followers at L = 1.3 um in place of 0.13 um, moved the model's SFDR from 66.7 to 55.8 dB at tt (gain -16 dB, NF 23.4 dB): the row still met 52 dB. R_T drawn in rsil (about 31 ohm) gave 52.6 dB by the model on the buffer deck's data.
+- Cause: SFDR is taken at the 0 dB code, where the compensation the cells must give is fixed by the passive filter; a slip in a cell moves its gm per code, and the 0 dB code moves with it. Only a slip that breaks the coupling between resonator 1 (whose cells compress) and the output (whose R_T and buffer make the noise) takes 14 dB off it, and the drawn C12 cannot be made small enough for that (below about 5 um a side the r1 wire no longer fits on its top plate).
+- Fix: the fault is resonator 2's ladder with its section inductance a decade small (tests/faults/r2_ladder_ls_decade.patch): the model reads it from the ladder's elements, and its SFDR reads 47.5 dB.

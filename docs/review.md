@@ -56,7 +56,7 @@ against the ladder's least conductance over the band (r1 1.197 mS near 8.2 GHz).
 | L4 | the sp bench could judge passivity by print precision | tests/test_sp_post.py on tests/cases/sp_passive.sp | closed: 15-digit data, 10 MHz steps over the whole sweep, peaks from 1 - \|S\|^2 computed from the port impedance (exactly, not by subtraction), s11/s22 peaks in `as_printed`; the test finds two narrow traps (33 and 54 MHz wide) within half a step and 0.7 dB of their analytic peaks |
 | L5 | the kick bench could pass an unstable circuit | kick bench; `[[fault]]` overcompensated_cell_s11 and overcompensated_cell_kick | closed: seed on both resonators (r1 ~150 mV, r2 ~40 mV peak-to-peak at tt), trapezoidal, 1 ps step, decay ratio printed; the planted over-compensated cell fails both rows (R1, faults). Over-compensation shows in \|S11\| from 0.1 mA of extra tail (x1.5) at tt, but the terminated filter oscillates only from 2 to 3 mA extra: the port (through C01) and R_T load the resonators by about 3.7 mS at least. So the fault carries 3 mA extra; s11_peak is the sensitive passivity row, kick the one for oscillation |
 | O1 | the tail budget oscillates at tt | sp and kick at tt, codes 0 to 7 | closed: s11_peak -4.0e-7 dB, kick 1.1e-4 mV at tt (R1) |
-| O2 | the model as planned misses model_fit | model bench; blk_buf C_in and G_in at f0 | open: the model is not built (pending: model). C_in 115 fF and G_in 0.61 mS a side at 5.8 GHz (tt, Bx) are printed for it; C_in is larger than the plan's 46 fF, and r2's ladder is sized with it |
+| O2 | the model as planned misses model_fit | model bench (`signoff sim signoff/kunpass.toml model`) at tt, ss, ff | closed: the buffer with R_T is a two-port in the model, its Y parameters from a block deck on the extracted core's bias (C_in 157 fF, G_in 3.14 mS a side at 5.8 GHz with R_T, tt); s21_error_db 0.0008 tt, 0.0009 ss, 0.0005 ff over the 0 dB code and the codes below it (M1) |
 | O3 | "Zr 25 to 50 ohm" breaks the gain budget | sp at tt and ff, gain per code and gain_top | closed on the schematic: gain_top 0.42 dB tt, -0.75 dB ff (R1). R_T is 1040 ohm differential, set by b = 20 mS. The section impedance is 42.3 ohm (r1) and 41.8 ohm (r2), under the plan's 45 ohm: with the ladder's own Q 10 and b held at 20 mS (O4), a quarter-wave ladder with these end loads comes out near 42 ohm. The guard's reason, R_T and the step-up, is held by b |
 | O4 | the resonator described by its section impedance widens the band | blk_res; sp at tt | closed: b 19.99 and 20.08 mS in place (Bx); bandwidth 0.80 to 0.85 GHz at tt, rej_7g0 12.04 dB (R1) |
 | case 1 | the ladder's loss split decides \|S11\| | blk_res at every corner | fixed: series R carries 80 % of each ladder's loss at 5.8 GHz; the top code is set from r1's least bare-ladder conductance over the band (1.197 mS near 8.2 GHz), not from G_r at 5.8 GHz: the first cut's tail (0.255 mA at code 7) gave +0.013 dB of \|S11\| at ss, the tail is now 0.205 mA. Rows r1_passive and r2_passive |
