@@ -595,7 +595,9 @@ def figure_table(config, run, schem, report, pending):
                 if corner not in corners:
                     raise Missing(f"row {row['name']} names corner {corner}, which the configuration lacks")
                 ext, netlist = run.nominal(row, corner)
-                sch, _ = schem.nominal(row, corner)
+                # the model bench builds the model from the extracted core: no schematic run of it
+                on_model = row["figure"].split(".")[0] == "model"
+                sch_text = "none (model)" if on_model else fmt(schem.nominal(row, corner)[0])
                 ext_text = fmt(ext) + (" †" if netlist == "schematic" else "")
                 spread = run.samples(row, corner)
                 if row.get("samples"):
@@ -606,7 +608,7 @@ def figure_table(config, run, schem, report, pending):
                 else:
                     least = most = "no samples"
                 out.append(f"| {row['name'] if first else ''} | {limit_words(row) if first else ''} | {corner} "
-                           f"| {fmt(sch)} | {ext_text} | {least} | {most} | {status if first else ''} |")
+                           f"| {sch_text} | {ext_text} | {least} | {most} | {status if first else ''} |")
                 first = False
             if row.get("about"):
                 notes.append(f"- **{row['name']}**: {row['about']}")

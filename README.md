@@ -10,8 +10,10 @@ This tree holds the filter with its core drawn: every block as a hand-written SP
 subcircuit, the core (both gm cells, the DAC, the mirror and the J-inverter capacitors) as one
 klayout.db script on the kit's PCells, a bench for every row, and the sign-off configurations.
 Every "(extracted)" row runs on the core's extraction, in 30 fixed-seed mismatch samples where
-the specification asks. The Python model, SFDR and the datasheet are the next issue's
-(`signoff/pending`).
+the specification asks. The model (`model/`, numpy and scikit-rf) gives SFDR and is compared
+with the transistors at every corner; [`docs/datasheet.md`](docs/datasheet.md) is the
+datasheet, generated from run R7. The specification
+has no logic (the loss bits are pins driven 0 or vdd), so there is no logic bench or flow.
 
 ## Block diagram
 
@@ -71,11 +73,16 @@ the 30 extracted samples follows in brackets.
 | kick | <= 1 mV | 1.1e-4 / 8.7e-5 | 1.7e-4 / 1.6e-4 | 4.9e-5 / 6.7e-5 | met |
 | p1db | >= -24 dBm | -9.96 / -10.35 | -9.99 / -10.31 | -10.44 / -11.19 | met |
 | power | <= 20 mW | 8.50 / 8.50 | - | - | met (tt only, as the row says) |
-| sfdr | >= 52 dB | - | - | - | pending: the model is not built |
-| model_fit | <= 0.5 dB | - | - | - | pending: the model is not built |
+| sfdr | >= 52 dB | - / 66.71 | - / (67.39) | - / (65.48) | met at tt (R7; the row is judged at tt, ss and ff printed) |
+| model_fit | <= 0.5 dB | - / 0.0008 | - / 0.0009 | - / 0.0005 | met (R7) |
 | nf (stretch) | <= 12 dB | 11.56 / 11.35 | 10.40 / 10.23 | 12.58 / 12.18 | missed at ff (stretch: printed, gates nothing) |
 | f0_low (stretch) | >= 5.7 GHz | 5.817 / 5.770 | 5.746 / 5.703 | 5.891 / 5.841 | met |
 | f0_high (stretch) | <= 5.9 GHz | 5.886 / 5.830 | 5.820 / 5.767 | 5.953 / 5.894 | met on the extraction |
+
+sfdr and model_fit come from the model bench (`model/bench.py`), which builds the model from
+block simulations of the extracted core at each corner; there is no schematic column for
+them. They were judged in R7, the last CI run (`.ci/run` on a fresh clone, below), whose other
+rows read the same as R3's.
 
 The thinnest binding margins on the extraction: rej_7g0 at ff (0.99 dB), bw_low at ff
 (0.051 GHz), f0_shift at ss (14 MHz), gain_top at ff (0.89 dB).
@@ -92,6 +99,22 @@ judges the drawn core alone (R5): drc zero, lvs match, each tail's current at co
 0.22 to 3.2 % of the design's I_0 + 7 I_u, the DAC monotonic, and the stray r1-r2 coupling
 0.73 fF same side and 0.005 fF cross (each <= 2 fF). `docs/review.md` names, for each
 design-review finding, the run that closes it and its figure.
+
+## Model
+
+`model/kunpass.py` (numpy and scikit-rf) is the filter as its odd-mode half circuit, one
+function an equation: the ladders from their netlist elements, C01 and C12 from the extracted
+core's MIM instances and wiring, each gm cell as -G(f, code) + jwC(f, code) with its cubic
+term g3 and its drain-current noise, and R_T with the buffer as a two-port with its noise
+(design review O2), all from block simulations at the corner (`model/decks/`). It gives Sdd21,
+Sdd11 and Sdd22 per code (Touchstone files), P1dB, IIP3, NF and the two-tone SFDR in 1 MHz,
+2/3 (IIP3 - (-174 dBm + NF + 60 dB)). Against the transistors (R7, tt): |Sdd21| at f0 within
+0.001 dB at every code; NF at the 0 dB code 11.53 dB against 11.35 dB from the noise bench's
+method; IIP3 at a two-tone transient's tones -2.39 dBm against the transistors' -1.81 dBm;
+SFDR 66.7 dB at the 0 dB code. The model's P1dB at the 0 dB code (-9.06 dBm at tt) leaves out
+the buffer's compression and reads 1.3 dB above the p1db bench's -10.35 dBm. A planted slip
+in resonator 2's ladder (its section inductance a decade small) takes the model's SFDR to
+47.5 dB (fault r2_ladder_ls_decade).
 
 ## Use
 
@@ -116,7 +139,11 @@ array's parallel fingers merged, since one PSP instance a finger made an sp run 
 slower; on sp at tt it reads Magic's own netlist within 1e-6 dB, run M1 of docs/review.md).
 `make layout-png` redraws `docs/kp_core_layout.png`. `python3 tools/recentre.py` re-centres
 the two ladders on the extracted core at tt (their electrical length at a fixed section
-impedance, then Q 10 again). `make model` and `make datasheet` are not built yet and say so.
+impedance, then Q 10 again). `make model CORNER=tt` runs the model bench through `signoff sim` and prints, per code, the
+model's |Sdd21| at f0 against the whole filter in transistors, its P1dB, IIP3, NF and SFDR, and
+where its Touchstone files are. `make datasheet NAME="R7, 2026-12-23" RUN=... SCHEMATIC=...`
+writes `docs/datasheet.md` and `docs/plots/` from a finished sign-off run and a schematic run
+of the same tree (it stops, writing nothing, if a figure it needs is missing).
 
 ## Sign-off
 
@@ -127,13 +154,21 @@ failed stands in `signoff/pending`, with its reason. Two configurations:
   it includes `signoff/kunpass.limits.toml`, an equal copy of the specification's locked
   limits. Faults: the DAC unit ten times over in both schematic and layout script (must fail
   s11_peak and kick), an r1-r2 metal overlap that lvs can't see (must fail rej_7g0: a listed
-  miss, see `signoff/pending`; and bw_high, which it fails).
+  miss, see `signoff/pending`; and bw_high, which it fails), resonator 2's ladder with its
+  inductance a decade small (must fail sfdr, by the model).
 - `signoff/kp_core.toml` (kind analog): drc, lvs and pex of the drawn core, its rows on the
   extraction (each tail's current, the DAC's monotonicity, the stray r1-r2 coupling) and two
   layout faults (a C12 plate drawn 5 % small, caught by lvs; the r1-r2 overlap, caught by the
   stray row).
 
-CI_TIME_PLACEHOLDER
+`make test` took 63 min 43 s on 8 cores (run R7 of docs/review.md: `bash .ci/run`, which
+calls `make test`, in a fresh clone with an empty HOME, 2026-12-23, while another CI run and
+other simulations shared the machine for its first part); it ended kp_core SIGNOFF PASS and
+kunpass SIGNOFF OPEN, exit 0: every row met, four of the five faults caught and the fifth the
+listed miss in `signoff/pending`. The run of the issue before the model (R6) took 52 min 44 s.
+The long pole is the kick fault (the DAC unit ten times over): its three corners ran one after
+another, about 15 min each; the spec rows took 16 min. On 2 cores expect about three times as
+long, which was not run. CI allows 120 minutes.
 
 ## Layout of the tree
 
@@ -142,12 +177,16 @@ CI_TIME_PLACEHOLDER
 - `layout/`: `kp_core.py` (the top level: floorplan, capacitors, wires, ports) with the sink
   array (`kp_sinks.py`), the pair cell (`kp_pair.py`) and the bias block (`kp_bias.py`), each
   a klayout.db script placing the kit's PCells; `kp_core_png.py` draws the PNG.
+- `model/`: `kunpass.py`, the model as its equations; `bench.py`, the model bench (a command
+  bench); `decks/`, its plain ngspice decks.
 - `tools/`: `sim.py` (the `make sim` printer), `core_netlist.py` (the simulated extraction),
-  `recentre.py` (the ladders' re-centring).
+  `recentre.py` (the ladders' re-centring), `datasheet.py` (`make datasheet`).
 - `signoff/`: the two configurations, the locked limits copy, `pending`.
 - `tests/`: `test_sp_post.py` (the sp post script on a passive network, design review L4),
-  `test_make_args.py` (bad arguments stop make), `test_core_netlist.py`, `test_stray.py`;
+  `test_make_args.py` (bad arguments stop make), `test_core_netlist.py`, `test_stray.py`,
+  `test_model.py`, `test_datasheet.py`;
   `cases/` (test inputs the project writes), `faults/` (planted bugs for `[[fault]]`).
 - `docs/review.md`: the design review's findings and the runs that close them;
   `docs/failures.md`: each design failure met, with its cause and fix;
-  `docs/kp_core_layout.png`: the drawn core (made by `make layout-png`).
+  `docs/kp_core_layout.png`: the drawn core (made by `make layout-png`); `docs/datasheet.md`
+  and `docs/plots/`: the datasheet (made by `make datasheet`).

@@ -33,6 +33,15 @@ plan (cases 1 to 3), each with the test or run that shows it and its status. Run
   --samples 0`, each on both netlists.
 - **C1**: an ideal capacitor added from r1p to r2p and r1n to r2n (0, 12, 30, 60, 100 fF)
   on the extracted core, `signoff sim ... sp --corner ff --samples 0`, 2026-12-23.
+- **R6**: `bash .ci/run` (which calls `make test`: the tests, then `signoff run` on
+  signoff/kp_core.toml and signoff/kunpass.toml) in a fresh clone with an empty HOME,
+  2026-12-23, on the tree of this issue before the model: 52 min 44 s on 8 cores shared with
+  other jobs; kp_core SIGNOFF PASS; kunpass SIGNOFF OPEN (sfdr and model_fit pending then, the
+  overlap's rej_7g0 entry a listed miss), exit 0; every figure as R3's; faults: s11_peak
+  51.7 dB with the DAC unit ten times over (ff, sample 9), bw_high 1.018 GHz with the overlap
+  (ss, sample 11), rej_7g0 10.75 dB with it (not caught).
+- **R7**: the same command on the tree with the model, 2026-12-23 (the README gives its time
+  and verdict): every figure of R3 again, and sfdr and model_fit from the model bench.
 - **F1**: the DAC unit ten times over (tests/faults/dac_unit_tenfold.patch) on the schematic,
   `signoff sim ... kick --corner tt --schematic`, 2026-12-23.
 
@@ -56,7 +65,7 @@ against the ladder's least conductance over the band (r1 1.197 mS near 8.2 GHz).
 | L4 | the sp bench could judge passivity by print precision | tests/test_sp_post.py on tests/cases/sp_passive.sp | closed: 15-digit data, 10 MHz steps over the whole sweep, peaks from 1 - \|S\|^2 computed from the port impedance (exactly, not by subtraction), s11/s22 peaks in `as_printed`; the test finds two narrow traps (33 and 54 MHz wide) within half a step and 0.7 dB of their analytic peaks |
 | L5 | the kick bench could pass an unstable circuit | kick bench; `[[fault]]` overcompensated_cell_s11 and overcompensated_cell_kick | closed: seed on both resonators (r1 ~150 mV, r2 ~40 mV peak-to-peak at tt), trapezoidal, 1 ps step, decay ratio printed; the planted over-compensated cell fails both rows (R1, faults). Over-compensation shows in \|S11\| from 0.1 mA of extra tail (x1.5) at tt, but the terminated filter oscillates only from 2 to 3 mA extra: the port (through C01) and R_T load the resonators by about 3.7 mS at least. So the fault carries 3 mA extra; s11_peak is the sensitive passivity row, kick the one for oscillation |
 | O1 | the tail budget oscillates at tt | sp and kick at tt, codes 0 to 7 | closed: s11_peak -4.0e-7 dB, kick 1.1e-4 mV at tt (R1) |
-| O2 | the model as planned misses model_fit | model bench (`signoff sim signoff/kunpass.toml model`) at tt, ss, ff | closed: the buffer with R_T is a two-port in the model, its Y parameters from a block deck on the extracted core's bias (C_in 157 fF, G_in 3.14 mS a side at 5.8 GHz with R_T, tt); s21_error_db 0.0008 tt, 0.0009 ss, 0.0005 ff over the 0 dB code and the codes below it (M1) |
+| O2 | the model as planned misses model_fit | model bench (`signoff sim signoff/kunpass.toml model`) at tt, ss, ff | closed: the buffer with R_T is a two-port in the model, its Y parameters from a block deck on the extracted core's bias (C_in 157 fF, G_in 3.14 mS a side at 5.8 GHz with R_T, tt); s21_error_db 0.0008 tt, 0.0009 ss, 0.0005 ff over the 0 dB code and the codes below it (R7) |
 | O3 | "Zr 25 to 50 ohm" breaks the gain budget | sp at tt and ff, gain per code and gain_top | closed on the schematic: gain_top 0.42 dB tt, -0.75 dB ff (R1). R_T is 1040 ohm differential, set by b = 20 mS. The section impedance is 42.3 ohm (r1) and 41.8 ohm (r2), under the plan's 45 ohm: with the ladder's own Q 10 and b held at 20 mS (O4), a quarter-wave ladder with these end loads comes out near 42 ohm. The guard's reason, R_T and the step-up, is held by b |
 | O4 | the resonator described by its section impedance widens the band | blk_res; sp at tt | closed: b 19.99 and 20.08 mS in place (Bx); bandwidth 0.80 to 0.85 GHz at tt, rej_7g0 12.04 dB (R1) |
 | case 1 | the ladder's loss split decides \|S11\| | blk_res at every corner | fixed: series R carries 80 % of each ladder's loss at 5.8 GHz; the top code is set from r1's least bare-ladder conductance over the band (1.197 mS near 8.2 GHz), not from G_r at 5.8 GHz: the first cut's tail (0.255 mA at code 7) gave +0.013 dB of \|S11\| at ss, the tail is now 0.205 mA. Rows r1_passive and r2_passive |
@@ -68,7 +77,7 @@ against the ladder's least conductance over the band (r1 1.197 mS near 8.2 GHz).
 | tag | finding | shown by | status |
 |---|---|---|---|
 | D1 | the extracted rows could keep simulating the schematic | R3; M1 | closed: kp_core is a `[[cell]]` with `layout`, `parasitics = "c"` and `extracted = "build/extracted/kp_core_sim.spice"` (`make extract`: Magic's extraction with the sink fingers merged, tools/core_netlist.py; signoff matches it against the schematic). kp_buf (schematic by the architecture) and the ladders (never drawn) are the decks' fixture, not cells, so every row's line in R3 reads "met" on the extraction. Figures moved: with the ladders centred for the schematic core, f0 over the codes at tt went from 5.770-5.830 GHz (schematic, pair then one ng=4 instance a device) to 5.680-5.738 GHz on the extraction (about 18 fF of wiring on each r1 node, and the pair's fingers), before the ladders were re-centred (D4); the merged netlist reads Magic's own within 1e-6 dB of gain and 1e-7 GHz of f0 and bandwidth on sp at tt, and the same r1 own net conductance at ss (0.18029 mS, M1) |
-| D2 | the planted over-compensation would miss the extracted core | R3; F1 | closed: the ideal 3 mA sink in kp_core.spice is gone; tests/faults/dac_unit_tenfold.patch sizes the DAC unit ten times over (110 fingers) in both spice/kp_dac.spice and layout/kp_sinks.py, rebuilt by `make extract`, so the core still matches its schematic and the rows run on its extraction. Entries dac_unit_tenfold_s11 and dac_unit_tenfold_kick (R3). On the schematic the same slip leaves 195 mV of ringing in the kick bench at tt (F1) |
+| D2 | the planted over-compensation would miss the extracted core | R3; F1 | closed: the ideal 3 mA sink in kp_core.spice is gone; tests/faults/dac_unit_tenfold.patch sizes the DAC unit ten times over (110 fingers) in both spice/kp_dac.spice and layout/kp_sinks.py, rebuilt by `make extract`, so the core still matches its schematic and the rows run on its extraction. Entries dac_unit_tenfold_s11 (caught: s11_peak 51.7 dB at ff) and dac_unit_tenfold_kick (caught), R6 and R7. On the schematic the same slip leaves 195 mV of ringing in the kick bench at tt (F1) |
 | D3 | the layout's own faults need the configuration that has lvs | R5; R3 | closed: signoff/kp_core.toml (kind analog: drc, lvs, pex) catches c12_plate_small (C12n drawn 5.86 um for 6.01 um) by lvs, and r1_r2_overlap (a Metal4 plate under each C01 bottom plate strapped to C12's bottom plate: 11.6 fF same side, lvs clean) by its stray row. In kunpass.toml the same overlap was expected to fail rej_7g0; it moves rej_7g0 at ff by 0.24 dB only (10.99 to 10.75 dB, worst sample, R3), since this design's 7.0 GHz rejection moves about 0.03 dB a fF of same-side coupling, not 0.2 (C1: 11.08, 10.74, 10.05, 8.73 dB at 0, 12, 30, 60 fF), while the band widens by about 0.01 GHz a fF (bw_max at ff 0.83 to 0.93 GHz at 12 fF). That entry stays as a listed miss (signoff/pending); r1_r2_overlap_bw (fails bw_high) catches it |
 | D4 | re-centring the ladders can move k by more than the margins | A1 | closed: tools/recentre.py scales each ladder's ls and cs together (section impedance kept: 42.3 and 41.8 ohm) and then ql, qc to Q 10. On the extraction, 30 samples: r1's own net conductance at code 7, ss, worst 0.158 mS before, 0.142 mS after; gain_top at ff, worst -0.236 dB before, -0.115 dB after (A1). r1: ls 462.10 -> 452.26 pH, cs 257.88 -> 252.39 fF |
 | D5 | the extracted pair is not the simulated pair | R3; M1 | closed: the pair is the kit's plain MOS (no rfmode), and kp_gm writes it finger by finger as the extraction gives it back; the merged netlist keeps the pair's fingers as Magic extracts them (one ng=4 instance read r1's own net conductance at ss 0.046 mS high, M1; docs/failures.md). r1_passive at ss on the extraction, 30 samples: worst 0.142 mS (sample 21), range 0.142 to 0.207 (R3) |
