@@ -47,24 +47,25 @@ test: deps extract
 KLAYOUT_PATH_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE       ?= python3
 
-# The kit's PCell library writes its preprocessed modules to a fixed name in the temporary
-# folder and removes them; two scripts at once (signoff's faults run in parallel) collide
-# there, so each run gets a folder of its own.
-layout:
-	@mkdir -p build/layout
-	tmp=$$(mktemp -d) && KLAYOUT_PATH=$(KLAYOUT_PATH_KIT) TMPDIR=$$tmp $(PYTHON_EXE) layout/kp_core.py build/layout/kp_core.gds; \
+# A klayout.db script with the kit's PCells. The kit's PCell library writes its preprocessed
+# modules to a fixed name in the temporary folder and removes them; two scripts at once
+# (signoff's faults run in parallel) collide there, so each run gets a folder of its own.
+klayout = tmp=$$(mktemp -d) && KLAYOUT_PATH=$(KLAYOUT_PATH_KIT) TMPDIR=$$tmp $(PYTHON_EXE) $(1); \
 	  rc=$$?; rm -rf "$$tmp"; exit $$rc
 
-# The core's extraction that the filter's benches simulate: Magic's wiring capacitors on the
-# schematic's devices (tools/core_netlist.py says why).
+layout:
+	@mkdir -p build/layout
+	$(call klayout,layout/kp_core.py build/layout/kp_core.gds)
+
+# The core's extraction that the filter's benches simulate: Magic's netlist with the sink
+# array's parallel fingers merged (tools/core_netlist.py says why).
 extract: layout
 	signoff extract signoff/kp_core.toml kp_core
 	$(PYTHON) tools/core_netlist.py build/extracted/kp_core.spice build/extracted/kp_core_sim.spice
 
 # The drawn core's picture for the docs (committed: docs/kp_core_layout.png).
 layout-png: layout
-	tmp=$$(mktemp -d) && KLAYOUT_PATH=$(KLAYOUT_PATH_KIT) TMPDIR=$$tmp $(PYTHON_EXE) layout/kp_core_png.py build/layout/kp_core.gds docs/kp_core_layout.png; \
-	  rc=$$?; rm -rf "$$tmp"; exit $$rc
+	$(call klayout,layout/kp_core_png.py build/layout/kp_core.gds docs/kp_core_layout.png)
 
 # The model against the transistors at one corner: the model bench through signoff sim
 # (block simulations of the extracted core's cells and of the buffer, the whole filter's AC),
