@@ -83,19 +83,30 @@ model: check-args deps extract
 # The datasheet (docs/datasheet.md) and its plots (docs/plots/) from a finished sign-off run
 # and a schematic run of the same tree; NAME is the run's name and date, as the datasheet
 # cites it. It stops, writing nothing, if a file or figure it needs is missing.
-#   make datasheet NAME="R3, 2026-12-23" [RUN=build/signoff/kunpass] [SCHEMATIC=build/schem]
+#   make datasheet [NAME="R7, 2026-12-23"] [RUN=build/signoff/kunpass] [SCHEMATIC=build/schem]
 #                  [SCHEMATIC_NAME="..."] [CORE=build/signoff/kp_core]   (kp_core's own run, quoted under Layout)
-# The schematic run: signoff sim signoff/kunpass.toml sp kick p1db power noise code_step \
-#   blk_res blk_gm blk_dac blk_mirror blk_buf --schematic --out build/schem
+# Where RUN holds no finished run it runs the spec rows first (signoff run --only spec, about
+# 20 min on 8 cores), and where SCHEMATIC holds none the schematic run (about 20 min):
+#   signoff sim signoff/kunpass.toml sp kick p1db power noise code_step \
+#     blk_res blk_gm blk_dac blk_mirror blk_buf --schematic --out build/schem
+# The schematic run exits non-zero when a row misses on the schematic (the ladders are centred
+# for the extracted core); its table is then still whole, and the generator checks it.
 RUN        ?= build/signoff/kunpass
 SCHEMATIC  ?= build/schem
-NAME       ?=
+NAME       ?= spec rows run by make datasheet, $(shell date -u +%Y-%m-%d)
 SCHEMATIC_NAME ?=
 CORE       ?=
+SIGNOFF    ?= signoff
 
-datasheet:
-	@[ -n "$(NAME)" ] || { echo 'error: make datasheet needs NAME, the run'"'"'s name and date, e.g. NAME="R3, 2026-12-23"'; exit 2; }
-	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+datasheet: deps extract
+	@if [ ! -f $(RUN)/report.json ]; then \
+	  echo "make datasheet: no finished sign-off run in $(RUN): running the spec rows (about 20 min on 8 cores)"; \
+	  $(SIGNOFF) run $(CONFIG) --only spec -j $(JOBS) --out $(RUN) || exit 1; fi
+	@if [ ! -f $(SCHEMATIC)/spec/values.csv ]; then \
+	  echo "make datasheet: no schematic run in $(SCHEMATIC): running it (about 20 min on 8 cores)"; \
+	  $(SIGNOFF) sim $(CONFIG) sp kick p1db power noise code_step blk_res blk_gm blk_dac blk_mirror blk_buf \
+	    --schematic -j $(JOBS) --out $(SCHEMATIC); \
+	  [ -f $(SCHEMATIC)/spec/values.csv ] || { echo "make datasheet: the schematic run wrote no table"; exit 1; }; fi
 	$(PYTHON) tools/datasheet.py --run $(RUN) --schematic $(SCHEMATIC) --name "$(NAME)" \
 	  $(if $(SCHEMATIC_NAME),--schematic-name "$(SCHEMATIC_NAME)") $(if $(CORE),--core $(CORE))
 

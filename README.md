@@ -141,9 +141,13 @@ slower; on sp at tt it reads Magic's own netlist within 1e-6 dB, run M1 of docs/
 the two ladders on the extracted core at tt (their electrical length at a fixed section
 impedance, then Q 10 again). `make model CORNER=tt` runs the model bench through `signoff sim` and prints, per code, the
 model's |Sdd21| at f0 against the whole filter in transistors, its P1dB, IIP3, NF and SFDR, and
-where its Touchstone files are. `make datasheet NAME="R7, 2026-12-23" RUN=... SCHEMATIC=...`
-writes `docs/datasheet.md` and `docs/plots/` from a finished sign-off run and a schematic run
-of the same tree (it stops, writing nothing, if a figure it needs is missing).
+where its Touchstone files are. `make datasheet` writes `docs/datasheet.md` and
+`docs/plots/` from a finished sign-off run and a schematic run of the same tree (`RUN=`,
+`SCHEMATIC=`, and the run's name as the datasheet cites it, `NAME=`); where they are missing
+it runs them first (the spec rows and the schematic run, about 40 min on 8 cores), and it
+stops, writing nothing, if a figure it needs is missing. The committed datasheet came from
+`make datasheet NAME="R7, 2026-12-23" RUN=<R7's build/signoff/kunpass> SCHEMATIC=<R4's
+out folder> SCHEMATIC_NAME="R4, 2026-12-23" CORE=<R7's build/signoff/kp_core>`.
 
 ## Sign-off
 
