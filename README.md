@@ -81,8 +81,8 @@ the 30 extracted samples follows in brackets.
 
 sfdr and model_fit come from the model bench (`model/bench.py`), which builds the model from
 block simulations of the extracted core at each corner; there is no schematic column for
-them. They were judged in R7, the last CI run (`.ci/run` on a fresh clone, below), whose other
-rows read the same as R3's.
+them. They were judged in R7, a CI run (`.ci/run` on a fresh clone, below), whose other rows
+read the same as R3's.
 
 The thinnest binding margins on the extraction: rej_7g0 at ff (0.99 dB), bw_low at ff
 (0.051 GHz), f0_shift at ss (14 MHz), gain_top at ff (0.89 dB).
@@ -169,7 +169,10 @@ failed stands in `signoff/pending`, with its reason. Two configurations:
 calls `make test`, in a fresh clone with an empty HOME, 2026-12-23, while another CI run and
 other simulations shared the machine for its first part); it ended kp_core SIGNOFF PASS and
 kunpass SIGNOFF OPEN, exit 0: every row met, four of the five faults caught and the fifth the
-listed miss in `signoff/pending`. The run of the issue before the model (R6) took 52 min 44 s.
+listed miss in `signoff/pending`. The run of the issue before the model (R6) took 52 min 44 s. The last run, R8, on the tree as
+committed here (after R7 only the datasheet, `make datasheet`'s own runs and the Makefile's
+klayout recipe changed), took 67 min 16 s with the machine to itself and ended the same:
+kp_core SIGNOFF PASS, kunpass SIGNOFF OPEN (the listed miss alone), exit 0.
 The long pole is the kick fault (the DAC unit ten times over): its three corners ran one after
 another, about 15 min each; the spec rows took 16 min. On 2 cores expect about three times as
 long, which was not run. CI allows 120 minutes.

@@ -42,6 +42,8 @@ plan (cases 1 to 3), each with the test or run that shows it and its status. Run
   (ss, sample 11), rej_7g0 10.75 dB with it (not caught).
 - **R7**: the same command on the tree with the model, 2026-12-23 (the README gives its time
   and verdict): every figure of R3 again, and sfdr and model_fit from the model bench.
+- **R8**: the same command on the final tree, 2026-12-23: 67 min 16 s, the same verdicts and
+  figures as R7.
 - **F1**: the DAC unit ten times over (tests/faults/dac_unit_tenfold.patch) on the schematic,
   `signoff sim ... kick --corner tt --schematic`, 2026-12-23.
 
