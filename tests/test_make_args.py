@@ -18,6 +18,16 @@ def make(*args):
     return subprocess.run(["make", "--no-print-directory", *args], cwd=ROOT, capture_output=True, text=True)
 
 
+def assert_stops_before_simulation(target, runs, args, says):
+    """`make TARGET ARGS` fails, says SAYS, and leaves the run folder RUNS as it was."""
+    before = os.path.getmtime(runs) if os.path.exists(runs) else None
+    done = make(target, *args)
+    assert done.returncode != 0
+    assert says in done.stdout + done.stderr
+    after = os.path.getmtime(runs) if os.path.exists(runs) else None
+    assert after == before, "a simulation ran"
+
+
 @pytest.mark.parametrize("args, says", [
     (["CORNER=xx"], "unknown corner 'xx'"),
     (["CORNER=ss", "TEMP=100"], "TEMP=100 is outside the specification's -40 to 85 C"),
@@ -27,12 +37,7 @@ def make(*args):
     (["CORNER=tt", "VDD=abc"], "VDD=abc is outside"),
 ])
 def test_bad_argument_stops_before_simulation(args, says):
-    before = os.path.getmtime(RUNS) if os.path.exists(RUNS) else None
-    done = make("sim", *args)
-    assert done.returncode != 0
-    assert says in done.stdout + done.stderr
-    after = os.path.getmtime(RUNS) if os.path.exists(RUNS) else None
-    assert after == before, "a simulation ran"
+    assert_stops_before_simulation("sim", RUNS, args, says)
 
 
 def test_good_point_passes_the_check():
@@ -48,9 +53,4 @@ MODEL_RUNS = os.path.join(ROOT, "build", "signoff", "kunpass.sim.model")
     (["CORNER=tt", "VDD=1.5"], "VDD=1.5 is outside the specification's 1.08 to 1.32 V"),
 ])
 def test_bad_argument_stops_make_model(args, says):
-    before = os.path.getmtime(MODEL_RUNS) if os.path.exists(MODEL_RUNS) else None
-    done = make("model", *args)
-    assert done.returncode != 0
-    assert says in done.stdout + done.stderr
-    after = os.path.getmtime(MODEL_RUNS) if os.path.exists(MODEL_RUNS) else None
-    assert after == before, "a simulation ran"
+    assert_stops_before_simulation("model", MODEL_RUNS, args, says)
