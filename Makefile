@@ -36,12 +36,27 @@ sim: check-args deps extract
 corners: deps extract
 	signoff run $(CONFIG) -j $(JOBS)
 
+# The drawn cells' own configurations run beside the filter's (design review E1): they are
+# short, so they take two jobs each and the filter's the rest; each one's output is printed
+# whole when all have ended, the filter's last, and any that failed fails the target.
+CELL_CONFIGS := signoff/kp_core.toml
+CELL_JOBS    := 2
+
 test: deps extract
 	$(PYTHON) -m pytest -q tests
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
-	signoff run signoff/kp_core.toml -j $(JOBS)
-	signoff run $(CONFIG) -j $(JOBS)
+	@mkdir -p build/test; pids=(); \
+	for c in $(CELL_CONFIGS) $(CONFIG); do \
+	  j=$(CELL_JOBS); [ $$c = $(CONFIG) ] && j=$(JOBS); \
+	  echo "signoff run $$c -j $$j (started $$(date -u +%H:%M:%S))"; \
+	  signoff run $$c -j $$j > build/test/$$(basename $$c .toml).log 2>&1 & pids+=($$!); \
+	done; \
+	rc=0; for p in $${pids[@]}; do wait $$p || rc=1; done; \
+	echo "make test: all configurations ended $$(date -u +%H:%M:%S)"; \
+	for c in $(CELL_CONFIGS) $(CONFIG); do \
+	  echo "==== signoff run $$c ===="; cat build/test/$$(basename $$c .toml).log; \
+	done; exit $$rc
 
 # The drawn core: one klayout.db script, IHP PCells placed one at a time.
 KLAYOUT_PATH_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -69,16 +84,10 @@ layout-png: layout
 
 # The model against the transistors at one corner: the model bench through signoff sim
 # (block simulations of the extracted core's cells and of the buffer, the whole filter's AC),
-# then its table per code and where its Touchstone files are.
-MODEL_RUNS := build/signoff/kunpass.sim.model/spec/model
-
+# each block simulation printed as it ends, then its table per code and where its Touchstone
+# files are (tools/model.py).
 model: check-args deps extract
-	signoff sim $(CONFIG) model --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
-	@log=$$(ls -t $(MODEL_RUNS)/*/command.log | head -1); \
-	  grep -q '^sfdr_db = ' $$log || { echo "make model: the model bench gave no figures; see $$log"; exit 1; }; \
-	  sed -n '/^code /,/^ *7 /p' $$log; \
-	  grep -E '^(model|trans)_(nf|iip3)|^(s21_error_db|sfdr_db|model_zcode) |^model: (two-tone|noise shares)' $$log; \
-	  grep '^model: Touchstone' $$log
+	@$(PYTHON) tools/model.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
 
 # The datasheet (docs/datasheet.md) and its plots (docs/plots/) from a finished sign-off run
 # and a schematic run of the same tree; NAME is the run's name and date, as the datasheet

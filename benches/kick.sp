@@ -1,7 +1,11 @@
 kunpass kick bench: supply-step kick and ringing, every loss code
 * Design review, L5: a differential seed of at least 20 mV (>= 10 x the 1 mV
-* limit) on both resonators, trapezoidal integration with a step of at most
-* 1 ps, and a supply step of +60 mV in 10 ps at 20 ns. Ports: 50 ohm a side at
+* limit) on both resonators, trapezoidal integration (no numerical damping),
+* and a supply step of +60 mV in 10 ps at 20 ns. The step is 4 ps, the largest
+* of 1, 2 and 4 ps whose residual and decay ratio agree with the 1 ps run
+* within 5 % at every code (design review E1; run K1 of docs/review.md,
+* tools/kick_step.py: within 0.04 % and 0.73 % at tt, ss and ff), about 43
+* points a period at f0. Ports: 50 ohm a side at
 * both ends. The seed is a differential pulse of 0.24 V for 20 ps at 1 ns in
 * the input ports' sources: it rings r1 (through C01) and r2 (through C12) at
 * once, with no DC current left in the ladders (an .ic offset on r1p/r1n on
@@ -41,7 +45,7 @@ while code < 8
   alterparam code = $&code
   reset
   save v(outp) v(outn) v(xdut.r1p) v(xdut.r1n) v(xdut.r2p) v(xdut.r2n)
-  tran 1p 120n 0 1p
+  tran 4p 120n 0 4p
   let vod = v(outp) - v(outn)
   let vr1 = v(xdut.r1p) - v(xdut.r1n)
   let vr2 = v(xdut.r2p) - v(xdut.r2n)

@@ -15,8 +15,11 @@ Sdd11 = (S11 - S12 - S21 + S22) / 2, Sdd21 = (S31 - S32 - S41 + S42) / 2, and Sc
 plus signs. Per code the script finds the -3 dB band of |Sdd21| around its maximum, its
 geometric centre f0, the gain there, the rejection at 4.6 and 7.0 GHz, and the reflection
 peaks of Sdd11 and Sdd22 over the whole sweep (design review, finding L4: from the port
-impedance, so that |S| near 1 is not judged by rounding). It prints "name = number" lines for
-sign-off, and nothing on stdout when anything is missing or unreadable (exit status 1).
+impedance, so that |S| near 1 is not judged by rounding) and above 1 GHz, with their frequency
+(finding E3: the AC-coupled ports put the whole sweep's peak at 10 MHz), and the largest mode
+conversion Sdc21 and Scd21 over 4.5 to 7.5 GHz (finding E4; a perfectly symmetric netlist
+prints the floor, -240 dB). It prints "name = number" lines for sign-off, and nothing on
+stdout when anything is missing or unreadable (exit status 1).
 
     python3 benches/sp_post.py [--dir DIR] [--table FILE]
 """
@@ -34,6 +37,9 @@ BAND_DB = 3.0  # "-3 dB band" as the limits file defines f0
 F_START, F_STOP = 10e6, 20e9  # the sweep the sp row asks for
 STEP_MAX, STEP_ABOVE = 10e6, 1e9  # steps <= 10 MHz above 1 GHz (L4)
 F_REJ = {"rej4g6": 4.6e9, "rej7g0": 7.0e9}
+F_HF = 1e9  # design review E3: the reflection peaks where the pairs are strong, above 1 GHz
+F_CONV = (4.5e9, 7.5e9)  # design review E4: mode conversion judged around the band
+CONV_FLOOR_DB = -240.0  # a perfectly symmetric netlist converts nothing: printed as this floor
 PORTS = 4
 NAMES = [f"S_{i}_{j}" for i in range(1, PORTS + 1) for j in range(1, PORTS + 1)]
 
@@ -145,6 +151,13 @@ def sdd(s):
     """Sdd11, Sdd21, Sdd22, Scc21 from single-ended S (n, 4, 4)."""
     m = mixed_mode(s)
     return m[:, 0, 0], m[:, 1, 0], m[:, 1, 1], m[:, 3, 2]
+
+
+def conversion(s):
+    """Sdc21 (common mode in at port 1, differential out at port 2) and Scd21 (differential in,
+    common mode out) from single-ended S (n, 4, 4)."""
+    m = mixed_mode(s)
+    return m[:, 1, 2], m[:, 3, 0]
 
 
 # ---- band ---------------------------------------------------------------
@@ -275,8 +288,17 @@ def code_figures(f, s):
     out = {"f0": f0, "bw": f_high - f_low, "gain": gain, "scc21": at(f, db20(c21), f0)}
     for name, fx in F_REJ.items():
         out[name] = gain - at(f, d21, fx)
+    hf = f >= F_HF
     for name, sx in (("s11pk", s11), ("s22pk", s22)):
         out[name + "_f"], out[name], _ = reflection_peak(f, sx)
+        # E3: over the whole sweep the peak sits at 10 MHz, where the AC-coupled ports reflect
+        # all; above 1 GHz it is the margin that the pairs leave
+        out[name + "hf_f"], out[name + "hf"], _ = reflection_peak(f[hf], sx[hf])
+    band = (f >= F_CONV[0]) & (f <= F_CONV[1])
+    for name, sx in zip(("sdc21", "scd21"), conversion(s)):
+        mag = np.maximum(np.abs(sx[band]), 10 ** (CONV_FLOOR_DB / 20))
+        i = int(np.argmax(mag))
+        out[name], out[name + "_f"] = float(20 * np.log10(mag[i])), float(f[band][i])
     return out
 
 
@@ -287,6 +309,8 @@ def row_figures(per_code):
     bw = [per_code[c]["bw"] for c in codes]
     worst11 = max(codes, key=lambda c: per_code[c]["s11pk"])
     worst22 = max(codes, key=lambda c: per_code[c]["s22pk"])
+    worst11hf = max(codes, key=lambda c: per_code[c]["s11pkhf"])
+    worst22hf = max(codes, key=lambda c: per_code[c]["s22pkhf"])
     return {
         "f0_shift_mhz": (max(f0) - min(f0)) / 1e6,
         "bw_min_ghz": min(bw) / 1e9,
@@ -298,6 +322,14 @@ def row_figures(per_code):
         "s11_peak_ghz": per_code[worst11]["s11pk_f"] / 1e9,
         "s22_peak_db": per_code[worst22]["s22pk"],
         "s22_peak_ghz": per_code[worst22]["s22pk_f"] / 1e9,
+        "s11_peak_hf_db": per_code[worst11hf]["s11pkhf"],
+        "s11_peak_hf_ghz": per_code[worst11hf]["s11pkhf_f"] / 1e9,
+        "s11_peak_hf_code": worst11hf,
+        "s22_peak_hf_db": per_code[worst22hf]["s22pkhf"],
+        "s22_peak_hf_ghz": per_code[worst22hf]["s22pkhf_f"] / 1e9,
+        "s22_peak_hf_code": worst22hf,
+        "sdc21_max_db": max(per_code[c]["sdc21"] for c in codes),
+        "scd21_max_db": max(per_code[c]["scd21"] for c in codes),
         "f0_min_ghz": min(f0) / 1e9,
         "f0_max_ghz": max(f0) / 1e9,
         "zero_db_code": min(codes, key=lambda c: abs(per_code[c]["gain"])),
@@ -320,6 +352,12 @@ def printed(per_code, row):
             f"s22pk_code{c}_db = {x['s22pk']:.9g}",
             f"s22pk_code{c}_ghz = {x['s22pk_f'] / 1e9:.9g}",
             f"scc21_code{c}_db = {x['scc21']:.9g}",
+            f"s11pkhf_code{c}_db = {x['s11pkhf']:.9g}",
+            f"s11pkhf_code{c}_ghz = {x['s11pkhf_f'] / 1e9:.9g}",
+            f"s22pkhf_code{c}_db = {x['s22pkhf']:.9g}",
+            f"s22pkhf_code{c}_ghz = {x['s22pkhf_f'] / 1e9:.9g}",
+            f"sdc21_code{c}_db = {x['sdc21']:.9g}",
+            f"scd21_code{c}_db = {x['scd21']:.9g}",
         ]
     for name, value in row.items():
         lines.append(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.9g}")
@@ -342,12 +380,15 @@ def table(f, sets, per_code, row):
     heading = "f (GHz)  " + "".join(f"{'code' + str(c):>10}" for c in codes)
     out = ["kunpass sp bench: differential-mode S-parameters, 100 ohm, per loss code", ""]
     out += ["Per-code figures", "code   f0 (GHz)  BW (GHz)  gain (dB)  rej 4.6 (dB)  rej 7.0 (dB)"
-            "  S11 pk (dB) at (GHz)  S22 pk (dB) at (GHz)  Scc21 (dB)"]
+            "  S11 pk (dB) at (GHz)  S22 pk (dB) at (GHz)  Scc21 (dB)"
+            "  >1 GHz: S11 pk (dB) at (GHz)  S22 pk (dB) at (GHz)  4.5-7.5 GHz: Sdc21 (dB)  Scd21 (dB)"]
     for c in codes:
         x = per_code[c]
         out.append(f"{c:>4}  {x['f0'] / 1e9:9.4f} {x['bw'] / 1e9:9.4f} {x['gain']:10.3f} {x['rej4g6']:13.2f}"
                    f" {x['rej7g0']:13.2f} {x['s11pk']:12.4f} {x['s11pk_f'] / 1e9:9.4f} {x['s22pk']:12.4f}"
-                   f" {x['s22pk_f'] / 1e9:9.4f} {x['scc21']:11.2f}")
+                   f" {x['s22pk_f'] / 1e9:9.4f} {x['scc21']:11.2f}"
+                   f" {x['s11pkhf']:16.4f} {x['s11pkhf_f'] / 1e9:9.4f} {x['s22pkhf']:12.4f}"
+                   f" {x['s22pkhf_f'] / 1e9:9.4f} {x['sdc21']:23.2f} {x['scd21']:11.2f}")
     out.append(f"0 dB code: {row['zero_db_code']}")
     for title, index in (("|Sdd21| (dB)", 1), ("|Sdd11| (dB)", 0), ("|Sdd22| (dB)", 2)):
         out += ["", title, heading]

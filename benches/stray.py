@@ -6,7 +6,7 @@ layout ($SIGNOFF_NETLIST) and sums, inside subcircuit kp_core, the wiring capaci
 elements; the MIM capacitors C12p/C12n are cap_cmim instances and are not counted) between
 resonator 1's and resonator 2's nodes, in two parts (architecture, "Layout of the core";
 design review D6):
-  same side  r1p-r2p and r1n-r2n: adds to C12 (about -0.2 dB of 7.0 GHz rejection a fF)
+  same side  r1p-r2p and r1n-r2n: adds to C12 (about -0.03 dB of 7.0 GHz rejection a fF, run C1)
   cross      r1p-r2n and r1n-r2p: subtracts from C12 (narrows the band)
 Prints stray_same_ff and stray_cross_ff (the larger of each pair) and each pair alone, and
 each resonator node's total wiring capacitance. Exits non-zero if the netlist is missing,

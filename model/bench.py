@@ -22,7 +22,9 @@ and the figures of the rows:
 
 with, beside them, the model's NF against filter.sp's and (tt) the model's IIP3 against the
 two-tone transient at the same tones. Touchstone files of Sdd per code: $SIGNOFF_DIR/
-kunpass_model_code<c>.s2p. Exits non-zero when a simulation, a file or a fit fails.
+kunpass_model_code<c>.s2p. Each deck's end is printed as it comes and written to
+$SIGNOFF_DIR/progress.log, which `make model` (tools/model.py) follows while signoff runs the
+bench (design review E5). Exits non-zero when a simulation, a file or a fit fails.
 """
 
 import concurrent.futures
@@ -32,6 +34,8 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
+import time
 
 import numpy as np
 
@@ -67,8 +71,23 @@ def spiceinit(pdk_root):
     return "\n".join(lines) + "\n"
 
 
+PROGRESS = "progress.log"  # a line a deck as it ends, for `make model` to print while it runs
+_progress_lock = threading.Lock()
+
+
+def progress(folder, line):
+    """One line on stdout and in $SIGNOFF_DIR/progress.log (signoff shows the bench's output only
+    when it ends; tools/model.py follows this file meanwhile)."""
+    with _progress_lock:
+        print(line, flush=True)
+        with open(os.path.join(folder, PROGRESS), "a") as handle:
+            handle.write(line + "\n")
+
+
 def run_deck(folder, deck, expect):
-    """ngspice -b on one deck in folder; fails on a non-zero exit, an error line or a missing file."""
+    """ngspice -b on one deck in folder; fails on a non-zero exit, an error line or a missing file.
+    Its end, with its time, goes to the progress file."""
+    start = time.monotonic()
     log = os.path.join(folder, deck.replace(".sp", ".log"))
     with open(log, "w") as handle:
         rc = subprocess.call(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
@@ -81,6 +100,7 @@ def run_deck(folder, deck, expect):
     missing = [name for name in expect if not os.path.isfile(os.path.join(folder, name))]
     if missing:
         raise BenchError(f"{deck}: did not write {missing[:3]} (see {log})")
+    progress(folder, f"model: {deck} done in {time.monotonic() - start:.0f} s")
     return text
 
 
@@ -220,7 +240,7 @@ def main():
         shutil.copy(os.path.join(DECKS, name), folder)
     shutil.copy(os.path.join(ROOT, "benches", "zero_db_code.inc"), folder)
     for stale in os.listdir(folder):
-        if stale.endswith(".data") or stale.endswith(".s2p"):
+        if stale.endswith(".data") or stale.endswith(".s2p") or stale == PROGRESS:
             os.remove(os.path.join(folder, stale))
 
     logs, twotone = simulate(folder, corner)

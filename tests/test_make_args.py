@@ -45,12 +45,10 @@ def test_good_point_passes_the_check():
     assert done.returncode == 0, done.stdout + done.stderr
 
 
-MODEL_RUNS = os.path.join(ROOT, "build", "signoff", "kunpass.sim.model")
-
-
 @pytest.mark.parametrize("args, says", [
     (["CORNER=xx"], "unknown corner 'xx'"),
     (["CORNER=tt", "VDD=1.5"], "VDD=1.5 is outside the specification's 1.08 to 1.32 V"),
 ])
 def test_bad_argument_stops_make_model(args, says):
-    assert_stops_before_simulation("model", MODEL_RUNS, args, says)
+    corner = args[0].split("=")[1]   # tools/model.py runs the bench into build/model_CORNER
+    assert_stops_before_simulation("model", os.path.join(ROOT, "build", f"model_{corner}"), args, says)

@@ -212,6 +212,59 @@ def test_reflection_peaks(run):
         assert values[f"s{port}{port}_peak_db"] == max(per_code) <= 0
 
 
+def _bandpass(f, f0=5.8e9, q=7.0):
+    """A single-ended transmission with a band around f0, so that the band figures exist."""
+    return 0.5 / (1 + 1j * q * (f / f0 - f0 / f))
+
+
+def test_peaks_above_1ghz(run):
+    """(E3) The peaks above 1 GHz are the traps too (the case's ports reflect little at 10 MHz);
+    each code's is printed with its frequency, and the row figure is the worst code's."""
+    _, values, _ = run
+    for port in (1, 2):
+        for code in CODES:
+            name = f"s{port}{port}pk"
+            assert values[f"{name}hf_code{code}_db"] == values[f"{name}_code{code}_db"]
+            assert values[f"{name}hf_code{code}_ghz"] == values[f"{name}_code{code}_ghz"]
+        worst = max(CODES, key=lambda c: values[f"s{port}{port}pkhf_code{c}_db"])
+        assert values[f"s{port}{port}_peak_hf_db"] == values[f"s{port}{port}pkhf_code{worst}_db"]
+        assert values[f"s{port}{port}_peak_hf_code"] == worst
+        assert values[f"s{port}{port}_peak_hf_ghz"] > 1
+
+
+def test_peak_above_1ghz_skips_the_low_end():
+    """(E3) A reflection at 10 MHz larger than any above 1 GHz is the whole sweep's peak but
+    not the peak above 1 GHz."""
+    f = np.arange(1, 2001) * 10e6
+    s = np.full((len(f), 4, 4), 0.0j)
+    s11 = np.where(f < 0.5e9, 0.999, 0.1) + np.where(abs(f - 9e9) < 5e6, 0.4, 0)
+    s[:, 0, 0] = s[:, 1, 1] = s11  # Sdd11 = (S11 + S22) / 2 with S12 = S21 = 0
+    s[:, 2, 2] = s[:, 3, 3] = 0.1
+    s[:, 2, 0] = s[:, 3, 1] = _bandpass(f)
+    x = sp_post.code_figures(f, s)
+    assert x["s11pk_f"] < 1e9 and abs(x["s11pkhf_f"] - 9e9) < 5e6
+    assert abs(x["s11pkhf"] - 20 * math.log10(0.5)) < 1e-9
+
+
+def test_mode_conversion():
+    """(E4) A symmetric network converts nothing (the floor); one side's transmission 10 %
+    larger gives Sdc21 = Scd21 = (1.1 t - t) / 2 over 4.5 to 7.5 GHz."""
+    f = np.arange(1, 2001) * 10e6
+    s = np.full((len(f), 4, 4), 0.0j)
+    for i in range(4):
+        s[:, i, i] = 0.1
+    t = _bandpass(f)
+    s[:, 2, 0], s[:, 3, 1] = t, t
+    x = sp_post.code_figures(f, s)
+    assert x["sdc21"] == x["scd21"] == sp_post.CONV_FLOOR_DB
+    s[:, 2, 0] = 1.1 * t
+    x = sp_post.code_figures(f, s)
+    band = (f >= 4.5e9) & (f <= 7.5e9)
+    expect = 20 * math.log10(0.05 * abs(t[band]).max())
+    assert abs(x["sdc21"] - expect) < 1e-9 and abs(x["scd21"] - expect) < 1e-9
+    assert 4.5e9 <= x["sdc21_f"] <= 7.5e9
+
+
 def test_margin_precision():
     """(2) At |S| = 1 - 1e-9 the margin from Z is right to 1e-12 against the exact 1 - |S|^2 of
     the same doubles (fractions); 1 - |S|^2 by subtraction, and a plain complex division for Z,

@@ -6,7 +6,7 @@
 Each RUN_DIR is a folder that `signoff sim signoff/kunpass.toml kick --corner C --out X` left
 (X/spec/kick/C: run.sp, the deck as signoff wrote it for that corner, with cells.spice beside
 it, and X/spice/.spiceinit). For each step (ps) and each loss code, the deck is copied with its
-code loop cut to that one code and its `tran` at that step (trapezoidal stays, the deck's own
+code loop cut to that one code and its `tran` at that step, whatever step the deck has (trapezoidal stays, the deck's own
 `.options method=trap`), and run by ngspice, one thread a run, as many runs at once as -j.
 It prints per corner and code the residual (mV) and the decay ratio at each step, and each
 one's deviation from the 1 ps run (the first step given), then the largest deviation per step.
@@ -22,7 +22,7 @@ import subprocess
 import sys
 
 CODES = range(8)
-TRAN = re.compile(r"^[ \t]*tran 1p 120n 0 1p$", re.M)
+TRAN = re.compile(r"^[ \t]*tran ([0-9.]+)p 120n 0 \1p$", re.M)
 
 
 def deck_for(text, code, step_ps):
@@ -34,7 +34,7 @@ def deck_for(text, code, step_ps):
             raise SystemExit(f"kick_step: expected one '{old.strip()}' in the deck")
         text = text.replace(old, new)
     if len(TRAN.findall(text)) != 1:
-        raise SystemExit("kick_step: expected one 'tran 1p 120n 0 1p' in the deck")
+        raise SystemExit("kick_step: expected one 'tran Np 120n 0 Np' in the deck")
     return TRAN.sub(f"tran {step_ps}p 120n 0 {step_ps}p", text)
 
 
