@@ -16,7 +16,8 @@ plus signs. Per code the script finds the -3 dB band of |Sdd21| around its maxim
 geometric centre f0, the gain there, the rejection at 4.6 and 7.0 GHz, and the reflection
 peaks of Sdd11 and Sdd22 over the whole sweep (design review, finding L4: from the port
 impedance, so that |S| near 1 is not judged by rounding) and above 1 GHz, with their frequency
-(finding E3: the AC-coupled ports put the whole sweep's peak at 10 MHz), and the largest mode
+(finding E3: the AC-coupled ports put the whole sweep's peak at 10 MHz; the peak above 1 GHz
+is sought beyond their roll-off, from the first point where |S| stops falling), and the largest mode
 conversion Sdc21 and Scd21 over 4.5 to 7.5 GHz (finding E4; a perfectly symmetric netlist
 prints the floor, -240 dB). It prints "name = number" lines for sign-off, and nothing on
 stdout when anything is missing or unreadable (exit status 1).
@@ -275,6 +276,18 @@ def reflection_peak(f, s, r0=R0):
     return f_peak, float(10 * math.log10(1 - m_peak)), m_peak
 
 
+def high_band(f, s):
+    """Index where the search for the reflection peak above 1 GHz starts (finding E3): the first
+    point at or above 1 GHz where |S| stops falling. Below it lies the roll-off of the AC-coupled
+    ports, which reflect all at 10 MHz and whose |S| at 1 GHz is still within 0.01 dB of 0 dB, so
+    a plain maximum over 1 to 20 GHz would read that tail at 1 GHz."""
+    a = np.abs(np.asarray(s))
+    i = int(np.searchsorted(f, F_HF))
+    while i < len(f) - 2 and a[i + 1] < a[i]:
+        i += 1
+    return i
+
+
 # ---- figures ------------------------------------------------------------
 
 
@@ -288,12 +301,12 @@ def code_figures(f, s):
     out = {"f0": f0, "bw": f_high - f_low, "gain": gain, "scc21": at(f, db20(c21), f0)}
     for name, fx in F_REJ.items():
         out[name] = gain - at(f, d21, fx)
-    hf = f >= F_HF
     for name, sx in (("s11pk", s11), ("s22pk", s22)):
         out[name + "_f"], out[name], _ = reflection_peak(f, sx)
         # E3: over the whole sweep the peak sits at 10 MHz, where the AC-coupled ports reflect
-        # all; above 1 GHz it is the margin that the pairs leave
-        out[name + "hf_f"], out[name + "hf"], _ = reflection_peak(f[hf], sx[hf])
+        # all; above their roll-off it is the margin that the pairs and the buffer leave
+        hf = high_band(f, sx)
+        out[name + "hf_f"], out[name + "hf"], _ = reflection_peak(f[hf:], sx[hf:])
     band = (f >= F_CONV[0]) & (f <= F_CONV[1])
     for name, sx in zip(("sdc21", "scd21"), conversion(s)):
         mag = np.maximum(np.abs(sx[band]), 10 ** (CONV_FLOOR_DB / 20))

@@ -246,6 +246,20 @@ def test_peak_above_1ghz_skips_the_low_end():
     assert abs(x["s11pkhf"] - 20 * math.log10(0.5)) < 1e-9
 
 
+def test_peak_above_1ghz_skips_the_roll_off():
+    """(E3) |S| falling from 1 GHz (the AC-coupled ports' roll-off) to a dip, then a smaller
+    local peak at 9 GHz: the peak above 1 GHz is the 9 GHz one, not the roll-off's tail."""
+    f = np.arange(1, 2001) * 10e6
+    s = np.full((len(f), 4, 4), 0.0j)
+    s11 = 0.999 * np.exp(-f / 1e9) + 0.05 + np.where(abs(f - 9e9) < 5e6, 0.3, 0)
+    s[:, 0, 0] = s[:, 1, 1] = s11
+    s[:, 2, 2] = s[:, 3, 3] = 0.1
+    s[:, 2, 0] = s[:, 3, 1] = _bandpass(f)
+    x = sp_post.code_figures(f, s)
+    assert abs(x["s11pkhf_f"] - 9e9) < 5e6
+    assert abs(x["s11pkhf"] - 20 * math.log10(0.999 * math.exp(-9) + 0.35)) < 1e-6
+
+
 def test_mode_conversion():
     """(E4) A symmetric network converts nothing (the floor); one side's transmission 10 %
     larger gives Sdc21 = Scd21 = (1.1 t - t) / 2 over 4.5 to 7.5 GHz."""
