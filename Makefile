@@ -10,7 +10,7 @@ VDD        ?=
 CORNERS    := tt ss ff
 JOBS       ?= $(shell nproc)
 
-.PHONY: all deps check-args sim corners test layout extract model datasheet clean
+.PHONY: all deps check-args sim corners test layout extract layout-png model datasheet clean
 
 all: test
 
@@ -41,6 +41,7 @@ test: deps extract
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
 	signoff run signoff/kp_core.toml -j $(JOBS)
+	signoff run signoff/kp_buf.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 # The drawn core: one klayout.db script, IHP PCells placed one at a time.
@@ -53,19 +54,27 @@ PYTHON_EXE       ?= python3
 klayout = tmp=$$(mktemp -d) && KLAYOUT_PATH=$(KLAYOUT_PATH_KIT) TMPDIR=$$tmp $(PYTHON_EXE) $(1); \
 	  rc=$$?; rm -rf "$$tmp"; exit $$rc
 
+# The drawn core and the drawn output buffer (layout/kp_buf.py).
 layout:
 	@mkdir -p build/layout
 	$(call klayout,layout/kp_core.py build/layout/kp_core.gds)
+	$(call klayout,layout/kp_buf.py build/layout/kp_buf.gds)
 
 # The core's extraction that the filter's benches simulate: Magic's netlist with the sink
-# array's parallel fingers merged (tools/core_netlist.py says why).
+# array's parallel fingers merged (tools/core_netlist.py says why). The buffer's likewise:
+# Magic's netlist (what signoff/kp_buf.toml judges) and, for simulations of the whole filter,
+# its bottom-sink fingers and row-end dummies merged (2787 instances to 96; an AC point 0.5 s
+# against 11 s, gain within 0.005 dB).
 extract: layout
 	signoff extract signoff/kp_core.toml kp_core
 	$(PYTHON) tools/core_netlist.py build/extracted/kp_core.spice build/extracted/kp_core_sim.spice
+	signoff extract signoff/kp_buf.toml kp_buf
+	$(PYTHON) tools/core_netlist.py --keep sp,sn build/extracted/kp_buf.spice build/extracted/kp_buf_sim.spice
 
-# The drawn core's picture for the docs (committed: docs/kp_core_layout.png).
+# The drawn blocks' pictures for the docs (committed: docs/kp_core_layout.png, docs/kp_buf_layout.png).
 layout-png: layout
-	$(call klayout,layout/kp_core_png.py build/layout/kp_core.gds docs/kp_core_layout.png)
+	$(call klayout,layout/kp_core_png.py build/layout/kp_core.gds docs/kp_core_layout.png kp_core)
+	$(call klayout,layout/kp_core_png.py build/layout/kp_buf.gds docs/kp_buf_layout.png kp_buf)
 
 # The model against the transistors at one corner: the model bench through signoff sim
 # (block simulations of the extracted core's cells and of the buffer, the whole filter's AC),

@@ -1,8 +1,9 @@
-"""Plot of the drawn core for the datasheet: docs/kp_core_layout.png.
+"""Plot of a drawn block for the docs: docs/kp_core_layout.png, docs/kp_buf_layout.png.
 
-Usage: $PYTHON_EXE layout/kp_core_png.py [build/layout/kp_core.gds [docs/kp_core_layout.png]]
+Usage: $PYTHON_EXE layout/kp_core_png.py [GDS [PNG [CELL]]]
+       (default build/layout/kp_core.gds, docs/kp_core_layout.png, the GDS's top cell)
 The kit's layer colours (sg13g2.lyp), every level of the hierarchy; the only text is
-the ports' labels, which are in the GDS.
+the cell's port labels, which are in the GDS.
 """
 import os
 import sys
@@ -16,10 +17,12 @@ LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.t
                    "tech", "sg13g2.lyp")
 
 
-def main(gds, png, width=1400):
+def main(gds, png, cell=None, width=1400):
     layout = db.Layout()
     layout.read(gds)
-    top = layout.top_cell()
+    top = layout.cell(cell) if cell else layout.top_cell()
+    if top is None:
+        sys.exit(f"kp_core_png: no cell {cell} in {gds}")
     # the kit's PCells carry their own device texts: keep only the top cell's port labels
     for cell in layout.each_cell():
         if cell.cell_index() == top.cell_index():
@@ -30,6 +33,7 @@ def main(gds, png, width=1400):
                 shapes.erase(sh)
     view = lay.LayoutView()
     view.show_layout(layout, True)
+    view.select_cell(top.cell_index(), 0)
     if os.path.exists(LYP):
         view.load_layer_props(LYP)
     view.max_hier()
@@ -47,4 +51,4 @@ def main(gds, png, width=1400):
 if __name__ == "__main__":
     gds = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "layout", "kp_core.gds")
     png = sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, "docs", "kp_core_layout.png")
-    main(gds, png)
+    main(gds, png, sys.argv[3] if len(sys.argv) > 3 else None)

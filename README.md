@@ -124,7 +124,7 @@ the work; each installs the Python packages it needs (`requirements.txt`) first 
 extracts the core (`make extract`) before it simulates:
 
     make sim CORNER=tt          # S21, S11, S22 at every code, then f0, BW, gain, rejection, P1dB per code
-    make test                   # the tests, signoff/pending, then signoff run on both configurations (what CI runs)
+    make test                   # the tests, signoff/pending, then signoff run on every configuration (what CI runs)
 
 `make sim CORNER=ss TEMP=-40 VDD=1.08` runs the same at that point. The corners are tt, ss and
 ff; TEMP must lie in -40 to 85 C and VDD in 1.08 to 1.32 V, or make stops with an error before
@@ -137,7 +137,10 @@ runs `signoff run` over every corner.
 `build/extracted/kp_core_sim.spice` (tools/core_netlist.py: Magic's netlist with the sink
 array's parallel fingers merged, since one PSP instance a finger made an sp run 16 times
 slower; on sp at tt it reads Magic's own netlist within 1e-6 dB, run M1 of docs/review.md).
-`make layout-png` redraws `docs/kp_core_layout.png`. `python3 tools/recentre.py` re-centres
+The same two targets draw and extract the output buffer (`layout/kp_buf.py`,
+`build/layout/kp_buf.gds`; `build/extracted/kp_buf.spice`, and `kp_buf_sim.spice` with its
+bottom-sink fingers merged), signed off on its own by `signoff/kp_buf.toml`.
+`make layout-png` redraws `docs/kp_core_layout.png` and `docs/kp_buf_layout.png`. `python3 tools/recentre.py` re-centres
 the two ladders on the extracted core at tt (their electrical length at a fixed section
 impedance, then Q 10 again). `make model CORNER=tt` runs the model bench through `signoff sim` and prints, per code, the
 model's |Sdd21| at f0 against the whole filter in transistors, its P1dB, IIP3, NF and SFDR, and
@@ -164,6 +167,10 @@ failed stands in `signoff/pending`, with its reason. Two configurations:
   extraction (each tail's current, the DAC's monotonicity, the stray r1-r2 coupling) and two
   layout faults (a C12 plate drawn 5 % small, caught by lvs; the r1-r2 overlap, caught by the
   stray row).
+- `signoff/kp_buf.toml` (kind analog): drc, lvs and pex of the drawn output buffer, its rows
+  on the extraction (gain into 50 ohm at 5.8 GHz within 0.3 dB of the schematic's, at each
+  corner; wiring on sp/sn and outp/outn, beyond the devices' own strips and plates, <= 30 fF)
+  and a layout fault (the DC blocks drawn 5 % small, caught by lvs). About 30 s on 3 cores.
 
 `make test` took 63 min 43 s on 8 cores (run R7 of docs/review.md: `bash .ci/run`, which
 calls `make test`, in a fresh clone with an empty HOME, 2026-12-23, while another CI run and
@@ -180,20 +187,25 @@ long, which was not run. CI allows 120 minutes.
 ## Layout of the tree
 
 - `spice/`: one block a file; `benches/`: plain ngspice decks, one a row family and one a block,
-  their post scripts, and `stray.py` (the r1-r2 coupling read from the extraction).
+  their post scripts, `stray.py` (the r1-r2 coupling read from the extraction), and the
+  drawn buffer's `buf_gain.py` and `buf_wiring.py`.
 - `layout/`: `kp_core.py` (the top level: floorplan, capacitors, wires, ports) with the sink
   array (`kp_sinks.py`), the pair cell (`kp_pair.py`) and the bias block (`kp_bias.py`), each
-  a klayout.db script placing the kit's PCells; `kp_core_png.py` draws the PNG.
+  a klayout.db script placing the kit's PCells; `kp_buf.py`, the drawn output buffer;
+  `kp_core_png.py` draws the PNGs.
 - `model/`: `kunpass.py`, the model as its equations; `bench.py`, the model bench (a command
   bench); `decks/`, its plain ngspice decks.
 - `tools/`: `sim.py` (the `make sim` printer), `core_netlist.py` (the simulated extraction),
   `recentre.py` (the ladders' re-centring), `datasheet.py` (`make datasheet`).
-- `signoff/`: the two configurations, the locked limits copy, `pending`.
+- `signoff/`: the three configurations (`kunpass.toml`, `kp_core.toml`, `kp_buf.toml`), the
+  locked limits copy, `pending`.
 - `tests/`: `test_sp_post.py` (the sp post script on a passive network, design review L4),
   `test_make_args.py` (bad arguments stop make), `test_core_netlist.py`, `test_stray.py`,
+  `test_buf_wiring.py`,
   `test_model.py`, `test_datasheet.py`;
   `cases/` (test inputs the project writes), `faults/` (planted bugs for `[[fault]]`).
 - `docs/review.md`: the design review's findings and the runs that close them;
   `docs/failures.md`: each design failure met, with its cause and fix;
-  `docs/kp_core_layout.png`: the drawn core (made by `make layout-png`); `docs/datasheet.md`
+  `docs/kp_core_layout.png`, `docs/kp_buf_layout.png`: the drawn core and buffer (made by
+  `make layout-png`); `docs/datasheet.md`
   and `docs/plots/`: the datasheet (made by `make datasheet`).

@@ -148,3 +148,10 @@ Each failure met while building kunpass: symptom, cause, fix. Newest last.
 - Symptom: a first planted slip, kp_buf's followers at L = 1.3 um in place of 0.13 um, moved the model's SFDR from 66.7 to 55.8 dB at tt (gain -16 dB, NF 23.4 dB): the row still met 52 dB. R_T drawn in rsil (about 31 ohm) gave 52.6 dB by the model on the buffer deck's data.
 - Cause: SFDR is taken at the 0 dB code, where the compensation the cells must give is fixed by the passive filter; a slip in a cell moves its gm per code, and the 0 dB code moves with it. Only a slip that breaks the coupling between resonator 1 (whose cells compress) and the output (whose R_T and buffer make the noise) takes 14 dB off it, and the drawn C12 cannot be made small enough for that (below about 5 um a side the r1 wire no longer fits on its top plate).
 - Fix: the fault is resonator 2's ladder with its section inductance a decade small (tests/faults/r2_ladder_ls_decade.patch): the model reads it from the ladder's elements, and its SFDR reads 47.5 dB.
+
+## Output buffer drawn (layout/kp_buf.py)
+- Symptom: the script stopped with "no room for via1" on the 0.29 um pads of the strips. Cause: kp_core's via fill fits exactly one cut in 0.29 um, and the floating-point width came out a hair short. Fix: 0.30 um pads.
+- Symptom: drc LU.b on every follower and cascode piece (N+ Activ more than 20 um from a substrate tie). Cause: the block's only ties were the sink arrays' rails, beside it. Fix: two substrate ties (ptap1 strips) between pieces, on Metal3 to the array's vss column.
+- Symptom: the first extraction read 89 fF on sp and 20 fF on gp. Cause: the followers, aligned at the top with the taller cascodes, ran their sp strips 10 um down beside the cascodes' source strips (3.4 fF); the sink array's height set the block high above the DC block (12 um TopMetal1 links, 4.2 fF of strip extensions); the two top plates sat 3 um apart (2 fF sp-sn); the gate line ran 0.5 um from the cp bus. Fix: followers and cascodes aligned at the bottom, the gate line across the block above the followers, the sp bus right under the block, the DC block raised under it (outp on a Metal5 strip to the edge), plates 8 um apart: 79 fF on sp, 16 fF on gp.
+- Symptom: of those 79 fF, 59 fF lie between sp and vdd, gp, vbc and cp, and outp carries 35 fF, so a 30 fF budget on the whole node can't be met. Cause: Magic's Metal1 strip-to-strip and strip-to-gate coupling across every finger (the kit's MOS model leaves it to the extraction), and the 55 um DC block's Metal5 bottom plate, 28.7 fF to substrate by itself. Fix: benches/buf_wiring.py takes out these two parts, each printed, and judges the rest (19.8 fF on sp with the top plate counted in, 6.6 fF on outp).
+- Symptom: the extracted buffer's gain into 50 ohm read 0.29 dB below the schematic's at tt (0.01 dB inside the row's limit). Cause: about 0.1 dB was the device form: the schematic's followers and cascodes were one ng=12 and one ng=30 instance, the extraction has one instance a finger, and the kit's model of an ng=N instance has less capacitance than its fingers (C_in 116 fF against 154 fF, both pre-layout); Magic's wiring gave the rest. Fix: the schematic written finger by finger with the drawn junctions, as kp_gm writes its pair: 0.04 to 0.05 dB at every corner. It costs the schematic buffer 0.34 dB and 38 fF a side, which r2's sizing must follow (spice/kp_buf.spice gives the filter's figures).
