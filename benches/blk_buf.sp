@@ -47,19 +47,20 @@ vmdA  vdd bvdA 0
 xA    bipA binA outpA outnA vbnA vbcA bvdA 0 kp_buf
 rlpA  outpA 0 50
 rlnA  outnA 0 50
-* replicas of the p side's bottom sink, cascode and follower, for their operating points:
-* once kp_buf is drawn its devices are the extraction's (renamed, so no @ probe reaches
-* them), so each replica, the same device as in spice/kp_buf.spice (tests/test_blk_buf.py
-* keeps them equal), sits at the extracted nodes' voltages through E sources; it draws its
-* current from them and loads nothing of copy A
+* replicas of the p side's bottom sink, a cascode finger and a follower finger, for their
+* operating points: once kp_buf is drawn its devices are the extraction's (renamed, so no @
+* probe reaches them), so each replica, the same device as in spice/kp_buf.spice
+* (tests/test_blk_buf.py keeps them equal), sits at the extracted nodes' voltages through E
+* sources; it draws its current from them and loads nothing of copy A. VDSAT is a finger's;
+* the followers' gm is twelve fingers'.
 erbd  rbd 0 xa.cp 0 1
 xrbot rbd vbnA 0 0 sg13_lv_nmos w=1280u l=1u ng=1280
 ercd  rcd 0 xa.sp 0 1
 ercs  rcs 0 xa.cp 0 1
-xrcas rcd vbcA rcs 0 sg13_lv_nmos w=640u l=0.5u ng=30
+xrcas rcd vbcA rcs 0 sg13_lv_nmos w=21.33u l=0.5u ng=1
 erfg  rfg 0 xa.gp 0 1
 erfs  rfs 0 xa.sp 0 1
-xrfol vdd rfg rfs 0 sg13_lv_nmos w=132u l=0.13u ng=12
+xrfol vdd rfg rfs 0 sg13_lv_nmos w=11u l=0.13u ng=1
 
 *---- B: reverse ------------------------------------------------------------
 ibB   vdd irefB dc 50u
@@ -100,7 +101,7 @@ let vds_bot = v(xa.cp)
 let vdsat_bot = @n.xrbot.nsg13_lv_nmos[vdss]
 let vds_cas = v(xa.sp) - v(xa.cp)
 let vdsat_cas = @n.xrcas.nsg13_lv_nmos[vdss]
-let gm_gmb_ms = (@n.xrfol.nsg13_lv_nmos[gm] + @n.xrfol.nsg13_lv_nmos[gmb]) * 1e3
+let gm_gmb_ms = 12 * (@n.xrfol.nsg13_lv_nmos[gm] + @n.xrfol.nsg13_lv_nmos[gmb]) * 1e3
 let sp_dc_v = v(xa.sp)
 let vbn_v = v(vbnA)
 let vbc_v = v(vbcA)

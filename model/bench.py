@@ -232,7 +232,7 @@ def main():
     with open(os.path.join(folder, "model_env.spice"), "w") as handle:
         handle.write("* the model bench's netlists: signoff's header and extracted core, the fixture\n")
         for path in (env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "spice/kp_res.spice",
-                     "spice/kp_buf.spice", "spice/kp_top.spice"):
+                     "spice/kp_top.spice"):
             handle.write(f".include {os.path.join(ROOT, path)}\n")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(spiceinit(pdk))

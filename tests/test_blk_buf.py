@@ -24,5 +24,20 @@ def device(path, name):
 
 
 def test_replicas_match_the_buffer():
-    for replica, original in (("xrbot", "XMBP"), ("xrcas", "XMCP"), ("xrfol", "XMFP")):
+    """The bottom sink whole, the cascode and the follower one finger each (the schematic
+    writes them finger by finger, as drawn; every finger alike)."""
+    for replica, original in (("xrbot", "XMBP"), ("xrcas", "XMCP00"), ("xrfol", "XMFP00")):
         assert device("benches/blk_buf.sp", replica) == device("spice/kp_buf.spice", original), replica
+
+
+def test_fingers_alike():
+    """Every follower and cascode finger has the size of the one the replicas copy, and the
+    gm that blk_buf prints counts twelve follower fingers a side."""
+    text = open(os.path.join(ROOT, "spice/kp_buf.spice")).read()
+    for stem, first, count in (("XMFP", "XMFP00", 12), ("XMFN", "XMFP00", 12), ("XMCP", "XMCP00", 30),
+                               ("XMCN", "XMCP00", 30)):
+        names = re.findall(rf"^({stem}\d+)\s", text, re.M)
+        assert len(names) == count, (stem, len(names))
+        for name in names:
+            assert device("spice/kp_buf.spice", name) == device("spice/kp_buf.spice", first), name
+    assert "let gm_gmb_ms = 12 * " in open(os.path.join(ROOT, "benches/blk_buf.sp")).read()
