@@ -29,7 +29,7 @@ vdd vdd 0 {vdd}
 *---- A: forward ------------------------------------------------------------
 * bias: kp_mirror from 50 uA, as in the filter
 ibA   vdd irefA dc 50u
-xmirA irefA vbnA vbcA vdd 0 kp_mirror
+xmirA irefA vbnA vbdA vbcA vdd 0 kp_mirror
 * r2 stand-in
 l2pA  inpA vdd 1.369n
 c2pA  inpA vdd 0.467p
@@ -50,7 +50,7 @@ rlnA  outnA 0 50
 
 *---- B: reverse ------------------------------------------------------------
 ibB   vdd irefB dc 50u
-xmirB irefB vbnB vbcB vdd 0 kp_mirror
+xmirB irefB vbnB vbdB vbcB vdd 0 kp_mirror
 l2pB  inpB vdd 1.369n
 c2pB  inpB vdd 0.467p
 r2pB  inpB vdd 500
@@ -65,7 +65,7 @@ ionB  0 outnB dc 0 ac 1m 180
 
 *---- C: R_T probe ----------------------------------------------------------
 ibC   vdd irefC dc 50u
-xmirC irefC vbnC vbcC vdd 0 kp_mirror
+xmirC irefC vbnC vbdC vbcC vdd 0 kp_mirror
 vipC  inpC vdd dc 0 ac 1
 vmnC  innC vdd dc 0
 xC    inpC innC outpC outnC vbnC vbcC vdd 0 kp_buf

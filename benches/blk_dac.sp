@@ -1,5 +1,5 @@
 blk_dac: the tail chain, kp_mirror + kp_dac + two kp_gm, current and headroom per code
-* The whole tail chain as in the filter: iref 50 uA -> kp_mirror -> vbn/vbc; each kp_gm with
+* The whole tail chain as in the filter: iref 50 uA -> kp_mirror -> vbn/vbd/vbc; each kp_gm with
 * rp/rn held at vdd by 1 H ideal inductors (its resonator's midpoint), so each tail settles
 * where its pair puts it (VGS = vdd - V(tail)). Bits driven 0/vdd.
 * Per code: each tail's current (from its own vdd source: the pair's drain current), the
@@ -20,10 +20,10 @@ l12 vd1 r1n 1
 l21 vd2 r2p 1
 l22 vd2 r2n 1
 iref vdl iref dc 50u
-xm iref vbn vbc vdl 0 kp_mirror
+xm iref vbn vbd vbc vdl 0 kp_mirror
 xg1 r1p r1n tail1 vbn vbc 0 kp_gm
 xg2 r2p r2n tail2 vbn vbc 0 kp_gm
-xd tail1 tail2 b0 b1 b2 vbn vbc vdl 0 kp_dac
+xd tail1 tail2 b0 b1 b2 vbd vbc vdl 0 kp_dac
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0

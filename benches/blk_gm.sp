@@ -31,7 +31,7 @@ lb1 vddb rpb 1
 lb2 vddb rnb 1
 xb rpb rnb tb vbn vbc 0 kp_gm
 iref vddb iref dc 50u
-xm iref vbn vbc vddb 0 kp_mirror
+xm iref vbn vbd vbc vddb 0 kp_mirror
 iinb rnb rpb dc 0 ac 0
 
 .control

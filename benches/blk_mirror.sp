@@ -14,12 +14,12 @@ vdg vdg 0 {vdd}
 vdm vdm 0 {vdd}
 vdb vdb 0 {vdd}
 iref vdm iref dc 50u
-xm iref vbn vbc vdm 0 kp_mirror
+xm iref vbn vbd vbc vdm 0 kp_mirror
 lg1 vdg rp 1
 lg2 vdg rn 1
 xg rp rn tailg vbn vbc 0 kp_gm
 * kp_dac's supply and bit 0 from vdb (code 1); its tails copy the gm tail
-xd t1 t2 vdb 0 0 vbn vbc vdb 0 kp_dac
+xd t1 t2 vdb 0 0 vbd vbc vdb 0 kp_dac
 vm1 t1 e1 0
 e1 e1 0 tailg 0 1
 vm2 t2 e2 0

@@ -3,16 +3,19 @@
 Draws, for IHP SG13G2, the cell "kp_bias": per bit i the inverter XMIPi/XMINi, the
 transmission gate XMTNi/XMTPi and the pull-down XMPDi (spice/kp_dac.spice), and kp_mirror's
 XR0, XMP1, XMP2 and XMV (spice/kp_mirror.spice). The matched sinks (the reference, XMS and
-every DAC unit) are in the sink array above this cell.
+every DAC unit) are in the sink array above this cell; kp_mirror's vbd link (XRI1, XRI2) and
+compensation (XCD) are drawn by layout/kp_core.py beside this cell. The switches pass vbd, the
+DAC's own bias line, to g0 g1 g2 (design review E2); XMTN is 4 um in four 1 um fingers, its
+outer strips on gi.
 
 Floorplan (origin at the lower-left corner), bottom to top:
     bottom pins (b0 b1 b2 vdd vss, Metal3) over the ptap rail (vss)
     channel A: Metal3 tracks for the NMOS drains and sources
-    NMOS row: one slice per bit (MIN, MPD, MTN), then MV;  R0 upright at the right end
+    NMOS row: one slice per bit (MIN, MPD, MTN in 4 fingers), then MV;  R0 upright at the right end
     channel B: Metal3 tracks for every gate
     PMOS row (one NWell): one slice per bit (MIP, MTP), then MP1, MP2 side by side
     channel C: Metal3 tracks for the PMOS drains and sources
-    ntap rail (vdd), and the top pins (g0 g1 g2 vbn vbc ps iref, Metal3) over it
+    ntap rail (vdd), and the top pins (g0 g1 g2 vbd vbc ps iref, Metal3) over it
 Every transistor terminal meets its track through a short Metal2 stub; supply strips run
 straight in Metal1 to their rail. Each net crosses the channels on its own Metal4 spine,
 which also ends on its pin, so no two nets share a track or a spine anywhere. The three
@@ -31,19 +34,21 @@ PIN_TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
 N_BOT = 3.6             # NMOS row (active bottom); channel A below it, 4 tracks
 P_BOT = N_BOT + 4.6     # PMOS row; channel B between, 4 tracks
 TOP = P_BOT + 6.6       # top edge, above channel C (5 tracks) and the ntap rail
-SLICE = 4.0             # pitch of the bit slices
+SLICE = 5.8             # pitch of the bit slices (MTN's four fingers end 4.94 into a slice)
 X_SLICE = 1.8           # first slice
-X_MIR = 14.0            # MV (NMOS row) and MP1 (PMOS row)
+SHIFT = 3 * (SLICE - 4.0)   # what the wider slices add (first cut: 4 um slices, 0.5 um MTN)
+X_MIR = 14.0 + SHIFT    # MV (NMOS row) and MP1 (PMOS row)
 X_MP2 = X_MIR + 8.2     # MP2 beside MP1, 1 um apart, same orientation (a mirror pair)
-X_R0 = 30.5             # R0's body
-WIDTH = 32.0
+X_R0 = 30.5 + SHIFT     # R0's body
+WIDTH = 32.0 + SHIFT
+NTG = 4                 # fingers of XMTN (1 um each)
 HW = 0.145              # half width of pads, stubs, tracks and spines (0.29: a 0.19 via
                         # with 0.05 all round)
 
 # track order in each channel (index 0 nearest the devices)
-A_ROWS = ("bib", "gi", "vbn", "vbc")
+A_ROWS = ("bib", "gi", "vbd", "vbc")
 B_ROWS = ("bi", "bib", "vbc", "ps")
-C_ROWS = ("bib", "gi", "vbn", "ps", "vbc")
+C_ROWS = ("bib", "gi", "vbd", "ps", "vbc")
 
 
 def _row_y(channel, kind):
@@ -182,11 +187,11 @@ def draw_bias(layout):
     for i in range(3):
         x0 = X_SLICE + i * SLICE
         b, bb, g = "b%d" % i, "b%db" % i, "g%d" % i
-        # NMOS: MIN (d bib, s vss), MPD (s vss, d gi), MTN (d gi, s vbn): the two vss
-        # strips face each other, the gi strips too, so the row needs no crossing
+        # NMOS: MIN (d bib, s vss), MPD (s vss, d gi), MTN (strips gi, vbd, gi, vbd, gi):
+        # the two vss strips face each other, the gi strips too, so the row needs no crossing
         mn = _Dev(pen, "nmos", x0, N_BOT, 0.3)
         mpd = _Dev(pen, "nmos", x0 + 1.3, N_BOT, 0.5)
-        mtn = _Dev(pen, "nmos", x0 + 2.6, N_BOT, 0.5)
+        mtn = _Dev(pen, "nmos", x0 + 2.6, N_BOT, float(NTG), ng=NTG)
         # PMOS above: MIP over MIN (gate bi), MTP over MPD (gate bib), gates joined in Metal2
         mp = _Dev(pen, "pmos", x0, P_BOT, 0.6)
         mtp = _Dev(pen, "pmos", x0 + 1.3, P_BOT, 0.5)
@@ -198,16 +203,18 @@ def draw_bias(layout):
         vss_line(mpd.sx(0), N_BOT)
         _pad(pen, mpd.sx(1), N_BOT, n_pad)
         rt.stub("A", "gi", g, mpd.sx(1), n_pad)
-        _pad(pen, mtn.sx(0), N_BOT, n_pad)
-        rt.stub("A", "gi", g, mtn.sx(0), n_pad)
-        _pad(pen, mtn.sx(1), N_BOT, n_pad)
-        rt.stub("A", "vbn", "vbn", mtn.sx(1), n_pad)
+        for k in range(NTG + 1):        # each strip straight down to its track
+            _pad(pen, mtn.sx(k), N_BOT, n_pad)
+            if k % 2:
+                rt.stub("A", "vbd", "vbd", mtn.sx(k), n_pad)
+            else:
+                rt.stub("A", "gi", g, mtn.sx(k), n_pad)
 
         _pad(pen, mp.sx(0), mp.top, mp.top + 0.35)
         rt.stub("C", "bib", bb, mp.sx(0), mp.top + 0.35)
         vdd_line(mp.sx(1), mp.top)
         _pad(pen, mtp.sx(0), mtp.top, mtp.top + 0.35)
-        rt.stub("C", "vbn", "vbn", mtp.sx(0), mtp.top + 0.35)
+        rt.stub("C", "vbd", "vbd", mtp.sx(0), mtp.top + 0.35)
         _pad(pen, mtp.sx(1), mtp.top, mtp.top + 0.35)
         rt.stub("C", "gi", g, mtp.sx(1), mtp.top + 0.35)
 
@@ -220,7 +227,15 @@ def draw_bias(layout):
         yb = _gate_contact(pen, mtp.gx(0), P_BOT, False)
         pen.box(M2, mpd.gx(0) - HW, ya - HW, mpd.gx(0) + HW, yb + HW)
         rt.tap("B", "bib", bb, mpd.gx(0), V2)
-        rt.stub("B", "bi", b, mtn.gx(0), _gate_contact(pen, mtn.gx(0), mtn.top, True))
+        # MTN's fingers: one poly bar above the active (as MP1's below it), contacted at
+        # each finger, one via to the bi track
+        yb = mtn.top + 0.325
+        pen.box(POLY, mtn.gx(0) - 0.15, mtn.top + 0.15, mtn.gx(NTG - 1) + 0.15, mtn.top + 0.475)
+        for j in range(NTG):
+            pen.sq(CONT, mtn.gx(j), yb, 0.08)
+        pen.box(M1, mtn.gx(0) - 0.13, yb - HW, mtn.gx(NTG - 1) + 0.13, yb + HW + 0.04)
+        pen.sq(V1, mtn.gx(1), yb, 0.095)
+        rt.stub("B", "bi", b, mtn.gx(1), yb)
 
         # spines: bi from its bottom pin, bib between channels, gi up to its top pin
         rt.spine(b, x0 + 0.9, 0.4, _row_y("B", "bi"), [("B", "bi")])
@@ -255,13 +270,13 @@ def draw_bias(layout):
         pen.sq(V1, m.gx(2), P_BOT - 0.33, 0.095)
         rt.stub("B", "ps", "ps", m.gx(2), P_BOT - 0.33)
 
-    # --- R0 (rppd 0.5u x 4u, upright): bottom contact on channel A's vbn track ---------
-    yr = _row_y("A", "vbn") + 0.28
+    # --- R0 (rppd 0.5u x 4u, upright): bottom contact on channel A's vbd track ---------
+    yr = _row_y("A", "vbd") + 0.28
     pen.inst("rppd", {"w": "0.5u", "l": "4u", "b": "0"}, X_R0, yr)
     xr = X_R0 + 0.25
     pen.sq(V1, xr, yr - 0.28, 0.095)
     pen.sq(M2, xr, yr - 0.28, 0.2)
-    rt.tap("A", "vbn", "vbn", xr, V2)
+    rt.tap("A", "vbd", "vbd", xr, V2)
     yt = yr + 4.28                      # top contact: iref, up to its pin on Metal4
     pen.sq(V1, xr, yt, 0.095)
     pen.sq(M2, xr, yt, 0.2)             # 0.4 um squares: M2.d, M3.d
@@ -272,13 +287,13 @@ def draw_bias(layout):
     top_pin("iref", xr)
 
     # --- shared spines and their pins ----------------------------------------------
-    rt.spine("vbn", 16.0, _row_y("A", "vbn"), TOP - 0.4, [("A", "vbn"), ("C", "vbn")])
-    top_pin("vbn", 16.0)
-    rt.spine("vbc", 17.0, _row_y("A", "vbc"), TOP - 0.4,
+    rt.spine("vbd", 16.0 + SHIFT, _row_y("A", "vbd"), TOP - 0.4, [("A", "vbd"), ("C", "vbd")])
+    top_pin("vbd", 16.0 + SHIFT)
+    rt.spine("vbc", 17.0 + SHIFT, _row_y("A", "vbc"), TOP - 0.4,
              [("A", "vbc"), ("B", "vbc"), ("C", "vbc")])
-    top_pin("vbc", 17.0)
-    rt.spine("ps", 18.0, _row_y("B", "ps"), TOP - 0.4, [("B", "ps"), ("C", "ps")])
-    top_pin("ps", 18.0)
+    top_pin("vbc", 17.0 + SHIFT)
+    rt.spine("ps", 18.0 + SHIFT, _row_y("B", "ps"), TOP - 0.4, [("B", "ps"), ("C", "ps")])
+    top_pin("ps", 18.0 + SHIFT)
     rt.draw()
 
     # --- rails: ptap (vss) along the bottom, ntap (vdd) along the top of the NWell ----
@@ -307,7 +322,7 @@ def draw_bias(layout):
     pen.sq(V3, 1.0, 0.4, 0.095)
     bottom_pin("vdd", 1.0)
 
-    order = ("b0", "b1", "b2", "vdd", "vss", "g0", "g1", "g2", "vbn", "vbc", "iref", "ps")
+    order = ("b0", "b1", "b2", "vdd", "vss", "g0", "g1", "g2", "vbd", "vbc", "iref", "ps")
     return cell, {net: pins[net] for net in order}
 
 

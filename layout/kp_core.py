@@ -13,6 +13,9 @@ signal from top to bottom:
   channel        Metal4 tracks joining the array's bias pins to kp_bias
   kp_bias        bit switches and the mirror's rest; b0 b1 b2 iref vbn vbc vdd vss
                  on the bottom edge
+  beside it      kp_mirror's vbd parts (design review E2): CD, a cmim from vbd to vss, and
+                 the rhigh link RI1 + RI2 from vbd to vbn, joined to the channel by
+                 Metal3 columns
 Resonator wires are Metal5 and TopMetal1 only. r1 (drains of cell 1, C01 bottom
 plates, C12 top plates) stays above the C12 plates and r2 below them, so the two
 never run side by side; the only r1-r2 overlap is C12 itself (the stray bench of
@@ -21,8 +24,9 @@ against 2 fF).
 tail1 crosses cell 2 on the axis in Metal4: the axis is the pair's plane of
 symmetry, so whatever it couples to cell 2 is common mode. tail2 takes a detour
 below cell 2 to the same length.
-One vss: kp_bias's pin, the array's bottom pins and the pairs' substrate rings meet
-on the channel's vss track, the rings through Metal3 straps up both sides of the array.
+One vss: kp_bias's pin, the array's bottom pins, CD's bottom plate and the pairs'
+substrate rings meet on the channel's vss track, the rings through Metal3 straps up both
+sides of the array.
 """
 import os
 import sys
@@ -52,6 +56,8 @@ VIA = {1: ((19, 0), 0.19, 0.29, 0.05, 0.05),    # V1.a, V1.b1, V1.c1, M2.c1
 
 C01_SIDE = "10.96u"   # kp_jinv: 182 fF
 C12_SIDE = "6.01u"    # kp_jinv: 55 fF
+CD_W, CD_L = 22.0, 14.7   # kp_mirror's XCD, 0.5 pF on vbd (w along x, l along y)
+RI_L = 20.0           # kp_mirror's XRI1, XRI2: rhigh 0.5 x 20 um each
 CMIM_RIM = 0.6        # the cmim PCell's Metal5 plate beyond the MIM
 
 TM1_W = 2.0           # resonator wires on TopMetal1 (TM1.a 1.64), 18 mohm/sq
@@ -201,6 +207,76 @@ def channel(core, top_pins, bot_pins, y_bot, y_top):
     return ys
 
 
+def vbd_parts(core, xa, y_chan):
+    """kp_mirror's XCD and XRI1/XRI2 right of kp_bias, from x = xa; returns their channel
+    pins [(net, 3, box)], Metal3 columns that end at y_chan.
+
+    CD: cmim, top plate (TopMetal1) on vbd, bottom plate (Metal5) on vss. A Metal5 tab left of
+    the plate carries vss down to Metal3; a TopMetal1 strap carries vbd right to a Metal5
+    island, down to Metal3. RI1, RI2: rhigh bars turned to lie along x, RI1 above RI2 and
+    2 um to its left; vbd enters RI1's left end on a Metal3 strip, RI1's right end joins
+    RI2's left end on Metal2 (ri), and vbn leaves RI2's right end up a Metal3 column."""
+    ly = core.ly
+    y_m = 0.8                                   # the MIM's lower edge
+    if y_m + CD_L + CMIM_RIM > y_chan - 0.5:
+        raise ValueError("vbd parts: CD does not fit under the channel")
+    cd = ly.create_cell("cmim", "SG13_dev", {"w": "%gu" % CD_W, "l": "%gu" % CD_L})
+    bb = cd.bbox()
+    if abs(bb.width() / U - CD_W - 2 * CMIM_RIM) > 0.01:
+        raise ValueError("vbd parts: the cmim PCell's w is not along x")
+    core.top.insert(db.CellInstArray(cd.cell_index(), db.Trans(g(xa + CMIM_RIM), g(y_m))))
+    pins = []
+    # vss: Metal5 tab on the plate's left edge, down to Metal3
+    tab = box(xa - 2.5, y_m + 4.0, xa - 0.5, y_m + 6.0)
+    core.rect(5, box(xa - 2.5, y_m + 4.0, xa + 0.1, y_m + 6.0))
+    core.stack(tab, 3, 5)
+    pins.append(("vss", 3, box(xa - 2.5, y_m + 4.0, xa - 0.5, y_chan)))
+    # vbd: TopMetal1 from the top plate to a Metal5 island, TopVia1, down to Metal3
+    xi = xa + CD_W + 2 * CMIM_RIM + 1.0
+    yi = y_m + 6.0
+    core.rect(6, box(xa + CD_W - 2.0, yi, xi + 2.0, yi + 2.0))
+    island = box(xi, yi, xi + 2.0, yi + 2.0)
+    core.rect(5, island)
+    core.vias(5, island)
+    core.stack(island, 3, 5)
+    pins.append(("vbd", 3, box(xi, yi, xi + 2.0, y_chan)))
+
+    # RI1, RI2: rhigh turned by 90 degrees; a bar placed at (tx, ty) lies from tx - l to tx
+    # along x and from ty to ty + 0.5 along y, its Metal1 contacts 0.28 um beyond each end
+    ri = ly.create_cell("rhigh", "SG13_dev", {"w": "0.5u", "l": "%gu" % RI_L, "b": "0"})
+    tx1 = xi + 2.0 + 1.5 + RI_L + 0.28
+    ty1, ty2 = y_m + 14.0, y_m + 11.0
+    tx2 = tx1 + 2.0
+    for tx, ty in ((tx1, ty1), (tx2, ty2)):
+        core.top.insert(db.CellInstArray(ri.cell_index(), db.Trans(db.Trans.R90, g(tx), g(ty))))
+
+    def contact(x, y, top):
+        """Via1 (and via2 if top is 3) on a bar's contact at (x, y), with landing pads."""
+        core.top.shapes(ly.layer(*VIA[1][0])).insert(box(x - 0.095, y - 0.095, x + 0.095, y + 0.095))
+        core.rect(2, box(x - 0.2, y - 0.2, x + 0.2, y + 0.2))
+        if top == 3:
+            core.top.shapes(ly.layer(*VIA[2][0])).insert(box(x - 0.095, y - 0.095, x + 0.095, y + 0.095))
+            core.rect(3, box(x - 0.2, y - 0.2, x + 0.2, y + 0.2))
+
+    yc1, yc2 = ty1 + 0.25, ty2 + 0.25
+    xl1, xr1 = tx1 - RI_L - 0.28, tx1 + 0.28
+    xl2, xr2 = tx2 - RI_L - 0.28, tx2 + 0.28
+    # vbd into RI1's left end (Metal3 strip from the island's column)
+    contact(xl1, yc1, 3)
+    core.rect(3, box(xi + 1.0, yc1 - 0.2, xl1 + 0.2, yc1 + 0.2))
+    # ri: RI1's right end to RI2's left end on Metal2, between the bars
+    contact(xr1, yc1, 2)
+    contact(xl2, yc2, 2)
+    ym = (yc1 + yc2) / 2
+    core.rect(2, box(xr1 - 0.2, ym - 0.2, xr1 + 0.2, yc1))
+    core.rect(2, box(xl2 - 0.2, ym - 0.2, xr1 + 0.2, ym + 0.2))
+    core.rect(2, box(xl2 - 0.2, yc2, xl2 + 0.2, ym + 0.2))
+    # vbn out of RI2's right end, up a Metal3 column
+    contact(xr2, yc2, 3)
+    pins.append(("vbn", 3, box(xr2 - 0.5, yc2 - 0.2, xr2 + 0.5, y_chan)))
+    return pins
+
+
 def draw_core(ly):
     top = ly.create_cell("kp_core")
     core = Core(ly, top)
@@ -227,7 +303,7 @@ def draw_core(ly):
     bias = core.place(bias_cell, bias_pins, X0 - wb / 2, y_bias)
     bias_l, bias_r = X0 - wb / 2, X0 + wb / 2
 
-    chan_nets_bot = [n for n in ("g0", "g1", "g2", "vbn", "vbc", "iref", "ps") if n in bias]
+    chan_nets_bot = [n for n in ("g0", "g1", "g2", "vbd", "vbc", "iref", "ps") if n in bias]
     sinks_bottom_nets = [n for n in sinks_pins if n not in ("tail1", "tail2")]
     # ports that leave through the channel: columns beside kp_bias, down to the edge
     side_ports = ["iref", "vbn", "vbc"]
@@ -259,6 +335,7 @@ def draw_core(ly):
     xr = bias_r + 2.0 + nr * col_pitch
     vss_cols = [box(xl - 2.0, 2.0, xl, y_chan), box(xr, 2.0, xr + 2.0, y_chan)]
     bot_pins += [(n, 3, b) for (n, b) in side_cols] + [("vss", 3, b) for b in vss_cols]
+    bot_pins += vbd_parts(core, xr + 2.0 + 4.0, y_chan)
     # vss straps (Metal3) up both sides of the array to the pairs' substrate rings
     xsl = X0 - ws / 2 - GAP - VSS_W
     xsr = X0 + ws / 2 + GAP

@@ -5,7 +5,7 @@
 # reference and vbc-generator sink (kp_mirror). All sg13_lv_nmos, bulk vss.
 #
 # Rows, bottom to top:
-#   gate buses g0 g1 g2 vbn (Metal3), above the pins on the bottom edge
+#   gate buses g0 g1 g2 vbd vbn (Metal3), above the pins on the bottom edge
 #   R1 R2 R3  bottom devices, l=1u, 1 um fingers (the mirror's convention); sources on a vss rail
 #   tie zone  one Metal3 track per middle node (each unit keeps its own) and ps
 #   C1 C2 C3  cascodes, l=0.5u, 2 um fingers; C_i's piece sits over R_i's piece of the same device
@@ -16,6 +16,11 @@
 # unit. Each base sink takes signs over the free slot pairs so that its slots sum to zero too,
 # with as many pieces in R1 as in R3. The reference (R1, R3) and the vbc-generator sink (R2) fill
 # the centre column. A dummy (gate, source, drain on vss) closes every row end and any empty slot.
+# Two bottom-gate lines (kp_mirror, design review E2): the reference's gate is vbd, the DAC's own
+# line, which kp_bias's switches pass to g0 g1 g2; the base sinks and the vbc generator's sink
+# are on vbn, the slow line that kp_mirror feeds from vbd through its rhigh link. vbd's bus lies
+# between g2's and vbn's: beside g2 (25 fF along the array) vbn took a share of every bit edge
+# and kept it for microseconds behind its link (+0.4 mV at code 7, extracted, ss).
 #
 # Metal: M1 device straps and the vss rails (ptap1 along every rail); M2 vertical jogs inside each
 # slot (gates down, middles up, drains up); M3 horizontal buses and tracks; M4 tail buses and the
@@ -212,9 +217,9 @@ def draw_sinks(layout):
 
     # ---- vertical plan ----
     Y_PIN = (0.0, 1.2)
-    gnets = ["g0", "g1", "g2", "vbn"]
+    gnets = ["g0", "g1", "g2", "vbd", "vbn"]
     y_gbus = {g: 1.9 + 0.8 * i for i, g in enumerate(gnets)}      # Metal3, 0.4 tall
-    yR = [y_gbus["vbn"] + 0.6 + 1.4, 0, 0]
+    yR = [y_gbus[gnets[-1]] + 0.6 + 1.4, 0, 0]
     yR[1] = yR[0] + 3.9
     yR[2] = yR[1] + 3.9
     mids = ["base1", "base2", "ref"] + ["t%d_%s" % (t, u) for u, _ in UNITS for t in (1, 2)] + ["ps"]
@@ -351,7 +356,7 @@ def draw_sinks(layout):
         dev, k = centre[r]
         wpc = k * PB + 0.3
         x = cx - wpc / 2
-        mx, ys = bottom(x, yb, k, r, "vbn")
+        mx, ys = bottom(x, yb, k, r, "vbd" if dev == "ref" else "vbn")
         if dev == "ref":
             ym = cascode(x, yc, k, r, "iref")
             jogs.append((dev, mx, ys, ym))
@@ -400,7 +405,7 @@ def draw_sinks(layout):
 
     # ---- pins on the bottom edge: Metal3 boxes, reached by Metal4 risers ----
     pins = {}
-    order = ["g0", "g1", "g2", "vbn", "iref", "ps", "vbc"]
+    order = ["g0", "g1", "g2", "vbd", "vbn", "iref", "ps", "vbc"]
     xl, xr = VSSW + 4.0, width - VSSW - 4.0
     for i, net in enumerate(order):
         xp = xl + (xr - xl) * (i + 0.5) / len(order)

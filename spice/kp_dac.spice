@@ -21,32 +21,40 @@
 * units (t1_*, t2_*), so the two cells match unit for unit.
 *
 * Switching: nothing in series with the tail current (headroom, B1). A bit at vdd connects
-* its gate node to vbn through a transmission gate (XMTN/XMTP); at 0 the gate node is pulled
-* to vss (XMPD) and the units carry nothing. The cascodes stay at vbc. A local inverter per
-* bit makes the complement. Switch sizes are minimum-ish: they carry no DC current, only
-* charge the units' gates (11 to 44 um x 1 um a tail); the NMOS of the gate conducts at vbn
-* (VGS = vdd - vbn >= 0.6 V), the PMOS adds margin at ss.
+* its gate node to vbd, the DAC's own bias line (kp_mirror: the fast line, apart from the vbn
+* of the base and buffer sinks; design review E2), through a transmission gate (XMTN/XMTP);
+* at 0 the gate node is pulled to vss (XMPD) and the units carry nothing. The cascodes stay
+* at vbc. A local inverter per bit makes the complement.
+* The switch must finish charging the units' gates (22 to 88 um x 1 um a bit, both tails)
+* quickly, and near its end it passes vbd with VGS = vdd - vbd and its source vbd above
+* the bulk: at ss (1.08 V, -40 C, vbd 0.45 V) the NMOS is barely on and the PMOS (VSG =
+* vbd) is off. With the first cut's 0.5 um NMOS the bit-2 gates crept up their last 10 mV
+* with a time constant of some 30 ns: code_step at ss (schematic) settled in 74 ns with
+* kp_mirror's two bias lines, 59 ns with a wide switch on the shared vbn, 16 ns with both.
+* NMOS of 1.4 / 2 / 4 um gave 28 / 22 / 16 ns there. XMTN is 4 um in four 1 um fingers
+* (drain, on g, the outer strips); the PMOS keeps its 0.5 um. The switches carry no
+* DC current; XMTN's channel charge (~0.5 fC) is nothing against the units' gates.
 *
 * Junctions by the kit's rule (z1=0.34u, z2=0.38u; see kp_gm).
 *
-.subckt kp_dac tail1 tail2 b0 b1 b2 vbn vbc vdd vss
-* bit 0: complement, transmission gate vbn -> g0, pull-down g0 -> vss
+.subckt kp_dac tail1 tail2 b0 b1 b2 vbd vbc vdd vss
+* bit 0: complement, transmission gate vbd -> g0, pull-down g0 -> vss
 XMIP0 b0b b0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMIN0 b0b b0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMTN0 g0 b0 vbn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMTP0 g0 b0b vbn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTN0 g0 b0 vbd vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.76p ad=1.06p ps=5.52u pd=8.12u
+XMTP0 g0 b0b vbd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPD0 g0 b0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* bit 1: complement, transmission gate vbn -> g1, pull-down g1 -> vss
+* bit 1: complement, transmission gate vbd -> g1, pull-down g1 -> vss
 XMIP1 b1b b1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMIN1 b1b b1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMTN1 g1 b1 vbn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMTP1 g1 b1b vbn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTN1 g1 b1 vbd vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.76p ad=1.06p ps=5.52u pd=8.12u
+XMTP1 g1 b1b vbd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPD1 g1 b1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* bit 2: complement, transmission gate vbn -> g2, pull-down g2 -> vss
+* bit 2: complement, transmission gate vbd -> g2, pull-down g2 -> vss
 XMIP2 b2b b2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMIN2 b2b b2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMTN2 g2 b2 vbn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMTP2 g2 b2b vbn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTN2 g2 b2 vbd vss sg13_lv_nmos w=4u l=0.13u ng=4 as=0.76p ad=1.06p ps=5.52u pd=8.12u
+XMTP2 g2 b2b vbd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPD2 g2 b2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * tail1 units: bit 0 x1, bit 1 x2, bit 2 x4 (27.5 uA each)
 XMC_t1_b0a tail1 vbc s_t1_b0a vss sg13_lv_nmos w=22u l=0.5u ng=11 as=4.48p ad=4.48p ps=28.48u pd=28.48u

@@ -148,3 +148,23 @@ Each failure met while building kunpass: symptom, cause, fix. Newest last.
 - Symptom: a first planted slip, kp_buf's followers at L = 1.3 um in place of 0.13 um, moved the model's SFDR from 66.7 to 55.8 dB at tt (gain -16 dB, NF 23.4 dB): the row still met 52 dB. R_T drawn in rsil (about 31 ohm) gave 52.6 dB by the model on the buffer deck's data.
 - Cause: SFDR is taken at the 0 dB code, where the compensation the cells must give is fixed by the passive filter; a slip in a cell moves its gm per code, and the 0 dB code moves with it. Only a slip that breaks the coupling between resonator 1 (whose cells compress) and the output (whose R_T and buffer make the noise) takes 14 dB off it, and the drawn C12 cannot be made small enough for that (below about 5 um a side the r1 wire no longer fits on its top plate).
 - Fix: the fault is resonator 2's ladder with its section inductance a decade small (tests/faults/r2_ladder_ls_decade.patch): the model reads it from the ladder's elements, and its SFDR reads 47.5 dB.
+
+## code_step at ss: 94 ns against 100 (design review E2)
+- Symptom: code_step on the extracted core settled in 73 / 94 / 81 ns at tt / ss / ff; at ss the envelope was still 0.18 dB low 80 ns after the 0 -> 7 step, with vbn 9 mV low at its worst.
+- Cause: the bit-2 units' gates took their charge from vbn, which also biased the base sinks and the buffer's sinks (~22 pF in all): a step in every current, recovering with C/gm of the mirror's diode (~21 ns). A larger decap on that line lowers the step but lengthens that time constant; holding vbc stiff (1 nF, a trial) made it worse, 93 ns on the schematic.
+- Fix: two bias lines in kp_mirror. vbd carries the reference diode's gate and the DAC's switches only (0.5 pF MIM for the loop); vbn (the port: base sinks, buffer, vbc generator) hangs on vbd through ~110 kohm of rhigh and keeps its charge. Alone that gave 74 ns at ss on the schematic (next entry).
+
+## The DAC's switches held the units' gates back at ss
+- Symptom: with the two bias lines, vbd recovered within 10 ns but the units' current stayed 10 % low 50 ns after the step (schematic, ss).
+- Cause: near the end the transmission gate passes vbd (0.45 V at ss, -40 C) with VGS = 1.08 - 0.45 V and its source above the bulk: the 0.5 um NMOS is barely on and the PMOS (VSG = vbd) is off, so the 88 um2 of bit-2 gates crept up their last 10 mV with a time constant of some 30 ns.
+- Fix: XMTN 4 um in four 1 um fingers (1.4 / 2 / 4 um gave 28 / 22 / 16 ns on the schematic at ss). Extracted: 16.6 / 20.5 / 16.7 ns at tt / ss / ff.
+
+## The vbd decap did not fit under the channel
+- Symptom: layout/kp_core.py stopped with "vbd parts: CD does not fit under the channel".
+- Cause: an 18 um square cmim with its 0.6 um rim is taller than kp_bias (the channel starts 19.8 um above the core's edge).
+- Fix: the same area as a 22 x 14.7 um rectangle (kp_mirror's XCD).
+
+## vbn kept a share of every bit edge
+- Symptom: on the extraction vbn sat 0.4 mV higher at code 7 than at code 0 (ss) and drifted back only over microseconds; the code-7 gain read 0.02 dB high at the end of its 150 ns.
+- Cause: in the sink array vbn's gate bus ran beside g2's (25 fF along the array); behind its ~110 kohm link vbn holds what each bit edge couples in.
+- Fix: vbd's bus between g2's and vbn's (vbd's loop takes the edge back within nanoseconds); 11 fF of g2 to vbn remain, from the gate jogs that cross vbn's bus.
