@@ -155,3 +155,22 @@ Each failure met while building kunpass: symptom, cause, fix. Newest last.
 - Symptom: the first extraction read 89 fF on sp and 20 fF on gp. Cause: the followers, aligned at the top with the taller cascodes, ran their sp strips 10 um down beside the cascodes' source strips (3.4 fF); the sink array's height set the block high above the DC block (12 um TopMetal1 links, 4.2 fF of strip extensions); the two top plates sat 3 um apart (2 fF sp-sn); the gate line ran 0.5 um from the cp bus. Fix: followers and cascodes aligned at the bottom, the gate line across the block above the followers, the sp bus right under the block, the DC block raised under it (outp on a Metal5 strip to the edge), plates 8 um apart: 79 fF on sp, 16 fF on gp.
 - Symptom: of those 79 fF, 59 fF lie between sp and vdd, gp, vbc and cp, and outp carries 35 fF, so a 30 fF budget on the whole node can't be met. Cause: Magic's Metal1 strip-to-strip and strip-to-gate coupling across every finger (the kit's MOS model leaves it to the extraction), and the 55 um DC block's Metal5 bottom plate, 28.7 fF to substrate by itself. Fix: benches/buf_wiring.py takes out these two parts, each printed, and judges the rest (19.8 fF on sp with the top plate counted in, 6.6 fF on outp).
 - Symptom: the extracted buffer's gain into 50 ohm read 0.29 dB below the schematic's at tt (0.01 dB inside the row's limit). Cause: about 0.1 dB was the device form: the schematic's followers and cascodes were one ng=12 and one ng=30 instance, the extraction has one instance a finger, and the kit's model of an ng=N instance has less capacitance than its fingers (C_in 116 fF against 154 fF, both pre-layout); Magic's wiring gave the rest. Fix: the schematic written finger by finger with the drawn junctions, as kp_gm writes its pair: 0.04 to 0.05 dB at every corner. It costs the schematic buffer 0.34 dB and 38 fF a side, which r2's sizing must follow (spice/kp_buf.spice gives the filter's figures).
+## code_step at ss: 94 ns against 100 (design review E2)
+- Symptom: code_step on the extracted core settled in 73 / 94 / 81 ns at tt / ss / ff; at ss the envelope was still 0.18 dB low 80 ns after the 0 -> 7 step, with vbn 9 mV low at its worst.
+- Cause: the bit-2 units' gates took their charge from vbn, which also biased the base sinks and the buffer's sinks (~22 pF in all): a step in every current, recovering with C/gm of the mirror's diode (~21 ns). A larger decap on that line lowers the step but lengthens that time constant; holding vbc stiff (1 nF, a trial) made it worse, 93 ns on the schematic.
+- Fix: two bias lines in kp_mirror. vbd carries the reference diode's gate and the DAC's switches only (0.5 pF MIM for the loop); vbn (the port: base sinks, buffer, vbc generator) hangs on vbd through ~110 kohm of rhigh and keeps its charge. Alone that gave 74 ns at ss on the schematic (next entry).
+
+## The DAC's switches held the units' gates back at ss
+- Symptom: with the two bias lines, vbd recovered within 10 ns but the units' current stayed 10 % low 50 ns after the step (schematic, ss).
+- Cause: near the end the transmission gate passes vbd (0.45 V at ss, -40 C) with VGS = 1.08 - 0.45 V and its source above the bulk: the 0.5 um NMOS is barely on and the PMOS (VSG = vbd) is off, so the 88 um2 of bit-2 gates crept up their last 10 mV with a time constant of some 30 ns.
+- Fix: XMTN 4 um in four 1 um fingers (1.4 / 2 / 4 um gave 28 / 22 / 16 ns on the schematic at ss). Extracted: 16.6 / 20.5 / 16.7 ns at tt / ss / ff.
+
+## The vbd decap did not fit under the channel
+- Symptom: layout/kp_core.py stopped with "vbd parts: CD does not fit under the channel".
+- Cause: an 18 um square cmim with its 0.6 um rim is taller than kp_bias (the channel starts 19.8 um above the core's edge).
+- Fix: the same area as a 22 x 14.7 um rectangle (kp_mirror's XCD).
+
+## vbn kept a share of every bit edge
+- Symptom: on the extraction vbn sat 0.4 mV higher at code 7 than at code 0 (ss) and drifted back only over microseconds; the code-7 gain read 0.02 dB high at the end of its 150 ns.
+- Cause: in the sink array vbn's gate bus ran beside g2's (25 fF along the array); behind its ~110 kohm link vbn holds what each bit edge couples in.
+- Fix: vbd's bus between g2's and vbn's (vbd's loop takes the edge back within nanoseconds); 11 fF of g2 to vbn remain, from the gate jogs that cross vbn's bus.
