@@ -32,7 +32,7 @@ FIXTURE = """
 vdd vdd 0 {{vdd}}
 * bias: kp_mirror's schematic from 50 uA, as in the filter
 iref vdd iref 50u
-xmir iref vbn vbc vdd 0 kp_mirror
+xmir iref vbn vbd vbc vdd 0 kp_mirror
 * differential drive from vdd through 50 ohm a side
 vsp sa vdd dc 0 ac 0.5
 vsn sb vdd dc 0 ac 0.5 180
