@@ -66,10 +66,10 @@ Rn3  n3s mid {rs}
 *
 * r1: section impedance sqrt(ls/cs) = 42.3 ohm.
 .subckt kp_res1 rp rn mid
-xr rp rn mid kp_res ls=452.26p cs=252.39f ql=14.782 qc=59.123
+xr rp rn mid kp_res ls=451.79p cs=252.13f ql=14.791 qc=59.162
 .ends kp_res1
 * r2: 41.8 ohm (its end loads differ; b, not the section impedance, is the
 * budget; design review O4).
 .subckt kp_res2 rp rn mid
-xr rp rn mid kp_res ls=474.04p cs=270.76f ql=14.334 qc=57.328
+xr rp rn mid kp_res ls=462.31p cs=264.07f ql=14.528 qc=58.107
 .ends kp_res2
