@@ -101,7 +101,8 @@ model: check-args deps extract
 # and a schematic run of the same tree; NAME is the run's name and date, as the datasheet
 # cites it. It stops, writing nothing, if a file or figure it needs is missing.
 #   make datasheet [NAME="R7, 2026-12-23"] [RUN=build/signoff/kunpass] [SCHEMATIC=build/schem]
-#                  [SCHEMATIC_NAME="..."] [CORE=build/signoff/kp_core]   (kp_core's own run, quoted under Layout)
+#                  [SCHEMATIC_NAME="..."] [CORE=build/signoff/kp_core] [BUF=build/signoff/kp_buf]
+#                  (the drawn cells' own runs, quoted under Layout)
 # Where RUN holds no finished run it runs the spec rows first (signoff run --only spec, about
 # 20 min on 8 cores), and where SCHEMATIC holds none the schematic run (about 20 min):
 #   signoff sim signoff/kunpass.toml sp kick p1db power noise code_step \
@@ -113,6 +114,7 @@ SCHEMATIC  ?= build/schem
 NAME       ?= spec rows run by make datasheet, $(shell date -u +%Y-%m-%d)
 SCHEMATIC_NAME ?=
 CORE       ?=
+BUF        ?=
 SIGNOFF    ?= signoff
 
 datasheet: deps extract
@@ -125,7 +127,7 @@ datasheet: deps extract
 	    --schematic -j $(JOBS) --out $(SCHEMATIC); \
 	  [ -f $(SCHEMATIC)/spec/values.csv ] || { echo "make datasheet: the schematic run wrote no table"; exit 1; }; fi
 	$(PYTHON) tools/datasheet.py --run $(RUN) --schematic $(SCHEMATIC) --name "$(NAME)" \
-	  $(if $(SCHEMATIC_NAME),--schematic-name "$(SCHEMATIC_NAME)") $(if $(CORE),--core $(CORE))
+	  $(if $(SCHEMATIC_NAME),--schematic-name "$(SCHEMATIC_NAME)") $(if $(CORE),--core $(CORE)) $(if $(BUF),--buf $(BUF))
 
 clean:
 	rm -rf build

@@ -127,6 +127,16 @@ def test_the_runs_must_be_of_one_tree(case, tmp_path):
     assert not (tmp_path / "other" / "datasheet.md").exists()
 
 
+def test_quotes_the_buffer_run(case, tmp_path):
+    """kp_buf's own run, given with --buf, is quoted as kp_core's is (the case's made-up report
+    names kp_core's figures: its area is looked up under the cell's own name and is missing)."""
+    result = generate(case, tmp_path / "out", "--buf", str(case / "core"))
+    assert result.returncode == 1 and "no figure kp_buf.area_um2" in result.stderr
+    result = generate(case, tmp_path / "none")
+    assert result.returncode == 0, result.stderr
+    assert "No kp_buf sign-off run was given (`BUF=build/signoff/kp_buf`)" in (tmp_path / "none" / "datasheet.md").read_text()
+
+
 def test_quotes_the_core_run(case, tmp_path):
     result = generate(case, tmp_path / "out", "--core", str(case / "core"))
     assert result.returncode == 0, result.stderr

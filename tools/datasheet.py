@@ -51,6 +51,11 @@ LOGS = ("run.log", "post.log", "command.log")
 MODEL_NAMES = ("model_s21_code{c}_db", "trans_s21_code{c}_db")
 
 
+# The drawn cells, each with its own sign-off configuration (signoff/CELL.toml) and picture
+# (docs/CELL_layout.png): what it is, and the make variable that names its run.
+DRAWN = {"kp_core": ("The drawn core", "CORE"), "kp_buf": ("The drawn output buffer", "BUF")}
+
+
 class Missing(Exception):
     """A file or figure the datasheet needs: the generator stops, and writes nothing."""
 
@@ -685,20 +690,20 @@ def model_section(run, pending, corners):
     return out + [""], have
 
 
-def core_lines(folder):
-    """kp_core's own sign-off run (signoff/kp_core.toml): verdict, drc, lvs, pex and its rows."""
+def cell_lines(folder, cell):
+    """A drawn cell's own sign-off run (signoff/CELL.toml): verdict, drc, lvs, pex and its rows."""
     report = load_report(folder)
     checks = report["checks"]
-    out = [f"kp_core's sign-off run (`{shown(folder)}`): verdict {report['verdict']}.", "",
+    out = [f"{cell}'s sign-off run (`{shown(folder)}`): verdict {report['verdict']}.", "",
            "| check | status | what |", "|---|---|---|"]
     for name in ("drc", "lvs", "pex", "spec"):
         if name not in checks:
             raise Missing(f"{folder}/report.json: no {name} check")
         for item in checks[name].get("items", []):
             out.append(f"| {name} {item['name']} | {item['status']} | {item['text'].replace('|', '/')} |")
-    area = report.get("figures", {}).get("kp_core.area_um2")
+    area = report.get("figures", {}).get(f"{cell}.area_um2")
     if area is None:
-        raise Missing(f"{folder}/report.json: no figure kp_core.area_um2")
+        raise Missing(f"{folder}/report.json: no figure {cell}.area_um2")
     return out + ["", f"Area (bounding box): {area:.0f} um2."]
 
 
@@ -718,13 +723,17 @@ def build(args):
     codes = code_tables(run, corners)
     compared, zero, return_loss = comparison(post, run, config)
     modelled, model = model_section(run, pending, corners)
-    layout_png = os.path.join(root, "docs", "kp_core_layout.png")
-    if not os.path.exists(layout_png):
-        raise Missing(f"no {layout_png} (make layout-png)")
+    pictures = {}
+    for cell in DRAWN:
+        pictures[cell] = os.path.join(root, "docs", f"{cell}_layout.png")
+        if not os.path.exists(pictures[cell]):
+            raise Missing(f"no {pictures[cell]} (make layout-png)")
     made = plots(post, run, corners, args.stage, model)
     ctable, (v0, v1), (t0, t1) = corner_table(config)
-    drawn = core_lines(args.core) if args.core else [
-        "No kp_core sign-off run was given (`CORE=build/signoff/kp_core`), so its checks are not quoted here."]
+    runs = {"kp_core": args.core, "kp_buf": args.buf}
+    drawn = {cell: cell_lines(runs[cell], cell) if runs[cell] else [
+        f"No {cell} sign-off run was given (`{DRAWN[cell][1]}=build/signoff/{cell}`), so its checks are not "
+        "quoted here."] for cell in DRAWN}
 
     def link(path):
         return os.path.relpath(os.path.abspath(path), out_dir)
@@ -750,8 +759,9 @@ def build(args):
         "coupled by MIM capacitors acting as J-inverters. A 3-bit tail-current code sets the insertion "
         "loss while f0 and the 3-dB bandwidth stay put. Ports are differential 100 ohm (50 ohm a side), "
         "AC-coupled at both ends; the output is a source-follower buffer. The drawn core (kp_core) holds "
-        "the two gm cells, the DAC, the bias mirror and the coupling capacitors; the resonators are "
-        "lumped ladders with Q 10, outside the core.",
+        "the two gm cells, the DAC, the bias mirror and the coupling capacitors; the drawn buffer (kp_buf) "
+        "holds R_T, the followers, their sinks and the DC blocks; the resonators are lumped ladders with "
+        "Q 10, outside both.",
         "",
         "## Pins",
         "",
@@ -766,7 +776,7 @@ def build(args):
         "## Figures",
         "",
         "Per row and corner: the schematic run's figure, the sign-off run's (kp_core extracted, "
-        "capacitance only, inside the schematic ladders and buffer), and, where the row has "
+        "and kp_buf extracted, capacitance only, around the ideal ladders), and, where the row has "
         "mismatch samples, the least and greatest over them (sign-off run). Status is signoff's. "
         "Rows that say \"every code\" give the worst of the eight codes.",
         "",
@@ -801,14 +811,10 @@ def build(args):
         "",
         "## Layout",
         "",
-        "The drawn core, kp_core: layout/kp_core.py (klayout.db, the kit's PCells), the picture by "
-        "layout/kp_core_png.py.",
-        "",
-        *drawn,
-        "",
-        f"![kp_core layout]({link(layout_png)})",
-        "",
     ]
+    for cell, (what, _) in DRAWN.items():
+        lines += [f"{what}, {cell}: layout/{cell}.py (klayout.db, the kit's PCells), the picture by "
+                  "layout/kp_core_png.py.", "", *drawn[cell], "", f"![{cell} layout]({link(pictures[cell])})", ""]
     return "\n".join(lines)
 
 
@@ -819,6 +825,7 @@ def main(argv=None):
     parser.add_argument("--name", required=True, help='the sign-off run\'s name and date, e.g. "R3, 2026-12-23"')
     parser.add_argument("--schematic-name", help="the schematic run's name and date (default: NAME, schematic)")
     parser.add_argument("--core", help="kp_core's own sign-off run (report.json), quoted under Layout")
+    parser.add_argument("--buf", help="kp_buf's own sign-off run (report.json), quoted under Layout")
     parser.add_argument("--out", default="docs/datasheet.md")
     parser.add_argument("--plots", default="docs/plots")
     parser.add_argument("--config", default="signoff/kunpass.toml")
