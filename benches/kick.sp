@@ -13,9 +13,14 @@ kunpass kick bench: supply-step kick and ringing, every loss code
 * fights, and seeded 0.4 V). The seed on each resonator, the peak-to-peak of
 * r1p - r1n and r2p - r2n from 1 to 3 ns, is printed per code: at tt, code 0,
 * about 150 mV on r1 and 40 mV on r2 (20 mV amplitude).
-* residual_mv: half the peak-to-peak of outp, outn and outp - outn from 100
-* to 120 ns, the largest of the three and over the codes; the decay ratio is
-* that residual over the same measure from 20 to 40 ns (after the step).
+* One code a run (.param code): benches/kick.py, the kick bench (a command bench of
+* signoff/kunpass.toml), runs this deck for the eight codes side by side, the fixture and
+* signoff's netlists in place of the four includes, and prints per code kick_code<c>_mv (half
+* the peak-to-peak of outp, outn and outp - outn from 100 to 120 ns, the largest of the
+* three), kick_decay_code<c> (that residual over the same measure from 20 to 40 ns, after the
+* step) and the seeds; then residual_mv and decay_ratio, the worst over the codes. The code
+* loop was one ngspice run once; as eight runs a corner (and a fault's corner) takes the time
+* of its slowest code.
 .include $ROOT/spice/kp_core.spice
 .include $ROOT/spice/kp_top.spice
 .include $ROOT/spice/kp_res.spice
@@ -37,44 +42,27 @@ rln outn 0 50
 .options method=trap
 .control
 set num_threads=1
-let code = 0
-let worst = 0
-let wratio = 0
-while code < 8
-  set cc = "$&code"
-  alterparam code = $&code
-  reset
-  save v(outp) v(outn) v(xdut.r1p) v(xdut.r1n) v(xdut.r2p) v(xdut.r2n)
-  tran 4p 120n 0 4p
-  let vod = v(outp) - v(outn)
-  let vr1 = v(xdut.r1p) - v(xdut.r1n)
-  let vr2 = v(xdut.r2p) - v(xdut.r2n)
-  meas tran s1 pp vr1 from=1n to=3n
-  meas tran s2 pp vr2 from=1n to=3n
-  let seed1 = 1e3*s1
-  let seed2 = 1e3*s2
-  meas tran a1 pp v(outp) from=100n to=120n
-  meas tran a2 pp v(outn) from=100n to=120n
-  meas tran a3 pp vod from=100n to=120n
-  meas tran e1 pp v(outp) from=20n to=40n
-  meas tran e2 pp v(outn) from=20n to=40n
-  meas tran e3 pp vod from=20n to=40n
-  let late = 0.5e3*max(max(a1, a2), a3)
-  let early = 0.5e3*max(max(e1, e2), e3)
-  let ratio = late/early
-  echo "kick_code{$cc}_mv = $&late"
-  echo "kick_decay_code{$cc} = $&ratio"
-  echo "kick_seed_r1_code{$cc}_mv = $&seed1"
-  echo "kick_seed_r2_code{$cc}_mv = $&seed2"
-  if late > worst
-    let worst = late
-  end
-  if ratio > wratio
-    let wratio = ratio
-  end
-  let code = code + 1
-end
-echo "residual_mv = $&worst"
-echo "decay_ratio = $&wratio"
+save v(outp) v(outn) v(xdut.r1p) v(xdut.r1n) v(xdut.r2p) v(xdut.r2n)
+tran 4p 120n 0 4p
+let vod = v(outp) - v(outn)
+let vr1 = v(xdut.r1p) - v(xdut.r1n)
+let vr2 = v(xdut.r2p) - v(xdut.r2n)
+meas tran s1 pp vr1 from=1n to=3n
+meas tran s2 pp vr2 from=1n to=3n
+let seed1 = 1e3*s1
+let seed2 = 1e3*s2
+meas tran a1 pp v(outp) from=100n to=120n
+meas tran a2 pp v(outn) from=100n to=120n
+meas tran a3 pp vod from=100n to=120n
+meas tran e1 pp v(outp) from=20n to=40n
+meas tran e2 pp v(outn) from=20n to=40n
+meas tran e3 pp vod from=20n to=40n
+let late = 0.5e3*max(max(a1, a2), a3)
+let early = 0.5e3*max(max(e1, e2), e3)
+let ratio = late/early
+echo "kick_mv = $&late"
+echo "kick_decay = $&ratio"
+echo "kick_seed_r1_mv = $&seed1"
+echo "kick_seed_r2_mv = $&seed2"
 .endc
 .end

@@ -84,9 +84,9 @@ def progress(folder, line):
             handle.write(line + "\n")
 
 
-def run_deck(folder, deck, expect):
+def run_deck(folder, deck, expect, who="model"):
     """ngspice -b on one deck in folder; fails on a non-zero exit, an error line or a missing file.
-    Its end, with its time, goes to the progress file."""
+    Its end, with its time, goes to the progress file (a line starting 'WHO:')."""
     start = time.monotonic()
     log = os.path.join(folder, deck.replace(".sp", ".log"))
     with open(log, "w") as handle:
@@ -100,7 +100,7 @@ def run_deck(folder, deck, expect):
     missing = [name for name in expect if not os.path.isfile(os.path.join(folder, name))]
     if missing:
         raise BenchError(f"{deck}: did not write {missing[:3]} (see {log})")
-    progress(folder, f"model: {deck} done in {time.monotonic() - start:.0f} s")
+    progress(folder, f"{who}: {deck} done in {time.monotonic() - start:.0f} s")
     return text
 
 

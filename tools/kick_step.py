@@ -4,13 +4,14 @@
     python3 tools/kick_step.py RUN_DIR [RUN_DIR ...] [--steps 1,2,4] [-j 8] [--out build/kick_step]
 
 Each RUN_DIR is a folder that `signoff sim signoff/kunpass.toml kick --corner C --out X` left
-(X/spec/kick/C: run.sp, the deck as signoff wrote it for that corner, with cells.spice beside
-it, and X/spice/.spiceinit). For each step (ps) and each loss code, the deck is copied with its
-code loop cut to that one code and its `tran` at that step, whatever step the deck has (trapezoidal stays, the deck's own
-`.options method=trap`), and run by ngspice, one thread a run, as many runs at once as -j.
-It prints per corner and code the residual (mV) and the decay ratio at each step, and each
-one's deviation from the 1 ps run (the first step given), then the largest deviation per step.
-A run that fails, or prints no figure, stops the study with a non-zero status.
+(X/spec/kick/C: benches/kick.py wrote there kick_code<c>.sp for each loss code, kick_env.spice
+and .spiceinit). For each step (ps) and each code, the code's deck is copied with its `tran`
+at that step, whatever step it has (trapezoidal stays, the deck's own `.options method=trap`),
+and run by ngspice, one thread a run, as many runs at once as -j. It prints per corner and
+code the residual (mV) and the decay ratio at each step, and each one's deviation from the
+first step given (1 ps), then the largest deviation per step. A run that fails, or prints no
+figure, stops the study with a non-zero status. (Run K1 used the deck of that time, one
+ngspice run looping over the codes; the decks per code are the same simulation.)
 """
 
 import argparse
@@ -25,14 +26,8 @@ CODES = range(8)
 TRAN = re.compile(r"^[ \t]*tran ([0-9.]+)p 120n 0 \1p$", re.M)
 
 
-def deck_for(text, code, step_ps):
-    """The deck with its loop over the codes cut to one code and its tran at step_ps."""
-    edits = [("let code = 0\n", f"let code = {code}\n"),
-             ("while code < 8\n", f"while code < {code + 1}\n")]
-    for old, new in edits:
-        if text.count(old) != 1:
-            raise SystemExit(f"kick_step: expected one '{old.strip()}' in the deck")
-        text = text.replace(old, new)
+def deck_for(text, step_ps):
+    """A code's deck with its tran at step_ps."""
     if len(TRAN.findall(text)) != 1:
         raise SystemExit("kick_step: expected one 'tran Np 120n 0 Np' in the deck")
     return TRAN.sub(f"tran {step_ps}p 120n 0 {step_ps}p", text)
@@ -58,21 +53,17 @@ def main():
 
     jobs = {}
     for rd in args.runs:
-        deck = os.path.join(rd, "run.sp")
-        head = open(deck).readline()
-        corner = re.match(r"\* run at (\w+)", head)
-        if not corner:
-            raise SystemExit(f"kick_step: {deck} does not start '* run at CORNER'")
-        corner = corner.group(1)
-        spiceinit = os.path.join(rd, "..", "..", "..", "spice", ".spiceinit")
-        text = open(deck).read()
+        corner = os.path.basename(os.path.normpath(rd))
         for step in steps:
             for code in CODES:
+                deck = os.path.join(rd, f"kick_code{code}.sp")
+                if not os.path.isfile(deck):
+                    raise SystemExit(f"kick_step: no {deck} (a kick bench run folder of benches/kick.py?)")
                 folder = os.path.join(args.out, f"{corner}_{step}ps_code{code}")
                 os.makedirs(folder, exist_ok=True)
-                open(os.path.join(folder, "run.sp"), "w").write(deck_for(text, code, step))
-                shutil.copy(os.path.join(rd, "cells.spice"), folder)
-                shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
+                open(os.path.join(folder, "run.sp"), "w").write(deck_for(open(deck).read(), step))
+                for name in ("kick_env.spice", ".spiceinit"):
+                    shutil.copy(os.path.join(rd, name), folder)
                 jobs[(corner, step, code)] = folder
 
     results = {}
@@ -82,7 +73,7 @@ def main():
             key = futures[fut]
             folder, rc, figs = fut.result()
             c = key[2]
-            name_r, name_d = f"kick_code{c}_mv", f"kick_decay_code{c}"
+            name_r, name_d = "kick_mv", "kick_decay"
             if rc != 0 or name_r not in figs or name_d not in figs:
                 raise SystemExit(f"kick_step: {folder} failed (exit {rc}); see its run.log")
             results[key] = (float(figs[name_r]), float(figs[name_d]))

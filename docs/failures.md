@@ -155,6 +155,7 @@ Each failure met while building kunpass: symptom, cause, fix. Newest last.
 - Symptom: the first extraction read 89 fF on sp and 20 fF on gp. Cause: the followers, aligned at the top with the taller cascodes, ran their sp strips 10 um down beside the cascodes' source strips (3.4 fF); the sink array's height set the block high above the DC block (12 um TopMetal1 links, 4.2 fF of strip extensions); the two top plates sat 3 um apart (2 fF sp-sn); the gate line ran 0.5 um from the cp bus. Fix: followers and cascodes aligned at the bottom, the gate line across the block above the followers, the sp bus right under the block, the DC block raised under it (outp on a Metal5 strip to the edge), plates 8 um apart: 79 fF on sp, 16 fF on gp.
 - Symptom: of those 79 fF, 59 fF lie between sp and vdd, gp, vbc and cp, and outp carries 35 fF, so a 30 fF budget on the whole node can't be met. Cause: Magic's Metal1 strip-to-strip and strip-to-gate coupling across every finger (the kit's MOS model leaves it to the extraction), and the 55 um DC block's Metal5 bottom plate, 28.7 fF to substrate by itself. Fix: benches/buf_wiring.py takes out these two parts, each printed, and judges the rest (19.8 fF on sp with the top plate counted in, 6.6 fF on outp).
 - Symptom: the extracted buffer's gain into 50 ohm read 0.29 dB below the schematic's at tt (0.01 dB inside the row's limit). Cause: about 0.1 dB was the device form: the schematic's followers and cascodes were one ng=12 and one ng=30 instance, the extraction has one instance a finger, and the kit's model of an ng=N instance has less capacitance than its fingers (C_in 116 fF against 154 fF, both pre-layout); Magic's wiring gave the rest. Fix: the schematic written finger by finger with the drawn junctions, as kp_gm writes its pair: 0.04 to 0.05 dB at every corner. It costs the schematic buffer 0.34 dB and 38 fF a side, which r2's sizing must follow (spice/kp_buf.spice gives the filter's figures).
+
 ## code_step at ss: 94 ns against 100 (design review E2)
 - Symptom: code_step on the extracted core settled in 73 / 94 / 81 ns at tt / ss / ff; at ss the envelope was still 0.18 dB low 80 ns after the 0 -> 7 step, with vbn 9 mV low at its worst.
 - Cause: the bit-2 units' gates took their charge from vbn, which also biased the base sinks and the buffer's sinks (~22 pF in all): a step in every current, recovering with C/gm of the mirror's diode (~21 ns). A larger decap on that line lowers the step but lengthens that time constant; holding vbc stiff (1 nF, a trial) made it worse, 93 ns on the schematic.
@@ -174,3 +175,13 @@ Each failure met while building kunpass: symptom, cause, fix. Newest last.
 - Symptom: on the extraction vbn sat 0.4 mV higher at code 7 than at code 0 (ss) and drifted back only over microseconds; the code-7 gain read 0.02 dB high at the end of its 150 ns.
 - Cause: in the sink array vbn's gate bus ran beside g2's (25 fF along the array); behind its ~110 kohm link vbn holds what each bit edge couples in.
 - Fix: vbd's bus between g2's and vbn's (vbd's loop takes the edge back within nanoseconds); 11 fF of g2 to vbn remain, from the gate jogs that cross vbn's bus.
+
+## gain_top missed at ff once the filter ran the drawn buffer
+- Symptom: with kp_buf simulated from its extraction, gain_top at ff read -1.11 dB in the worst of 30 samples (8 samples under -1 dB), and f0 at tt fell to 5.72 to 5.78 GHz (sp, run A2 of docs/review.md).
+- Cause: the buffer written finger by finger, as drawn, and its wiring load r2 with 138 fF a side where r2 was sized for 115 fF; r2 sat 40 MHz below r1 in place (blk_res, ss) and the detuned pair of resonators lost gain.
+- Fix: both ladders re-centred by electrical length (tools/recentre.py, four rounds): gain_top at ff -0.81 dB worst, r1_passive at ss 0.143 mS worst (0.144 before). The top code keeps 0.19 dB to the limit, short of the architecture's 0.5 dB (pending: budget-gain).
+
+## |S22| on the drawn buffer
+- Symptom: blk_buf's |S22| in 5.3 to 6.3 GHz at ss read -7.0 dB on the extracted buffer against -9.85 dB on the first schematic; the filter's |Sdd22| there -7.4 dB at ss, code 7 (sp, nominal).
+- Cause: the follower sources carry 79 fF of layout (59 fF of it Magic's strip coupling inside the fingers) and the finger-form devices 38 fF more than the ng form: the output node is more capacitive, and Zout at 5.8 GHz moves from 42 - j11 to a reflection of -10 dB.
+- Tried (blk_buf at ss, run S22 of docs/review.md): (1) DC blocks 9.1 pF (78 um) in place of 4.5 pF: -10.43 dB on the first schematic (from -9.85), -7.03 dB on the drawn buffer (no change), and drc failed on the wider layout; (2) a narrower cascode (fewer fingers, less drain capacitance): 520 um -11.0 dB but the bottom sink's margin fell to 46.8 mV (buf_headroom needs 50), 600 um with the 9.1 pF blocks -10.83 dB at 54.6 mV, on the schematic; (3) 100 ohm gate stoppers: -9.48 dB, worse (less gain, more input loss). None was kept; budget-s22 stays pending with the drawn figure.

@@ -47,6 +47,25 @@ plan (cases 1 to 3), each with the test or run that shows it and its status. Run
 - **F1**: the DAC unit ten times over (tests/faults/dac_unit_tenfold.patch) on the schematic,
   `signoff sim ... kick --corner tt --schematic`, 2026-12-23.
 
+Runs of the issue that drew the buffer and made the review's repairs (E1-E6), 2026-12-23:
+
+- **K1**: the kick bench's step study, `python3 tools/kick_step.py` on the decks that
+  `signoff sim signoff/kunpass.toml kick --corner tt|ss|ff` wrote (extracted core, schematic
+  buffer), each code a run at 1, 2 and 4 ps, trapezoidal.
+- **E2**: `signoff sim signoff/kunpass.toml code_step --corner tt|ss|ff`, `code_step --corner ss
+  --samples 10`, `sp --corner ss|ff --samples 0`, `blk_dac blk_mirror blk_buf blk_gm --corner ss`
+  and `signoff run signoff/kp_core.toml`, on the core with the DAC's own bias line vbd (before:
+  the same benches on the tree of R8).
+- **A2**: before and after re-centring the ladders for the drawn buffer (D4's rule):
+  `signoff sim ... blk_res --corner ss --samples 30` and `sp --corner ff --samples 30`, with
+  kp_core and kp_buf extracted; `python3 tools/recentre.py` between them (four rounds at tt).
+- **S22**: the buffer's |S22| attempts, `signoff sim ... blk_buf --corner ss`, on the first
+  schematic and on the drawn buffer (docs/failures.md, "|S22| on the drawn buffer").
+- **R9**: `signoff run signoff/kunpass.toml -j 8` on this tree before its docs, with kp_core and
+  kp_buf extracted (the netlists of `make extract`), every row at tt, ss and ff, the sp rows and
+  r1_passive in 30 fixed-seed samples, with the faults; `signoff run signoff/kp_core.toml` and
+  `signoff/kp_buf.toml` beside it.
+
 The rows tagged B, L, O and cases 1 and 2 below give the first cut's figures (R1, R2, Bx);
 the present design's are under D1-D8 and in the README.
 
