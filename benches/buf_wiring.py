@@ -25,10 +25,11 @@ a line can't be read.
 """
 
 import os
-import re
 import sys
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import kunpass  # noqa: E402
+
 RIM = 0.6
 TECH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "magic",
                     "ihp-sg13g2-extract.tech")
@@ -36,16 +37,6 @@ TECH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.
 
 def fail(msg):
     sys.exit(f"buf_wiring: {msg}")
-
-
-def value(text):
-    m = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)", text)
-    if not m:
-        raise ValueError(text)
-    suffix = m.group(2).lower()
-    if suffix.startswith("meg"):
-        return float(m.group(1)) * 1e6
-    return float(m.group(1)) * (SCALE.get(suffix[:1], 1.0) if suffix else 1.0)
 
 
 def metal5_coefficients():
@@ -73,32 +64,18 @@ def main():
     path = os.environ.get("SIGNOFF_NETLIST", "")
     if not path or not os.path.isfile(path):
         fail(f"no extracted netlist at SIGNOFF_NETLIST='{path}'")
-    lines = []
-    for raw in open(path):
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    inside, cap, mos, mims = False, {}, [], []
-    for line in lines:
+    cells = kunpass.subckts(path)   # the model's netlist reader: continuations joined, comments dropped
+    if "kp_buf" not in cells:
+        fail(f"no subcircuit kp_buf in {path}")
+    cap, mos, mims = {}, [], []
+    for line in cells["kp_buf"][2]:
         words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
         key = words[0].lower()
-        if key == ".subckt":
-            inside = len(words) > 1 and words[1] == "kp_buf"
-            continue
-        if key == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
         if key.startswith("c"):
             if len(words) < 4:
                 fail(f"can't read capacitor line: {line}")
             try:
-                c = value(words[3])
+                c = kunpass.spice_number(words[3])
             except ValueError:
                 fail(f"can't read the value of: {line}")
             pair = tuple(sorted(words[1:3]))
@@ -108,7 +85,7 @@ def main():
         elif key.startswith("x") and len(words) > 3 and words[3] == "cap_cmim":
             p = dict(w.split("=", 1) for w in words[4:] if "=" in w)
             try:
-                mims.append((words[1], words[2], value(p["w"]) * 1e6, value(p["l"]) * 1e6))
+                mims.append((words[1], words[2], kunpass.spice_number(p["w"]) * 1e6, kunpass.spice_number(p["l"]) * 1e6))
             except (KeyError, ValueError):
                 fail(f"can't read the MIM's sizes: {line}")
     if not cap:

@@ -12,7 +12,6 @@ files are. The Makefile checks the arguments before this runs. A failed run, or 
 the figures, stops it with a non-zero status.
 """
 
-import argparse
 import glob
 import os
 import re
@@ -21,6 +20,8 @@ import sys
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+from sim import point  # noqa: E402  (the --corner --temp --vdd point, as make sim reads it)
 CONFIG = "signoff/kunpass.toml"
 POLL_S = 2.0
 
@@ -62,17 +63,12 @@ def summary(log):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", required=True)
-    parser.add_argument("--temp")
-    parser.add_argument("--vdd")
-    args = parser.parse_args()
-    at = [f"{k}={v}" for k, v in (("temp", args.temp), ("vdd", args.vdd)) if v]
+    args, at = point()
     out = os.path.join("build", f"model_{args.corner}")
     cmd = ["signoff", "sim", CONFIG, "model", "--corner", args.corner, "--out", out] + \
         [w for a in at for w in ("--at", a)]
     print("$ " + " ".join(cmd), flush=True)
-    print("model: block simulations two at a time, each printed as it ends (about 5 min in all)", flush=True)
+    print("model: block simulations two at a time, each printed as it ends (about 7 min in all at tt)", flush=True)
     with open(os.path.join(ROOT, "build", f"model_{args.corner}.signoff.log"), "w") as sink:
         proc = subprocess.Popen(cmd, cwd=ROOT, stdout=sink, stderr=subprocess.STDOUT)
         rc = follow(proc, os.path.join(ROOT, out, "spec", "model", "**", "progress.log"))

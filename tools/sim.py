@@ -65,14 +65,19 @@ def figures(folder):
         return dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", handle.read(), re.M))
 
 
-def main():
+def point():
+    """(args, at) from --corner, --temp and --vdd: at is the `signoff sim` point, one --at a
+    quantity (signoff reads commas in a value as a sweep). tools/model.py reads its point so too."""
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", required=True)
     parser.add_argument("--temp")
     parser.add_argument("--vdd")
     args = parser.parse_args()
-    # one --at a quantity: signoff reads commas in a value as a sweep
-    at = [f"{k}={v}" for k, v in (("temp", args.temp), ("vdd", args.vdd)) if v]
+    return args, [f"{k}={v}" for k, v in (("temp", args.temp), ("vdd", args.vdd)) if v]
+
+
+def main():
+    args, at = point()
     where = f"{args.corner}" + (f" at {', '.join(at)}" if at else "")
 
     folder = run_bench("sp", args.corner, at)

@@ -64,7 +64,14 @@ Runs of the issue that drew the buffer and made the review's repairs (E1-E6), 20
 - **R9**: `signoff run signoff/kunpass.toml -j 8` on this tree before its docs, with kp_core and
   kp_buf extracted (the netlists of `make extract`), every row at tt, ss and ff, the sp rows and
   r1_passive in 30 fixed-seed samples, with the faults; `signoff run signoff/kp_core.toml` and
-  `signoff/kp_buf.toml` beside it.
+  `signoff/kp_buf.toml` beside it (the kick bench was still one ngspice run over the codes).
+- **R10**: `bash .ci/run` (which calls `make test`) in a fresh clone of this tree with an empty
+  HOME, 8 cores: the tests, then `signoff run` on kp_core.toml, kp_buf.toml and kunpass.toml side
+  by side; 33 min 16 s, kp_core and kp_buf SIGNOFF PASS, kunpass SIGNOFF OPEN (the listed miss
+  alone), exit 0. Every figure of the README and the datasheet's extracted column.
+- **SC1**: `signoff sim signoff/kunpass.toml sp kick p1db power noise code_step blk_res blk_gm
+  blk_dac blk_mirror blk_buf --schematic -j 3` on the tree of R9: the schematic column.
+- **M2**: `make model CORNER=tt` in a fresh clone of this tree with an empty HOME.
 
 The rows tagged B, L, O and cases 1 and 2 below give the first cut's figures (R1, R2, Bx);
 the present design's are under D1-D8 and in the README.
@@ -128,3 +135,15 @@ pair_headroom from blk_gm at the unit's code-7 current, not run for every point)
 A buffer at 4.0 mA a side (followers and sinks scaled with it) in place of 3.2 mA raised
 the top code's gain at tt by 0.04 dB only, on the design of that moment (7 um pair, 9-finger units) (sp at tt, nominal, 2026-12-23): its larger input capacitance
 and conductance load r2 about as much as its gain rises, so the buffer was left at 3.2 mA.
+
+## Review of the filter as built (E1-E6), and the buffer drawn
+
+| tag | finding | shown by | status |
+|---|---|---|---|
+| E1 | CI had no room left, and failed on a slower machine | K1; R9; R10 | closed: the kick bench steps at 4 ps, the largest of 1, 2 and 4 ps whose residual and decay ratio agree with the 1 ps run within 5 % at every code (K1: within 0.034 % and 0.73 % at tt, 0.028 % and 0.62 % at ss, 0.033 % and 0.73 % at ff; the seeds within 3 %); trapezoidal stays. The kick bench became a command bench (benches/kick.py) that runs its eight codes side by side: in R9, before that, the DAC fault's kick corners ran one after another in 9, 7 and 7 min and the whole run took 37 min 29 s on 8 cores (with a schematic run beside its faults); a corner now takes its slowest code's time (1 min 33 s at tt, against 3 min 20 s as one run). The configurations run side by side in `make test`. No fault, row or sample was removed: the DAC fault still fails kick at every corner and s11_peak (R9: s11_peak 41.0 dB at ss, sample 12), the overlap fails bw_high (1.016 GHz, ss, sample 18). `.ci/run` in 33 min 16 s on 8 cores (R10; the aim 45 min): the spec rows 17.5 min, the faults 15 min, the DAC fault still failing kick at every corner (141.7 to 167.5 mV) |
+| E2 | code_step at ss settled in 94 ns against 100 | E2; R9 | closed: vbd, the DAC's own bias line (the reference diode's gate, the switches, a 0.49 pF MIM), apart from vbn (base sinks, buffer sinks, vbc generator), which hangs on vbd through ~110 kohm of rhigh; the switch NMOS 4 um (0.5 um held the bit-2 gates back ~30 ns at ss). Envelope within 0.1 dB after 16.6 / 20.5 / 16.7 ns at tt / ss / ff (was 73.2 / 93.8 / 81.3), 20.3 to 21.7 ns in 10 samples at ss; overshoot 0.0033 / 0.0014 / 0.0056 dB; vbn steps 0.89 / 0.80 / 0.76 mV (was 11.6 / 9.0 / 10.9); vbd dips 151 / 167 / 132 mV and is back within 1 mV after 15 to 17 ns (E2, on the extracted core with the buffer's schematic). With the buffer drawn: 16.6 / 20.5 / 16.6 ns (R9). Cost: vbn 0.24 / 0.14 / 0.46 mV under vbd (gate leakage through the link): gain_top -0.009 dB at ss and -0.024 dB at ff, rej_7g0 -0.004 / -0.009 dB. Headroom 68.7 mV and mirror overhead 62.3 uA unchanged; kp_core SIGNOFF PASS, core_tail 0.28 to 3.21 % |
+| E3 | s11_peak and s22_peak were read at 10 MHz | R9 | closed: the sp bench prints, beside the rows, the peak of \|Sdd11\| and \|Sdd22\| above 1 GHz with its frequency and code (s11_peak_hf_db, _ghz, _code; the search starts where the AC-coupled ports' roll-off ends, benches/sp_post.py). R9, worst of 30 samples: \|Sdd11\| -0.0885 / -0.0834 / -0.0828 dB at 9.15 / 8.78 / 9.36 GHz, code 7, at tt / ss / ff (the pairs' margin above the band, where r1's ladder is least lossy); \|Sdd22\| -1.30 dB at 20 GHz at every corner (the buffer's output, rising to the sweep's end) |
+| E4 | common mode passes and was never measured against mismatch | R9 | closed: the sp bench prints the worst Sdc21 and Scd21 over 4.5 to 7.5 GHz per code and over the codes (sdc21_max_db, scd21_max_db). R9, nominal (the drawn cells' own asymmetry): Sdc21 -54.9 / -53.6 / -56.0 dB, Scd21 -63.0 / -60.1 / -65.6 dB at tt / ss / ff; over 30 samples, worst Sdc21 -37.5 / -35.7 / -39.1 dB, Scd21 -35.3 / -33.9 / -36.7 dB |
+| E5 | `make model` was silent for about 5 min | M2 | closed: model/bench.py writes a line a deck as it ends to its progress file; `make model` (tools/model.py) follows it while signoff runs the bench and prints each line, then the table. M2_TEXT |
+| E6 | kp_jinv's comments and the stray row's price were out of date | reading | closed: spice/kp_jinv.spice gives the squares drawn, 10.96 and 6.01 um (181.9 and 55.1 fF by the kit's formula), and the band widened 2 % (D8); the stray_same_side row's `about` in signoff/kp_core.toml and benches/stray.py price a fF at about 0.03 dB of 7.0 GHz rejection and 0.01 GHz of bandwidth (C1) |
+| buffer | kp_buf drawn and extracted (architecture, "Beyond the specification", part 1) | R9; R10; A2; S22 | drawn: layout/kp_buf.py, 254 x 123 um; signoff/kp_buf.toml: drc zero, lvs match, gain into 50 ohm at 5.8 GHz extracted against schematic 0.049 / 0.054 / 0.042 dB at tt / ss / ff (row <= 0.3 dB), wiring beyond the devices' own strips and the DC block's plate 19.8 fF on sp, 6.6 fF on outp (rows <= 30 fF; the whole nodes 79.2 and 35.3 fF: pending budget-wiring), the DC blocks drawn 5 % small caught by lvs. The schematic writes the followers and cascodes finger by finger, as drawn (an ng instance had 38 fF less input capacitance). In signoff/kunpass.toml kp_buf is a cell with its layout (`parasitics = "c"`, bottom sinks merged): every row runs on both extractions. The ladders were re-centred by electrical length (A2): r1_passive at ss, worst of 30, 0.1439 mS before and 0.1431 mS after; gain_top at ff -1.111 dB before (8 samples under -1 dB) and -0.808 dB after. budget-s22 stays pending after three attempts (S22: -7.04 dB at ss on the drawn buffer), and so does the gain row's 0.5 dB of spare (0.19 dB) |
