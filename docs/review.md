@@ -144,6 +144,6 @@ and conductance load r2 about as much as its gain rises, so the buffer was left 
 | E2 | code_step at ss settled in 94 ns against 100 | E2; R9 | closed: vbd, the DAC's own bias line (the reference diode's gate, the switches, a 0.49 pF MIM), apart from vbn (base sinks, buffer sinks, vbc generator), which hangs on vbd through ~110 kohm of rhigh; the switch NMOS 4 um (0.5 um held the bit-2 gates back ~30 ns at ss). Envelope within 0.1 dB after 16.6 / 20.5 / 16.7 ns at tt / ss / ff (was 73.2 / 93.8 / 81.3), 20.3 to 21.7 ns in 10 samples at ss; overshoot 0.0033 / 0.0014 / 0.0056 dB; vbn steps 0.89 / 0.80 / 0.76 mV (was 11.6 / 9.0 / 10.9); vbd dips 151 / 167 / 132 mV and is back within 1 mV after 15 to 17 ns (E2, on the extracted core with the buffer's schematic). With the buffer drawn: 16.6 / 20.5 / 16.6 ns (R9). Cost: vbn 0.24 / 0.14 / 0.46 mV under vbd (gate leakage through the link): gain_top -0.009 dB at ss and -0.024 dB at ff, rej_7g0 -0.004 / -0.009 dB. Headroom 68.7 mV and mirror overhead 62.3 uA unchanged; kp_core SIGNOFF PASS, core_tail 0.28 to 3.21 % |
 | E3 | s11_peak and s22_peak were read at 10 MHz | R9 | closed: the sp bench prints, beside the rows, the peak of \|Sdd11\| and \|Sdd22\| above 1 GHz with its frequency and code (s11_peak_hf_db, _ghz, _code; the search starts where the AC-coupled ports' roll-off ends, benches/sp_post.py). R9, worst of 30 samples: \|Sdd11\| -0.0885 / -0.0834 / -0.0828 dB at 9.15 / 8.78 / 9.36 GHz, code 7, at tt / ss / ff (the pairs' margin above the band, where r1's ladder is least lossy); \|Sdd22\| -1.30 dB at 20 GHz at every corner (the buffer's output, rising to the sweep's end) |
 | E4 | common mode passes and was never measured against mismatch | R9 | closed: the sp bench prints the worst Sdc21 and Scd21 over 4.5 to 7.5 GHz per code and over the codes (sdc21_max_db, scd21_max_db). R9, nominal (the drawn cells' own asymmetry): Sdc21 -54.9 / -53.6 / -56.0 dB, Scd21 -63.0 / -60.1 / -65.6 dB at tt / ss / ff; over 30 samples, worst Sdc21 -37.5 / -35.7 / -39.1 dB, Scd21 -35.3 / -33.9 / -36.7 dB |
-| E5 | `make model` was silent for about 5 min | M2 | closed: model/bench.py writes a line a deck as it ends to its progress file; `make model` (tools/model.py) follows it while signoff runs the bench and prints each line, then the table. M2_TEXT |
+| E5 | `make model` was silent for about 5 min | M2 | closed: model/bench.py writes a line a deck as it ends to its progress file; `make model` (tools/model.py) follows it while signoff runs the bench and prints each line, then the table. M2 (5 min 58 s, after the layout and extraction): a line for each of cells.sp (13 s), filter.sp (17 s), g3.sp (9 s), buf.sp (5 s), twotone.sp (41 s) and g3rf.sp (326 s, the long one) as it ended, then the table; s21_error_db 0.0041, sfdr_db 66.12 |
 | E6 | kp_jinv's comments and the stray row's price were out of date | reading | closed: spice/kp_jinv.spice gives the squares drawn, 10.96 and 6.01 um (181.9 and 55.1 fF by the kit's formula), and the band widened 2 % (D8); the stray_same_side row's `about` in signoff/kp_core.toml and benches/stray.py price a fF at about 0.03 dB of 7.0 GHz rejection and 0.01 GHz of bandwidth (C1) |
 | buffer | kp_buf drawn and extracted (architecture, "Beyond the specification", part 1) | R9; R10; A2; S22 | drawn: layout/kp_buf.py, 254 x 123 um; signoff/kp_buf.toml: drc zero, lvs match, gain into 50 ohm at 5.8 GHz extracted against schematic 0.049 / 0.054 / 0.042 dB at tt / ss / ff (row <= 0.3 dB), wiring beyond the devices' own strips and the DC block's plate 19.8 fF on sp, 6.6 fF on outp (rows <= 30 fF; the whole nodes 79.2 and 35.3 fF: pending budget-wiring), the DC blocks drawn 5 % small caught by lvs. The schematic writes the followers and cascodes finger by finger, as drawn (an ng instance had 38 fF less input capacitance). In signoff/kunpass.toml kp_buf is a cell with its layout (`parasitics = "c"`, bottom sinks merged): every row runs on both extractions. The ladders were re-centred by electrical length (A2): r1_passive at ss, worst of 30, 0.1439 mS before and 0.1431 mS after; gain_top at ff -1.111 dB before (8 samples under -1 dB) and -0.808 dB after. budget-s22 stays pending after three attempts (S22: -7.04 dB at ss on the drawn buffer), and so does the gain row's 0.5 dB of spare (0.19 dB) |
