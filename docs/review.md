@@ -141,7 +141,7 @@ and conductance load r2 about as much as its gain rises, so the buffer was left 
 | tag | finding | shown by | status |
 |---|---|---|---|
 | E1 | CI had no room left, and failed on a slower machine | K1; R9; R10 | closed: the kick bench steps at 4 ps, the largest of 1, 2 and 4 ps whose residual and decay ratio agree with the 1 ps run within 5 % at every code (K1: within 0.034 % and 0.73 % at tt, 0.028 % and 0.62 % at ss, 0.033 % and 0.73 % at ff; the seeds within 3 %); trapezoidal stays. The kick bench became a command bench (benches/kick.py) that runs its eight codes side by side: in R9, before that, the DAC fault's kick corners ran one after another in 9, 7 and 7 min and the whole run took 37 min 29 s on 8 cores (with a schematic run beside its faults); a corner now takes its slowest code's time (1 min 33 s at tt, against 3 min 20 s as one run). The configurations run side by side in `make test`. No fault, row or sample was removed: the DAC fault still fails kick at every corner and s11_peak (R9: s11_peak 41.0 dB at ss, sample 12), the overlap fails bw_high (1.016 GHz, ss, sample 18). `.ci/run` in 33 min 16 s on 8 cores (R10; the aim 45 min): the spec rows 17.5 min, the faults 15 min, the DAC fault still failing kick at every corner (141.7 to 167.5 mV) |
-| E2 | code_step at ss settled in 94 ns against 100 | E2; R9 | closed: vbd, the DAC's own bias line (the reference diode's gate, the switches, a 0.49 pF MIM), apart from vbn (base sinks, buffer sinks, vbc generator), which hangs on vbd through ~110 kohm of rhigh; the switch NMOS 4 um (0.5 um held the bit-2 gates back ~30 ns at ss). Envelope within 0.1 dB after 16.6 / 20.5 / 16.7 ns at tt / ss / ff (was 73.2 / 93.8 / 81.3), 20.3 to 21.7 ns in 10 samples at ss; overshoot 0.0033 / 0.0014 / 0.0056 dB; vbn steps 0.89 / 0.80 / 0.76 mV (was 11.6 / 9.0 / 10.9); vbd dips 151 / 167 / 132 mV and is back within 1 mV after 15 to 17 ns (E2, on the extracted core with the buffer's schematic). With the buffer drawn: 16.6 / 20.5 / 16.6 ns (R9). Cost: vbn 0.24 / 0.14 / 0.46 mV under vbd (gate leakage through the link): gain_top -0.009 dB at ss and -0.024 dB at ff, rej_7g0 -0.004 / -0.009 dB. Headroom 68.7 mV and mirror overhead 62.3 uA unchanged; kp_core SIGNOFF PASS, core_tail 0.28 to 3.21 % |
+| E2 | code_step at ss settled in 94 ns against 100 | E2; R9 | closed: vbd, the DAC's own bias line (the reference diode's gate, the switches, a 0.49 pF MIM), apart from vbn (base sinks, buffer sinks, vbc generator), which hangs on vbd through ~110 kohm of rhigh; the switch NMOS 4 um (0.5 um held the bit-2 gates back ~30 ns at ss). Envelope within 0.1 dB after 16.6 / 20.5 / 16.7 ns at tt / ss / ff (was 73.2 / 93.8 / 81.3), 20.3 to 21.7 ns in 10 samples at ss; overshoot 0.0033 / 0.0014 / 0.0056 dB; vbn steps 0.89 / 0.80 / 0.76 mV (was 11.6 / 9.0 / 10.9); vbd dips 151 / 167 / 132 mV and is back within 1 mV after 15 to 17 ns (E2, on the extracted core with the buffer's schematic). With the buffer drawn: 16.6 / 20.5 / 16.6 ns (R9). Read in R10's waveform at ss (code_step.data): the output's peak rises from 12.4 to 16.6 mV by 40 ns, 20 ns after the edge, right at 0.1 dB of its final 16.78 mV, and creeps the last 0.1 dB over about 100 ns while vbn, behind its ~110 kohm link, recovers 0.5 mV (450.4 mV at 40 ns, 450.9 mV at 160 ns): the settling figure sits on that slow tail, so a small change of the tail's size moves it by tens of ns (still far under the 100 ns row). Cost: vbn 0.24 / 0.14 / 0.46 mV under vbd (gate leakage through the link): gain_top -0.009 dB at ss and -0.024 dB at ff, rej_7g0 -0.004 / -0.009 dB. Headroom 68.7 mV and mirror overhead 62.3 uA unchanged; kp_core SIGNOFF PASS, core_tail 0.28 to 3.21 % |
 | E3 | s11_peak and s22_peak were read at 10 MHz | R9 | closed: the sp bench prints, beside the rows, the peak of \|Sdd11\| and \|Sdd22\| above 1 GHz with its frequency and code (s11_peak_hf_db, _ghz, _code; the search starts where the AC-coupled ports' roll-off ends, benches/sp_post.py). R9, worst of 30 samples: \|Sdd11\| -0.0885 / -0.0834 / -0.0828 dB at 9.15 / 8.78 / 9.36 GHz, code 7, at tt / ss / ff (the pairs' margin above the band, where r1's ladder is least lossy); \|Sdd22\| -1.30 dB at 20 GHz at every corner (the buffer's output, rising to the sweep's end) |
 | E4 | common mode passes and was never measured against mismatch | R9 | closed: the sp bench prints the worst Sdc21 and Scd21 over 4.5 to 7.5 GHz per code and over the codes (sdc21_max_db, scd21_max_db). R9, nominal (the drawn cells' own asymmetry): Sdc21 -54.9 / -53.6 / -56.0 dB, Scd21 -63.0 / -60.1 / -65.6 dB at tt / ss / ff; over 30 samples, worst Sdc21 -37.5 / -35.7 / -39.1 dB, Scd21 -35.3 / -33.9 / -36.7 dB |
 | E5 | `make model` was silent for about 5 min | M2 | closed: model/bench.py writes a line a deck as it ends to its progress file; `make model` (tools/model.py) follows it while signoff runs the bench and prints each line, then the table. M2 (5 min 58 s, after the layout and extraction): a line for each of cells.sp (13 s), filter.sp (17 s), g3.sp (9 s), buf.sp (5 s), twotone.sp (41 s) and g3rf.sp (326 s, the long one) as it ended, then the table; s21_error_db 0.0041, sfdr_db 66.12 |
