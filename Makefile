@@ -10,7 +10,7 @@ VDD        ?=
 CORNERS    := tt ss ff
 JOBS       ?= $(shell nproc)
 
-.PHONY: all deps check-args sim corners test layout extract layout-png model datasheet clean
+.PHONY: all deps check-args sim corners test layout extract layout-png model tune datasheet clean
 
 all: test
 
@@ -96,6 +96,14 @@ layout-png: layout
 # files are (tools/model.py).
 model: check-args deps extract
 	@$(PYTHON) tools/model.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
+
+# The tune mode at one corner: one search of the whole filter in transistors with the loop
+# (rtl/kp_tune.sv) in ngspice's d_cosim, a pilot of -20 dBm at 5.80 GHz (at tt also -23 dBm,
+# -17 dBm and no pilot, side by side); it prints the code chosen, |Sdd21| at 5.80 GHz at that
+# code and the time from start to done (tools/tune.py, benches/tune.py). About 30 min.
+tune: check-args deps extract
+	@command -v iverilog >/dev/null || { echo "error: iverilog not found (Icarus Verilog runs the loop in d_cosim)"; exit 1; }
+	@$(PYTHON) tools/tune.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
 
 # The datasheet (docs/datasheet.md) and its plots (docs/plots/) from a finished sign-off run
 # and a schematic run of the same tree; NAME is the run's name and date, as the datasheet

@@ -52,3 +52,12 @@ def test_good_point_passes_the_check():
 def test_bad_argument_stops_make_model(args, says):
     corner = args[0].split("=")[1]   # tools/model.py runs the bench into build/model_CORNER
     assert_stops_before_simulation("model", os.path.join(ROOT, "build", f"model_{corner}"), args, says)
+
+
+@pytest.mark.parametrize("args, says", [
+    (["CORNER=xx"], "unknown corner 'xx'"),
+    (["CORNER=ff", "TEMP=90"], "TEMP=90 is outside the specification's -40 to 85 C"),
+])
+def test_bad_argument_stops_make_tune(args, says):
+    corner = args[0].split("=")[1]   # tools/tune.py runs the bench into build/tune_CORNER
+    assert_stops_before_simulation("tune", os.path.join(ROOT, "build", f"tune_{corner}"), args, says)

@@ -1,0 +1,226 @@
+#!/usr/bin/env python3
+"""The tune bench of kunpass: one search of the tune mode, the whole filter in transistors.
+
+A command bench of signoff/kunpass.toml. Its cells are kp_core and kp_buf as signoff extracts
+them and the sensing chain's blocks (all in $SIGNOFF_NETLIST); kp_top, the ladders and the
+chain's top kp_sense are the fixture from spice/ (model/bench.py's write_env). The loop is
+rtl/kp_tune.sv itself, compiled here by Icarus (iverilog -g2012, with benches/kp_tune_cosim.sv
+around it) and run inside ngspice by the d_cosim model (simulation "ivlng"): one instance, one
+list of inputs and one of outputs, through adc and dac bridges whose delays are set (1 ps in,
+50 ps edges out) in place of XSPICE's 1 ns defaults.
+
+Each case is one deck, tune_<case>.sp, in $SIGNOFF_DIR:
+  - a pilot at 5.80 GHz from a differential source of 50 ohm a side, of the case's available
+    power (EMF peak sqrt(8 * 100 ohm * P), so -20 dBm is 89.4 mV differential EMF, 44.7 mV at
+    a matched input), loads of 50 ohm a side;
+  - the clock, 50 MHz, rising at 10 ns + k 20 ns; rst_n high from 5 ns; auto high from 110 ns,
+    with the hand-set code b = 2 before it, which the loop's held code follows while auto is
+    low (so "the code as it was" is 2); start rising at 150 ns;
+  - a transient (trapezoidal, step 4 ps: 43 points a period of the pilot, the kick bench's
+    step after design review E1) that stops when done rises or at TSTOP;
+  - then, in the same deck, the filter alone at the chosen code (tune_ac.sp, sourced): an AC
+    point at 5.80 GHz, |Sdd21| = 2 |v(outp) - v(outn)| from a 1 V differential source.
+The cases: -20 dBm at every corner (the rows), and at tt also -23 dBm, -17 dBm and no pilot.
+They run side by side, one ngspice thread each. Printed, per case with its own prefix
+(tune_, tune_m23_, tune_m17_, tune_nopilot_): _code (the code chosen), _done (1 if done rose),
+_err (the error flag), _time_us (start to done), _gain_db (|Sdd21| at 5.80 GHz at that code)
+and _gain_abs_db (its distance from 0 dB). Exits non-zero when a compile or a run fails, or a
+figure is missing.
+"""
+
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+from bench import BenchError, run_deck, write_env  # noqa: E402  (the model bench's runner)
+
+RTL = [os.path.join(ROOT, "benches", "kp_tune_cosim.sv"), os.path.join(ROOT, "rtl", "kp_tune.sv")]
+VVP = "kp_tune_cosim"  # the compiled logic, in the run folder
+F_PILOT = 5.80e9
+R_DIFF = 100.0
+T_START = 150e-9  # start's rising edge
+TSTOP = 2.3e-6  # the transient's end if done never rises (a search is 83 clocks, 1.66 us)
+TSTEP = 4e-12
+HAND_CODE = 2  # b0..b2 before auto rises: the code a search without pilot must leave
+CASES = {  # case: (prefix, pilot's available power in dBm, or None for no pilot)
+    "p20": ("tune", -20.0),
+    "p23": ("tune_m23", -23.0),
+    "p17": ("tune_m17", -17.0),
+    "none": ("tune_nopilot", None),
+}
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+
+
+def emf_peak(dbm):
+    """Differential EMF peak of a source of 100 ohm with this available power."""
+    return 0.0 if dbm is None else math.sqrt(8 * R_DIFF * 1e-3 * 10 ** (dbm / 10))
+
+
+def tune_deck(case, dbm, vdd):
+    """The transient deck of one case (its AC point follows in tune_ac.sp)."""
+    half = emf_peak(dbm) / 2
+    hb = [vdd * ((HAND_CODE >> k) & 1) for k in range(3)]
+    vth = vdd / 2
+    return f"""kunpass tune bench: one search, case {case} ({'no pilot' if dbm is None else f'{dbm:g} dBm'})
+* Written by benches/tune.py; the whole filter (kp_top: the extracted core and buffer, the
+* ladders, the sensing chain) with rtl/kp_tune.sv in d_cosim.
+.include tune_env.spice
+xdut inp inn outp outn b0 b1 b2 iref ten sw rfon pchk az lclk cmp vdd 0 kp_top
+vdd vdd 0 {{vdd}}
+iref vdd iref 50u
+* the pilot: {half * 2 * 1e3:.2f} mV differential EMF peak, 50 ohm a side
+vsp src_p 0 dc 0 sin(0 {half:.6e} {F_PILOT:.6e})
+vsn src_n 0 dc 0 sin(0 {-half:.6e} {F_PILOT:.6e})
+rsp src_p inp 50
+rsn src_n inn 50
+rlp outp 0 50
+rln outn 0 50
+* the radio's side of the loop: clock, reset, auto, the hand-set code, start
+vclk clk 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
+vrst rst_n 0 pwl(0 0 5n 0 5.05n {vdd})
+vauto auto 0 pwl(0 0 110n 0 110.05n {vdd})
+vstart start 0 pwl(0 0 {T_START * 1e9:g}n 0 {T_START * 1e9 + 0.05:g}n {vdd})
+vh0 hb0 0 {hb[0]}
+vh1 hb1 0 {hb[1]}
+vh2 hb2 0 {hb[2]}
+aadc [clk rst_n start auto hb0 hb1 hb2 cmp] [d_clk d_rst d_start d_auto d_b0 d_b1 d_b2 d_cmp] tune_adc
+.model tune_adc adc_bridge in_low={vth} in_high={vth} rise_delay=1p fall_delay=1p
+alogic [d_clk d_rst d_start d_auto d_b0 d_b1 d_b2 d_cmp]
++ [d_c0 d_c1 d_c2 d_done d_err d_ten d_sw d_rfon d_pchk d_az d_lclk] kp_tune_logic
+.model kp_tune_logic d_cosim simulation="ivlng" sim_args=["{VVP}"]
+adac [d_c0 d_c1 d_c2 d_done d_err d_ten d_sw d_rfon d_pchk d_az d_lclk]
++ [q_b0 q_b1 q_b2 done err q_ten q_sw q_rfon q_pchk q_az q_lclk] tune_dac
+* the logic's output drive: 1 kohm a pin (a small gate's output resistance; it also keeps
+* the bridges' ideal edges off the gates)
+rq0 q_b0 b0 1k
+rq1 q_b1 b1 1k
+rq2 q_b2 b2 1k
+rq3 q_ten ten 1k
+rq4 q_sw sw 1k
+rq5 q_rfon rfon 1k
+rq6 q_pchk pchk 1k
+rq7 q_az az 1k
+rq8 q_lclk lclk 1k
+.model tune_dac dac_bridge out_low=0 out_high={vdd} out_undef={vth} t_rise=50p t_fall=50p
+rdone done 0 1meg
+rerr err 0 1meg
+.options method=trap
+.control
+set num_threads=1
+save v(done) v(err) v(b0) v(b1) v(b2) v(outp) v(outn) v(inp) v(inn) v(cmp) v(lclk) v(az) v(sw) v(pchk) v(ten)
+stop when v(done) > {vth}
+tran {TSTEP:.3e} {TSTOP:.4e} 0 {TSTEP:.3e}
+let n = length(time) - 1
+let tend = time[n]
+let done_f = v(done)[n] gt {vth}
+let err_f = v(err)[n] gt {vth}
+let code_f = (v(b0)[n] gt {vth}) + 2 * (v(b1)[n] gt {vth}) + 4 * (v(b2)[n] gt {vth})
+let time_us = (tend - {T_START:.4e}) * 1e6
+echo "case_done = $&done_f"
+echo "case_err = $&err_f"
+echo "case_code = $&code_f"
+echo "case_time_us = $&time_us"
+wrdata tune_{case}.data v(done) v(err) v(b0) v(b1) v(b2) v(cmp) v(lclk) v(az) v(sw) v(pchk) v(ten)
+source tune_ac.sp
+alterparam code = $&code_f
+reset
+ac lin 1 {F_PILOT:.6e} {F_PILOT:.6e}
+let sdd21 = 2 * mag(v(outp) - v(outn))
+let g_db = 20 * log10(sdd21)
+echo "case_gain_db = $&g_db"
+.endc
+.end
+"""
+
+
+AC_DECK = """kunpass tune bench: the filter alone at the chosen code, |Sdd21| at 5.80 GHz
+* Written by benches/tune.py; sourced by each tune_<case>.sp after its search, the code set by
+* alterparam. A 1 V differential source of 50 ohm a side, loads of 50 ohm a side, the sensing
+* chain idle (its controls low), as in the specification's rows.
+.include tune_env.spice
+.param code=0
+xdut inp inn outp outn b0 b1 b2 iref 0 0 0 0 0 0 cmp vdd 0 kp_top
+vdd vdd 0 {vdd}
+iref vdd iref 50u
+vb0 b0 0 {vdd*(code - 2*floor(code/2))}
+vb1 b1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vb2 b2 0 {vdd*floor(code/4)}
+vsp src_p 0 dc 0 ac 0.5
+vsn src_n 0 dc 0 ac -0.5
+rsp src_p inp 50
+rsn src_n inn 50
+rlp outp 0 50
+rln outn 0 50
+.end
+"""
+
+
+def compile_logic(folder):
+    for path in RTL:
+        if not os.path.isfile(path):
+            raise BenchError(f"missing: {path}")
+    cmd = ["iverilog", "-g2012", "-o", os.path.join(folder, VVP)] + RTL
+    try:
+        out = subprocess.run(cmd, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchError("iverilog not found (Icarus Verilog is needed for the loop in d_cosim)") from None
+    if out.returncode != 0:
+        raise BenchError(f"iverilog failed: {out.stderr.strip()[:500]}")
+
+
+def run_case(folder, case):
+    text = run_deck(folder, f"tune_{case}.sp", [f"tune_{case}.data"], who="tune")
+    figs = dict(FIGURE.findall(text))
+    values = {}
+    for name in ("done", "err", "code", "time_us", "gain_db"):
+        try:
+            values[name] = float(figs[f"case_{name}"])
+        except (KeyError, ValueError):
+            raise BenchError(f"tune_{case}.sp printed no number for case_{name} (see tune_{case}.log)") from None
+        if not math.isfinite(values[name]):
+            raise BenchError(f"tune_{case}.sp: case_{name} = {figs[f'case_{name}']}")
+    return values
+
+
+def main():
+    env = {k: os.environ.get(k, "") for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                              "SIGNOFF_CORNER", "SIGNOFF_VDD")}
+    missing = [k for k, v in env.items() if not v]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)} (run through signoff sim or signoff run)")
+    folder, corner, vdd = env["SIGNOFF_DIR"], env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"])
+    write_env(folder, "tune_env.spice", "the tune bench", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    compile_logic(folder)
+    cases = list(CASES) if corner == "tt" else ["p20"]
+    with open(os.path.join(folder, "tune_ac.sp"), "w") as handle:
+        handle.write(AC_DECK)
+    for case in cases:
+        with open(os.path.join(folder, f"tune_{case}.sp"), "w") as handle:
+            handle.write(tune_deck(case, CASES[case][1], vdd))
+    jobs = max(1, min(len(cases), os.cpu_count() or 1))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = dict(zip(cases, pool.map(lambda c: run_case(folder, c), cases)))
+    late = [case for case in cases if not results[case]["done"]]
+    if late:
+        raise BenchError(f"done did not rise by {TSTOP * 1e6:g} us in case(s) {', '.join(late)}: no search time")
+    for case in cases:
+        prefix, v = CASES[case][0], results[case]
+        print(f"{prefix}_done = {v['done']:.0f}")
+        print(f"{prefix}_err = {v['err']:.0f}")
+        print(f"{prefix}_code = {v['code']:.0f}")
+        print(f"{prefix}_time_us = {v['time_us']:.4f}")
+        print(f"{prefix}_gain_db = {v['gain_db']:.4f}")
+        print(f"{prefix}_gain_abs_db = {abs(v['gain_db']):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"tune bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""`make tune`: the tune bench at one corner, through `signoff sim`, printed for a designer.
+
+    python3 tools/tune.py --corner tt [--temp T] [--vdd V]
+
+The tune bench (benches/tune.py) runs one search of the tune mode on the whole filter in
+transistors with rtl/kp_tune.sv in d_cosim: a pilot of -20 dBm at 5.80 GHz, and at tt also
+-23 dBm, -17 dBm and no pilot, side by side. While signoff runs it, each case's line is printed
+as it ends (from the bench's progress file, as `make model` does); then, per case: the code
+chosen, |Sdd21| at 5.80 GHz at that code, the time from start to done and the error flag. The
+Makefile checks the arguments before this runs. A failed run, or a log without the figures,
+stops it with a non-zero status.
+"""
+
+import glob
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+from model import follow  # noqa: E402  (prints a bench's progress file while signoff runs it)
+from sim import point  # noqa: E402  (the --corner --temp --vdd point, as make sim reads it)
+
+CONFIG = "signoff/kunpass.toml"
+CASES = (("tune", "-20 dBm"), ("tune_m23", "-23 dBm"), ("tune_m17", "-17 dBm"), ("tune_nopilot", "no pilot"))
+
+
+def table(text):
+    """The cases that the log holds, one line each."""
+    figs = dict(re.findall(r"^(\w+) = (\S+)\s*$", text, re.M))
+    rows = ["pilot      code  |Sdd21| at 5.80 GHz  start to done  error flag"]
+    for prefix, label in CASES:
+        if f"{prefix}_code" not in figs:
+            continue
+        rows.append(f"{label:<10} {figs[f'{prefix}_code']:>4}  {float(figs[f'{prefix}_gain_db']):+10.3f} dB"
+                    f"  {float(figs[f'{prefix}_time_us']):10.3f} us  {figs[f'{prefix}_err']:>6}")
+    if len(rows) == 1:
+        return None
+    return rows
+
+
+def main():
+    args, at = point()
+    out = os.path.join("build", f"tune_{args.corner}")
+    cmd = ["signoff", "sim", CONFIG, "tune", "--corner", args.corner, "--out", out] + \
+        [w for a in at for w in ("--at", a)]
+    print("$ " + " ".join(cmd), flush=True)
+    cases = "four cases side by side" if args.corner == "tt" else "one case"
+    print(f"tune: one search of the whole filter in transistors, {cases} (about 30 min)", flush=True)
+    os.makedirs(os.path.join(ROOT, "build"), exist_ok=True)
+    with open(os.path.join(ROOT, "build", f"tune_{args.corner}.signoff.log"), "w") as sink:
+        proc = subprocess.Popen(cmd, cwd=ROOT, stdout=sink, stderr=subprocess.STDOUT)
+        rc = follow(proc, os.path.join(ROOT, out, "spec", "tune", "**", "progress.log"))
+    logs = glob.glob(os.path.join(ROOT, out, "spec", "tune", "**", "command.log"), recursive=True)
+    if not logs:
+        sys.exit(f"tune: signoff sim exited {rc} and left no command.log under {out}; "
+                 f"see build/tune_{args.corner}.signoff.log")
+    log = max(logs, key=os.path.getmtime)
+    rows = table(open(log).read())
+    if rows is None:
+        sys.exit(f"tune: the tune bench gave no figures; see {log}")
+    print(f"\n==== kunpass tune mode, corner {args.corner}: one search (run folder {os.path.relpath(os.path.dirname(log), ROOT)}) ====")
+    print("\n".join(rows))
+    if rc != 0:
+        sys.exit(f"tune: signoff sim exited {rc}; see build/tune_{args.corner}.signoff.log")
+
+
+if __name__ == "__main__":
+    main()
