@@ -131,3 +131,21 @@ datasheet: deps extract
 
 clean:
 	rm -rf build
+
+# ---- tune mode: the loop's logic (architecture, "Beyond the specification", part 2) ----------
+# `make logic`: the Icarus bench of rtl/kp_tune.sv (benches/tune_logic.py, a few seconds) and its
+# figures. `make flow`: OpenROAD flow scripts on rtl/kp_tune.sv, ihp-sg13g2, slow and fast corners
+# (benches/flow.py, about 2 min on 2 cores; work folder build/flow) and its figures. Neither
+# installs anything: each stops here if a tool it runs is not on PATH.
+.PHONY: logic flow
+
+need_tools = for t in $(1); do command -v $$t >/dev/null || { echo "error: $$t not found on PATH (the chip machine has it)"; exit 1; }; done
+
+logic:
+	@$(call need_tools,$(PYTHON) iverilog vvp)
+	$(PYTHON) benches/tune_logic.py
+
+flow:
+	@$(call need_tools,$(PYTHON) make yosys openroad klayout)
+	@[ -n "$(FLOW_HOME)" ] && [ -f "$(FLOW_HOME)/Makefile" ] || { echo "error: FLOW_HOME does not name OpenROAD flow scripts' flow folder"; exit 1; }
+	$(PYTHON) benches/flow.py --work build/flow --jobs 2

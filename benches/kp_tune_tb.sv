@@ -28,9 +28,7 @@
 // allowed=<0|1>", and the run with "END cases=<count>".
 
 module kp_tune_tb;
-  parameter int N      = 3;
-  parameter int SETTLE = 8;
-  parameter int WAKE   = 8;
+  parameter int N = 3;     // the code width; SETTLE and WAKE stay the design's own defaults
 
   localparam int  NC       = 1 << N;
   localparam int  MAXDEC   = 24;
@@ -50,7 +48,7 @@ module kp_tune_tb;
   wire  [N-1:0] code;
   wire          done, err, ten, sw, rfon, pchk, az, lclk;
 
-  kp_tune #(.N(N), .SETTLE(SETTLE), .WAKE(WAKE)) dut (
+  kp_tune #(.N(N)) dut (
     .clk, .rst_n, .start, .auto, .b, .cmp, .code, .done, .err, .ten, .sw, .rfon, .pchk, .az, .lclk);
 
   always #(TCLK / 2) clk = ~clk;
@@ -96,6 +94,7 @@ module kp_tune_tb;
   always @(posedge ten) t_ten = $realtime;
 
   bit           ok_a, pchk_a;
+  realtime      margin_a;        // phase A: from the last change (or the chain's wake) to az's fall
   logic [N-1:0] code_a;
   int           ndec;
   int           dec_code [0:MAXDEC-1];
@@ -110,7 +109,8 @@ module kp_tune_tb;
     realtime ready;
     t_az_fall = $realtime;
     ready = latest(latest(t_code, t_sw), latest(latest(t_rfon, t_pchk), t_ten + T_WAKE));
-    ok_a = ($realtime - ready >= T_SETTLE - 0.001) && ten && rfon && !sw;
+    margin_a = $realtime - ready;
+    ok_a = (margin_a >= T_SETTLE - 0.001) && ten && rfon && !sw;
     code_a = code;
     pchk_a = pchk;
     if (!(ten && rfon && !sw && !lclk))
@@ -132,9 +132,8 @@ module kp_tune_tb;
     if (!(sw && !az && ten && rfon))
       fail($sformatf("sequence: lclk rose with sw=%b az=%b ten=%b rfon=%b", sw, az, ten, rfon));
     if (!ok_b)
-      fail($sformatf("decision %0d (code %0d, pchk %b) taken before the chain settled: %0.0f ns from az's fall back to the last change, %0.0f ns of phase B",
-                     ndec - 1, code, pchk, t_az_fall - latest(latest(t_code, t_sw), latest(t_rfon, t_ten + T_WAKE)),
-                     $realtime - t_sw));
+      fail($sformatf("decision %0d (code %0d, pchk %b) taken before the chain settled: phase A %0.0f ns, phase B %0.0f ns (%0.0f ns each needed)",
+                     ndec - 1, code, pchk, margin_a, $realtime - t_sw, T_SETTLE));
     #2 cmp = ok_b ? truth : !truth;
   end
 
@@ -226,6 +225,7 @@ module kp_tune_tb;
   task automatic judge_search(input int i0, input int c0, input realtime t0);
     int want_dec, want_code;
     bit want_err;
+    logic [N-1:0] held;
     want_err  = !pilot;
     want_dec  = pilot ? N + 1 : 1;
     want_code = pilot ? ref_r : c0;
@@ -251,10 +251,11 @@ module kp_tune_tb;
     if (pilot && allowed && (gsel > WINDOW || gsel < -WINDOW))
       fail($sformatf("chosen code %0d gives %0.3f dB, outside 0 +- %0.1f dB", code, gsel, WINDOW));
     // Held until the next start.
+    held = code;
     for (int k = 0; k < 12; k++) begin
       edge_in();
-      if (!done || code !== want_code[N-1:0] || ten) begin
-        fail($sformatf("not held after done: done=%b code=%0d ten=%b", done, code, ten));
+      if (!done || code !== held || ten) begin
+        fail($sformatf("not held after done: done=%b code=%0d (was %0d) ten=%b", done, code, held, ten));
         break;
       end
     end

@@ -215,6 +215,11 @@ def main():
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} not found on PATH")
+    version = subprocess.run(["iverilog", "-V"], capture_output=True, text=True).stdout
+    found = re.match(r"Icarus Verilog version (\d+)\.", version)
+    if not found or int(found[1]) < 13:
+        raise BenchError(f"the bench is written for Icarus 13 (iverilog -g2012), and {shutil.which('iverilog')} is "
+                         f"{version.splitlines()[0] if version else 'unknown'}")
     folder = os.environ.get("SIGNOFF_DIR", "")
     temporary = not folder
     if temporary:
