@@ -145,7 +145,7 @@ clean:
 # figures. `make flow`: OpenROAD flow scripts on rtl/kp_tune.sv, ihp-sg13g2, slow and fast corners
 # (benches/flow.py, about 2 min on 2 cores; work folder build/flow) and its figures. Neither
 # installs anything: each stops here if a tool it runs is not on PATH.
-.PHONY: logic flow
+.PHONY: logic flow flow-png
 
 need_tools = for t in $(1); do command -v $$t >/dev/null || { echo "error: $$t not found on PATH (the chip machine has it)"; exit 1; }; done
 
@@ -157,3 +157,7 @@ flow:
 	@$(call need_tools,$(PYTHON) make yosys openroad klayout)
 	@[ -n "$(FLOW_HOME)" ] && [ -f "$(FLOW_HOME)/Makefile" ] || { echo "error: FLOW_HOME does not name OpenROAD flow scripts' flow folder"; exit 1; }
 	$(PYTHON) benches/flow.py --work build/flow --jobs 2
+
+# The routed loop's picture for the docs (committed: docs/kp_tune_layout.png), from make flow's GDS.
+flow-png: flow
+	$(call klayout,layout/kp_core_png.py build/flow/orfs/results/ihp-sg13g2/kp_tune/base/6_final.gds docs/kp_tune_layout.png kp_tune 600)

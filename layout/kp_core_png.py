@@ -1,7 +1,9 @@
 """Plot of a drawn block for the docs: docs/kp_core_layout.png, docs/kp_buf_layout.png.
 
-Usage: $PYTHON_EXE layout/kp_core_png.py [GDS [PNG [CELL]]]
-       (default build/layout/kp_core.gds, docs/kp_core_layout.png, the GDS's top cell)
+Usage: $PYTHON_EXE layout/kp_core_png.py [GDS [PNG [CELL [WIDTH]]]]
+       (default build/layout/kp_core.gds, docs/kp_core_layout.png, the GDS's top cell, 1400 px;
+       the loop's routed block, docs/kp_tune_layout.png, is drawn 600 px wide: standard cells at
+       full width make a large file)
 The kit's layer colours (sg13g2.lyp), every level of the hierarchy; the only text is
 the cell's port labels, which are in the GDS.
 """
@@ -51,4 +53,4 @@ def main(gds, png, cell=None, width=1400):
 if __name__ == "__main__":
     gds = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "layout", "kp_core.gds")
     png = sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, "docs", "kp_core_layout.png")
-    main(gds, png, sys.argv[3] if len(sys.argv) > 3 else None)
+    main(gds, png, sys.argv[3] if len(sys.argv) > 3 else None, int(sys.argv[4]) if len(sys.argv) > 4 else 1400)

@@ -568,13 +568,19 @@ PUBLISHED = [
 ]
 
 
+# The tune mode's benches: the schematic run (the specification's benches) does not hold them.
+TUNE_BENCHES = {"tune", "tune_logic", "tune_flow", "sense", "sense_noise", "sense_supply"}
+
+
 def rows_in_order(config):
     """(group title, rows): the specification's binding rows, its stretch rows, the project's rows."""
     spec = [r for r in config["spec"] if "limits" in os.path.basename(r["_file"])]
     own = [r for r in config["spec"] if r not in spec]
+    tune = [r for r in own if r["figure"].split(".")[0] in TUNE_BENCHES]
     return [("Binding rows of the specification", [r for r in spec if not r.get("stretch")]),
             ("Stretch rows of the specification", [r for r in spec if r.get("stretch")]),
-            ("The project's own rows (design rules, block benches)", own)]
+            ("The project's own rows (design rules, block benches)", [r for r in own if r not in tune]),
+            ("The tune mode's rows (the project's own)", tune)]
 
 
 def figure_table(config, run, schem, report, pending):
@@ -604,9 +610,15 @@ def figure_table(config, run, schem, report, pending):
                 if corner not in corners:
                     raise Missing(f"row {row['name']} names corner {corner}, which the configuration lacks")
                 ext, netlist = run.nominal(row, corner)
-                # the model bench builds the model from the extracted core: no schematic run of it
-                on_model = row["figure"].split(".")[0] == "model"
-                sch_text = "none (model)" if on_model else fmt(schem.nominal(row, corner)[0])
+                # the model bench builds the model from the extracted core: no schematic run of it;
+                # nor of the tune mode's benches (the schematic run is the specification's)
+                bench = row["figure"].split(".")[0]
+                if bench == "model":
+                    sch_text = "none (model)"
+                elif bench in TUNE_BENCHES:
+                    sch_text = "not in it"
+                else:
+                    sch_text = fmt(schem.nominal(row, corner)[0])
                 ext_text = fmt(ext) + (" †" if netlist == "schematic" else "")
                 spread = run.samples(row, corner)
                 if row.get("samples"):
@@ -694,6 +706,51 @@ def model_section(run, pending, corners):
     return out + [""], have
 
 
+# The tune mode's timing, one decision and a search (rtl/kp_tune.sv; clocks of 20 ns at 50 MHz).
+TUNE_TIMING = """\
+clk    _|~|_|~|_|~|_ ... 50 MHz
+start  __|~~~~~~~~~~ ...          (two flops: the search begins 3 clocks after the rise)
+ten    _____|~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~ ... ~~~~~~~~~~|_______
+pchk   _____|~~~~~~~~~~~~~~~~~~~~~~~~~~|___________ ...
+code   =held=================================X==3==X== ... ==X==result=====
+az     _____|~~~~~~~~~~~~~~~~~~|___________|~~~~~~~ ...   phase A tracked, kept at the fall
+sw     ________________________|~~~~~~~~|_________ ...   phase B: the detectors swapped
+lclk   ________________________________|~|_______ ...   the comparator decides on the rise
+done   _______________________________________________ ... ____________|~~~~~
+         |<- pilot check: 16 + 1 + 8 + 1 clocks ->|<- 3 decisions x (8 + 1 + 8 + 1) ->|
+"""
+
+
+def tune_section(run, pending, corners):
+    """The tune mode: its timing, and the tune bench's search per corner (the code chosen,
+    |Sdd21| at 5.80 GHz at that code, the time from start to done)."""
+    cases = (("tune", "-20 dBm"), ("tune_m23", "-23 dBm"), ("tune_m17", "-17 dBm"), ("tune_nopilot", "no pilot"))
+    out = ["One search: the pilot check, then three decisions of the successive approximation "
+           "(rtl/kp_tune.sv), 83 clocks of 20 ns from start's rise to done's:", "", "```", *TUNE_TIMING.splitlines(), "```", ""]
+    if not os.path.isdir(os.path.join(run.folder, "spec", "tune")):
+        reason = pending.get("kunpass:spec:tune_gain", "")
+        return out + [f"The tune bench is not in this run: {run.label} has no `tune` bench"
+                      + (f" ({reason})" if reason else "") + ".", ""]
+    out += ["The tune bench (`benches/tune.py`): the whole filter in transistors (both drawn cells "
+            "extracted) with the loop in ngspice's d_cosim, a pilot at 5.80 GHz; the hand-set code "
+            "before the search is 2.", "",
+            "| corner | pilot | code chosen | \\|Sdd21\\| at 5.80 GHz (dB) | start to done (us) | error flag |",
+            "|---|---|---|---|---|---|"]
+    for corner in corners:
+        figs = run.printed("tune", corner)
+        for prefix, label in cases:
+            if f"{prefix}_code" not in figs:
+                continue
+            def one(name):
+                values = figs.get(f"{prefix}_{name}")
+                if not values:
+                    raise Missing(f"{run.label}: the tune bench at {corner} printed no {prefix}_{name}")
+                return values[-1]
+            out.append(f"| {corner} | {label} | {one('code'):.0f} | {one('gain_db'):+.3f} | {one('time_us'):.3f} "
+                       f"| {one('err'):.0f} |")
+    return out + [""]
+
+
 def cell_lines(folder, cell):
     """A drawn cell's own sign-off run (signoff/CELL.toml): verdict, drc, lvs, pex and its rows."""
     report = load_report(folder)
@@ -727,6 +784,7 @@ def build(args):
     codes = code_tables(run, corners)
     compared, zero, return_loss = comparison(post, run, config)
     modelled, model = model_section(run, pending, corners)
+    tuned = tune_section(run, pending, corners)
     pictures = {}
     for cell in DRAWN:
         pictures[cell] = os.path.join(root, "docs", f"{cell}_layout.png")
@@ -800,6 +858,16 @@ def build(args):
         "## Model against the transistors",
         "",
         *modelled,
+        "## Tune mode",
+        "",
+        "With auto high, the loop kp_tune finds the loss code itself from a pilot at 5.80 GHz: two "
+        "envelope detectors on the input and the output pins, swapped between the paths from one "
+        "phase to the next so that their offsets cancel while the designed ratio (-0.90 dB, in the "
+        "coupling capacitors ahead of the swap) stays, a preamp and a clocked comparator, and a "
+        "successive approximation for the lowest code at or above the threshold (pins above; the "
+        "rows are in the figures' tune group).",
+        "",
+        *tuned,
         "## Comparison with published filters",
         "",
         f"Published monolithic active bandpass filters as compared in {THESIS}, section 4.7 "
