@@ -13,11 +13,15 @@ Each case is one deck, tune_<case>.sp, in $SIGNOFF_DIR:
   - a pilot at 5.80 GHz from a differential source of 50 ohm a side, of the case's available
     power (EMF peak sqrt(8 * 100 ohm * P), so -20 dBm is 89.4 mV differential EMF, 44.7 mV at
     a matched input), loads of 50 ohm a side;
-  - the clock, 50 MHz, rising at 10 ns + k 20 ns; rst_n high from 5 ns; auto high from 110 ns,
-    with the hand-set code b = 2 before it, which the loop's held code follows while auto is
-    low (so "the code as it was" is 2); start rising at 150 ns;
-  - a transient (trapezoidal, step 4 ps: 43 points a period of the pilot, the kick bench's
-    step after design review E1) that stops when done rises or at TSTOP;
+  - the clock, 50 MHz, rising at 10 ns + k 20 ns; rst_n high from 5 ns (the loop leaves reset
+    on the edge at 30 ns); auto high from 100 ns, with the hand-set code b = 2 before it, which
+    the loop's held code follows while auto is low (it takes b on the edge at 90 ns; so "the
+    code as it was" is 2); start rising at 110 ns;
+  - a transient (trapezoidal, step 5 ps: 34 points a period of the pilot; KLU, which serves a
+    transient and an AC point here, 14 % faster than Sparse on this netlist) that stops when
+    done rises or at TSTOP. At 5 ps trapezoidal keeps a tone's amplitude and warps its
+    frequency by (omega h)^2 / 12 = 0.28 %, 16 MHz at 5.8 GHz, which moves the filter's
+    |Sdd21| at 5.80 GHz by about 0.003 dB near f0; both detectors' paths see the same step;
   - then, in the same deck, the filter alone at the chosen code (tune_ac.sp, sourced): an AC
     point at 5.80 GHz, |Sdd21| = 2 |v(outp) - v(outn)| from a 1 V differential source.
 The cases: -20 dBm at every corner (the rows), and at tt also -23 dBm, -17 dBm and no pilot.
@@ -43,9 +47,9 @@ RTL = [os.path.join(ROOT, "benches", "kp_tune_cosim.sv"), os.path.join(ROOT, "rt
 VVP = "kp_tune_cosim"  # the compiled logic, in the run folder
 F_PILOT = 5.80e9
 R_DIFF = 100.0
-T_START = 150e-9  # start's rising edge
-TSTOP = 2.3e-6  # the transient's end if done never rises (a search is 83 clocks, 1.66 us)
-TSTEP = 4e-12
+T_START = 110e-9  # start's rising edge
+TSTOP = 2.2e-6  # the transient's end if done never rises (a search is 83 clocks, 1.66 us)
+TSTEP = 5e-12
 HAND_CODE = 2  # b0..b2 before auto rises: the code a search without pilot must leave
 CASES = {  # case: (prefix, pilot's available power in dBm, or None for no pilot)
     "p20": ("tune", -20.0),
@@ -83,7 +87,7 @@ rln outn 0 50
 * the radio's side of the loop: clock, reset, auto, the hand-set code, start
 vclk clk 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
 vrst rst_n 0 pwl(0 0 5n 0 5.05n {vdd})
-vauto auto 0 pwl(0 0 110n 0 110.05n {vdd})
+vauto auto 0 pwl(0 0 100n 0 100.05n {vdd})
 vstart start 0 pwl(0 0 {T_START * 1e9:g}n 0 {T_START * 1e9 + 0.05:g}n {vdd})
 vh0 hb0 0 {hb[0]}
 vh1 hb1 0 {hb[1]}
@@ -109,7 +113,7 @@ rq8 q_lclk lclk 1k
 .model tune_dac dac_bridge out_low=0 out_high={vdd} out_undef={vth} t_rise=50p t_fall=50p
 rdone done 0 1meg
 rerr err 0 1meg
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 save v(done) v(err) v(b0) v(b1) v(b2) v(outp) v(outn) v(inp) v(inn) v(cmp) v(lclk) v(az) v(sw) v(pchk) v(ten)

@@ -185,3 +185,33 @@ Each failure met while building kunpass: symptom, cause, fix. Newest last.
 - Symptom: blk_buf's |S22| in 5.3 to 6.3 GHz at ss read -7.0 dB on the extracted buffer against -9.85 dB on the first schematic; the filter's |Sdd22| there -7.4 dB at ss, code 7 (sp, nominal).
 - Cause: the follower sources carry 79 fF of layout (59 fF of it Magic's strip coupling inside the fingers) and the finger-form devices 38 fF more than the ng form: the output node is more capacitive, and Zout at 5.8 GHz moves from 42 - j11 to a reflection of -10 dB.
 - Tried (blk_buf at ss, run S22 of docs/review.md): (1) DC blocks 9.1 pF (78 um) in place of 4.5 pF: -10.43 dB on the first schematic (from -9.85), -7.03 dB on the drawn buffer (no change), and drc failed on the wider layout; (2) a narrower cascode (fewer fingers, less drain capacitance): 520 um -11.0 dB but the bottom sink's margin fell to 46.8 mV (buf_headroom needs 50), 600 um with the 9.1 pF blocks -10.83 dB at 54.6 mV, on the schematic; (3) 100 ohm gate stoppers: -9.48 dB, worse (less gain, more input loss). None was kept; budget-s22 stays pending with the drawn figure.
+
+## The tune mode's logic: the settle fault passed its bench at first
+- Symptom: benches/tune_logic.py printed 0 failures with the settle count cut to one clock (tests/faults/tune_settle_one.patch).
+- Cause: the testbench passed its own SETTLE and WAKE to the design, overriding the design's defaults, so the patch changed nothing that ran.
+- Fix: the bench sets only N; the design's own SETTLE and WAKE run. With the patch: 2590 failures of 2590 cases.
+
+## Icarus 13's $isunknown on a concatenation with a net
+- Symptom: the logic bench reported "an output is unknown" while every bit printed as known.
+- Cause: Icarus 13 evaluates $isunknown wrongly on a concatenation that holds a net.
+- Fix: an XOR reduction of the outputs compared with 1'bx.
+
+## Two Icarus versions on the machine
+- Symptom: with a shorter PATH, /usr/bin/iverilog (version 12) stopped on the bench with "break statements not supported".
+- Cause: the chip machine keeps an older Icarus in /usr/bin; PATH gives version 13.
+- Fix: benches/tune_logic.py refuses anything older than 13.
+
+## The logic bench's own races
+- Symptom: false "in reset" failures, and a log that overflowed across cases.
+- Cause: reset was asserted on the very instant of the bench's mid-cycle check, and the decision log was never cleared.
+- Fix: reset asserted between those instants; the log cleared for each case.
+
+## The routed loop's DRC count
+- Symptom: 15 violations of the flow's KLayout deck on kp_tune's GDS, then 13 with the flow's metal fill.
+- Cause: every one a density rule (the global densities and the 800 um windows of the metals) over a 130 um block; the TopMetal ones went with fill.
+- Fix: benches/flow.py splits the count by the deck's own density group; the row tune_drc judges the rest (0), and the density count stands in signoff/pending (tune-flow-density).
+
+## d_cosim's vector ports and ngspice's '>' in the tune bench
+- Symptom: a first d_cosim test with a two-bit input port counted nothing; then the tune deck stopped on "ambiguous output redirect" and printed no code.
+- Cause: d_cosim hands a Verilog vector port its nets most significant bit first, so the clock landed on the reset; and ngspice's control language reads '>' in a `let` as a redirection.
+- Fix: benches/kp_tune_cosim.sv gives d_cosim one-bit ports only, in a fixed order, and the deck's `let` lines compare with `gt` (tests/test_tune.py checks both).

@@ -147,3 +147,21 @@ and conductance load r2 about as much as its gain rises, so the buffer was left 
 | E5 | `make model` was silent for about 5 min | M2 | closed: model/bench.py writes a line a deck as it ends to its progress file; `make model` (tools/model.py) follows it while signoff runs the bench and prints each line, then the table. M2 (5 min 58 s, after the layout and extraction): a line for each of cells.sp (13 s), filter.sp (17 s), g3.sp (9 s), buf.sp (5 s), twotone.sp (41 s) and g3rf.sp (326 s, the long one) as it ended, then the table; s21_error_db 0.0041, sfdr_db 66.12 |
 | E6 | kp_jinv's comments and the stray row's price were out of date | reading | closed: spice/kp_jinv.spice gives the squares drawn, 10.96 and 6.01 um (181.9 and 55.1 fF by the kit's formula), and the band widened 2 % (D8); the stray_same_side row's `about` in signoff/kp_core.toml and benches/stray.py price a fF at about 0.03 dB of 7.0 GHz rejection and 0.01 GHz of bandwidth (C1) |
 | buffer | kp_buf drawn and extracted (architecture, "Beyond the specification", part 1) | R9; R10; A2; S22 | drawn: layout/kp_buf.py, 254 x 123 um; signoff/kp_buf.toml: drc zero, lvs match, gain into 50 ohm at 5.8 GHz extracted against schematic 0.049 / 0.054 / 0.042 dB at tt / ss / ff (row <= 0.3 dB), wiring beyond the devices' own strips and the DC block's plate 19.8 fF on sp, 6.6 fF on outp (rows <= 30 fF; the whole nodes 79.2 and 35.3 fF: pending budget-wiring), the DC blocks drawn 5 % small caught by lvs. The schematic writes the followers and cascodes finger by finger, as drawn (an ng instance had 38 fF less input capacitance). In signoff/kunpass.toml kp_buf is a cell with its layout (`parasitics = "c"`, bottom sinks merged): every row runs on both extractions. The ladders were re-centred by electrical length (A2): r1_passive at ss, worst of 30, 0.1439 mS before and 0.1431 mS after; gain_top at ff -1.111 dB before (8 samples under -1 dB) and -0.808 dB after. budget-s22 stays pending after three attempts (S22: -7.04 dB at ss on the drawn buffer), and so does the gain row's 0.5 dB of spare (0.19 dB) |
+
+## Review of the plan for the tune mode (T1-T3), and the tune mode built
+
+Runs of the issue that built the tune mode, 2026-12-23:
+
+- **TS1**: `signoff sim signoff/kunpass.toml sp --corner tt|ss|ff` on the tree before the
+  tune mode (both cells extracted): Sdd21 and Sdd11 at 5.80 GHz per code, the sensed ratio
+  |Sdd21| / |1 + Sdd11| (table under T6).
+- **LG1**: `make logic` and `make flow`, and `signoff sim signoff/kunpass.toml tune_logic
+  tune_flow --corner tt`, on rtl/kp_tune.sv as committed; the two logic faults applied to copies
+  (`patch -p1`) and the logic bench run on each.
+- **TU1**: `signoff sim signoff/kunpass.toml tune --corner tt|ss` on this tree's sensing chain
+  (the tune bench: the whole filter with the loop in d_cosim).
+- **R11**: `bash .ci/run` in a fresh clone of the final tree with an empty HOME (the README
+  gives its time and verdict).
+
+| tag | finding | shown by | status |
+|---|---|---|---|
