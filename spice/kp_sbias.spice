@@ -1,0 +1,52 @@
+* kp_sbias: the sensing chain's biases, enabled by ten (tune mode; architecture, "Beyond the
+* specification", part 2)
+*
+* Local references from resistors, not from the filter's bias lines: the chain's wake-up and
+* its currents never move vbn/vbc of the core. ten low: the head switch is off, every rail
+* is pulled to vss, nothing carries current (the chain's idle row: <= 1 uA at ff).
+*
+*   vdd_en  vdd through XMEN (PMOS, gate tenb), shared by every reference branch; ~75 uA at
+*           ff through 20 um, a few mV of drop.
+*   vb      the detectors' gate bias: a diode-connected replica of a detector device
+*           (kp_det: 32 um / 0.13 um, 8 fingers of 4 um) at a quarter of its width (8 um, two
+*           4 um fingers), fed from vdd_en by RB (rhigh, ~64 kohm): (vdd - vb)/RB ~12 uA, so each
+*           detector device carries ~4 x 12 = 50 uA (its drain sits 0.4 V higher: DIBL adds a
+*           little). Same L and finger as the detector, so vb tracks its threshold over the
+*           corners. CVB (MIM 30 x 30 um, ~1.35 pF) holds vb against the RF return of the
+*           eight gate and path resistors and the switches' charge; 1/gm of the diode
+*           (~2 kohm) x CVB sets the wake-up, ~3 ns, within the 160 ns that the loop gives.
+*           vb's own noise is common to both detectors and leaves V(d1) - V(d2).
+*   vbn     the NMOS rail of kp_cmp's tails and kp_det's pilot-threshold sinks: a diode
+*           XMRN (20 um / 1 um, twenty 1 um fingers) fed by RN (rhigh, ~35 kohm), ~20 uA at
+*           tt (1 uA per um of an l=1u sink). A current from a resistor of the same kind as
+*           the preamp's loads keeps the preamp's load drop (and so its gain) near the same
+*           at every corner.
+*   vcm     the comparator's common reference (preamp inputs and latch inputs while az=1):
+*           vdd_en / 2 from two equal rhigh bars (2 x ~130 kohm, ~4.6 uA), decoupled by CCM
+*           (MIM 20 x 20 um, 0.6 pF). One node for both sides: its noise is common mode.
+*
+* Junctions by the kit's rule (z1=0.34u outer, z2=0.38u inner diffusion; see kp_gm).
+*
+.subckt kp_sbias ten vb vbn vcm vcl vdd vss
+* enable: tenb = not ten
+XMTI1 tenb ten vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTI2 tenb ten vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* head switch: 20 um PMOS, gate tenb (on with ten high)
+XMEN vdd_en tenb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* vb: replica of a quarter detector device, diode-connected, fed by RB
+XRB vdd_en vb vss rhigh w=0.5u l=50.5u b=0
+XMVB vb vb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XCVB vb vss cap_cmim w=30u l=30u
+XMPB vb tenb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* vbn: 20 um / 1 um diode fed by RN
+XRN vdd_en vbn vss rhigh w=0.5u l=10.6u b=0
+XMRN vbn vbn vss vss sg13_lv_nmos w=20u l=1u ng=20 as=4.1p ad=3.8p ps=30.2u pd=27.6u
+XCBN vbn vss cap_cmim w=10u l=10u
+XMPN vbn tenb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* vcm: half of vdd_en; RC2 pulls it to vss when ten is low
+XRC1 vdd_en vcl vss rhigh w=0.5u l=40u b=0
+XRC2 vcl vcm vss rhigh w=0.5u l=6.3u b=0
+XRC3 vcm vss vss rhigh w=0.5u l=33.6u b=0
+XCCL vcl vss cap_cmim w=14u l=14u
+XCCM vcm vss cap_cmim w=14u l=14u
+.ends kp_sbias
