@@ -72,8 +72,8 @@ class Order:
                 return lo, hi, vlo, vhi
             if dlo and not dhi:
                 raise BenchError(f"{self.name}: decision 'out larger' at {lo} dB and not at {hi} dB")
-            if hi - lo > 1.4:
-                raise BenchError(f"{self.name}: no flip within {lo:.2f} .. {hi:.2f} dB")
+            if max(abs(lo - DESIGN_DB), abs(hi - DESIGN_DB)) > 0.7 + 1e-9:
+                raise BenchError(f"{self.name}: no flip within the design ratio -/+ 0.7 dB")
             if dlo:
                 lo, hi = lo - 0.2, lo
             else:

@@ -64,8 +64,9 @@ class Env:
         self.op = None
         self.lock = threading.Lock()
 
-    def deck(self, template, name, params, tran=None):
-        """template with its includes replaced by sense_env.spice and its .param lines set."""
+    def deck(self, template, name, params, tran=None, extra=""):
+        """template with its includes replaced by sense_env.spice, its .param lines set and the
+        lines extra (seeded sources) ahead of its .control."""
         text = open(os.path.join(ROOT, "benches", template)).read()
         found = INCLUDE.findall(text)
         if sorted(found) != sorted(CELLS):
@@ -83,6 +84,10 @@ class Env:
             if len(pattern.findall(text)) != 1:
                 raise BenchError(f"benches/{template}: expected one 'tran STEP STOP 0 STEP' line")
             text = pattern.sub(lambda m: f"tran {tran} {m.group(1)} 0 {tran}", text)
+        if extra:
+            if text.count("\n.control\n") != 1:
+                raise BenchError(f"benches/{template}: expected one .control line")
+            text = text.replace("\n.control\n", "\n" + extra + ".control\n")
         with open(os.path.join(self.folder, name), "w") as handle:
             handle.write(text)
         return name

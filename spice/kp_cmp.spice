@@ -1,42 +1,44 @@
-* kp_cmp: the sensing chain's comparator: offset storage at both ends of a preamp, and a
-*   clocked StrongARM latch (design review T1, T2)
+* kp_cmp: the sensing chain's comparator: offset storage ahead of, between and behind a
+*   two-stage preamp, and a clocked StrongARM latch (design review T1, T2)
 *
-*   d1, d2  the two detectors' outputs (kp_det), ~0.85 V at tt
-*   az      1: store. The preamp's inputs a1/a2 and the latch's inputs l1/l2 are held at vcm,
-*           so CI1/CI2 take d1 - vcm, d2 - vcm and CO1/CO2 take the preamp's output and its
-*           offset. Its falling edge stores phase A.
+*   d1, d2  the two detectors' outputs (kp_det), ~0.63 V at tt
+*   az      1: store. The preamp's inputs a1/a2 and its second stage's inputs b1/b2 are held
+*           at vcm (~0.42 vdd), the latch's inputs l1/l2 at vcl (~0.5 vdd), so that CI, CM and
+*           CO take each stage's input and output offsets. Its falling edge stores phase A.
 *   lclk    rising edge decides; cmp holds through lclk high and after (SR latch).
 *   cmp     1: V(d1) fell from phase A to phase B more than V(d2) did, i.e. the detector that
 *           moved from the in path to the out path got more signal: the out path is the
 *           larger (|Vout| / |Vin| above the designed ratio). In a pilot check the out path
 *           carries only I_th, so 1 means the pilot gave less than I_th: no pilot.
 *
-* Why storage at the preamp's inputs too (CI). The detectors' own static mismatch (threshold
-*   sigma ~2 mV a device, gm/ID ~22: ~4 % of their current, ~12 mV between d1 and d2 in one
-*   phase) is some 2 dB of ratio and 60x the 0.01 dB that the decision must resolve; the
-*   swap cancels it, but only if nothing before the subtraction clips. Behind CI the preamp
-*   sees only what changed from phase A to phase B (~10 mV per dB of ratio at tt), and its
-*   own offset, stored on CO, never reaches the latch. The latch's offset is divided by the
-*   preamp's gain.
-* CI1/CI2: MIM 31.6 x 31.6 um, 1.5 pF. kT/C on 1.5 pF (53 uV a side, 75 uV between the sides)
-*   is ~0.008 dB of ratio at ~10 mV/dB; CI adds to the detector's CF while az=1 (kp_det).
-* Preamp: NMOS pair XMA1/XMA2 10 um / 0.26 um (two 5 um fingers) at ~10 uA each: weak
-*   inversion, gm ~0.25 mS; its thermal noise over the preamp's band (~13 MHz) is ~10 uV,
-*   and its 1/f noise is slow against the 180 ns between the two samples. Tail XMT 20 um /
-*   1 um on vbn (20 uA). Loads RD (rhigh 0.5 x 18.4 um, ~60 kohm): gain gm RD ~ ID RD / (n UT)
-*   ~ 0.6 V / 40 mV ~ 12 to 15; the tail current comes from a resistor of the same kind in
-*   kp_sbias, so ID RD (and the gain) move little over the corners, and the outputs stay
-*   >= 0.45 V at ss.
-* CO1/CO2: MIM 18.3 x 18.3 um, 0.5 pF, against ~25 fF of latch input: 95 % of the preamp's
-*   output change reaches the latch.
-* az switches: transmission gates, NMOS 1 um, PMOS 2 um (vcm ~vdd/2 needs both at ss). The
-*   charge they let go largely cancels between the two kinds, and what differs between the
-*   sides (~0.03 fC on 1.5 pF, ~20 uV) is ~0.002 dB.
-* Latch: StrongARM. Input pair XML1/XML2 8 um / 0.26 um (four 2 um fingers): its offset
-*   (~2 mV) over the preamp's gain is ~0.015 dB; clocked tail 4 um; cross-coupled 2 um NMOS
-*   and PMOS; precharge 1 um PMOS on q1, q2, x1, x2 while lclk is low. q1 falls when l1 >
-*   l2. SR latch (NAND2 pair) holds the result while the latch resets; cmp is its buffered
-*   output.
+* Why storage at the preamp's inputs too (CI). The detectors' own static mismatch (~1 mV
+*   between d1 and d2 at tt in a sample, a few mV at 3 sigma) is some 0.5 to 2 dB of ratio, and
+*   the decision must resolve 0.01 dB (~20 uV at the detectors); the swap cancels it only if
+*   nothing clips before the subtraction. Behind CI the preamp sees only what changed from
+*   phase A to phase B (~2 mV per dB of ratio at tt), behind CM the second stage only what the
+*   first made of it, and the latch's offset is divided by both stages' gain.
+* CI1/CI2: MIM 12.9 um square, 0.25 pF: with CF (kp_det) it sets phase A's tau (RL x 0.5 pF).
+*   Its kT/C (~0.13 mV a side) is one of the decision's noise terms (bench sense_noise).
+* Preamp: two stages, each an NMOS pair 10 um / 0.5 um (two 5 um fingers) at ~5 uA a side
+*   (weak inversion; the longer channel for output resistance at ~0.25 V of VDS), tail 10 um
+*   / 1 um on vbn (10 uA), loads RD/RE rhigh 0.5 x 24.6 um (~80 kohm, ~0.4 V of drop): ~6 a
+*   stage with the capacitive division into the next stage's gate. The whole chain from
+*   d1 - d2 to l1 - l2: ~38 at tt (79 mV per dB of ratio at the latch), ~85 at ss, ~20 at ff.
+*   The tails' current comes from a resistor of the loads' kind (kp_sbias), so the drop, and
+*   the gain, move little with the resistors' corner. CM is crossed (o1 -> b2): with two
+*   inverting stages l1 then rises when a1 falls.
+* CM, CO: MIM 14.14 um square, 0.3 pF, against ~40 fF of the next gate: ~88 % of each change
+*   passes.
+* az switches: transmission gates, NMOS 1 um, PMOS 2 um, all on az (and azb). The charge they
+*   let go at az's fall largely cancels between the two kinds; what differs between the two
+*   sides (their mismatch) stays in the stored phase A, behind CI as an error of phase A
+*   alone: it moves the flip, by opposite amounts in the two phase orders (bench sense).
+* Latch: StrongARM. Input pair XML1/XML2 8 um / 0.26 um (four 2 um fingers); clocked tail
+*   4 um; cross-coupled 2 um NMOS and PMOS; precharge 1 um PMOS on q1, q2, x1, x2 while lclk
+*   is low. q1 falls when l1 > l2. Each of q1, q2 drives an inverter of its own, so both see
+*   the same load whatever the SR latch holds (with the NAND latch on q1/q2 directly, the
+*   first cut's latch favoured one side by ~5 mV, 0.055 dB, at tt without mismatch). The SR
+*   latch (NOR2 pair) holds the result while the latch resets; cmp is its buffered output.
 * ten low: vbn at vss (kp_sbias), the preamp carries nothing; the latch and gates are static
 *   CMOS (leakage only; the loop holds lclk low in idle).
 *
@@ -49,10 +51,10 @@ XAI2 azb az vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 * input storage
 XCI1 d1 a1 cap_cmim w=12.9u l=12.9u
 XCI2 d2 a2 cap_cmim w=12.9u l=12.9u
-XSA1N a1 az vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSA1P a1 azb vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSA2N a2 az vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSA2P a2 azb vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSA1N a1 az vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSA1P a1 azb vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSA2N a2 az vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSA2P a2 azb vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * preamp stage 1
 XMA1 o1 a1 pt1 vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMA2 o2 a2 pt1 vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
@@ -72,21 +74,35 @@ XMB2 p2 b2 pt2 vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=1
 XMT2 pt2 vbn vss vss sg13_lv_nmos w=10u l=1u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
 XRE1 vdd p1 vss rhigh w=0.5u l=24.6u b=0
 XRE2 vdd p2 vss rhigh w=0.5u l=24.6u b=0
-* output storage
-XCO1 p1 l1 cap_cmim w=14.14u l=14.14u
-XCO2 p2 l2 cap_cmim w=14.14u l=14.14u
+* second interstage storage, straight (p1 -> c1): a third inverting stage makes three
+* inversions, and the two crossings (o1 -> b2 here, r -> l below) keep l1 rising when a1 falls
+XCN1 p1 c1 cap_cmim w=14.14u l=14.14u
+XCN2 p2 c2 cap_cmim w=14.14u l=14.14u
+XSC1N c1 az vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSC1P c1 azb vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSC2N c2 az vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSC2P c2 azb vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* preamp stage 3
+XMC1 r1 c1 pt3 vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMC2 r2 c2 pt3 vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMT3 pt3 vbn vss vss sg13_lv_nmos w=10u l=1u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
+XRF1 vdd r1 vss rhigh w=0.5u l=24.6u b=0
+XRF2 vdd r2 vss rhigh w=0.5u l=24.6u b=0
+* output storage, crossed (r2 -> l1)
+XCO1 r2 l1 cap_cmim w=14.14u l=14.14u
+XCO2 r1 l2 cap_cmim w=14.14u l=14.14u
 XSL1N l1 az vcl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSL1P l1 azb vcl vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSL2N l2 az vcl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSL2P l2 azb vcl vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * StrongARM latch
 XMCK tl lclk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XML1 x1 l1 tl vss sg13_lv_nmos w=8u l=0.26u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-XML2 x2 l2 tl vss sg13_lv_nmos w=8u l=0.26u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-XMN1 q1 q2 x1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN2 q2 q1 x2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMQ1 q1 q2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMQ2 q2 q1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XML1 x1 l1 tl vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XML2 x2 l2 tl vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMN1 q1 q2 x1 vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMN2 q2 q1 x2 vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMQ1 q1 q2 vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMQ2 q2 q1 vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMR1 q1 lclk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMR2 q2 lclk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMR3 x1 lclk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -8,14 +8,15 @@
 *   th2 = en & pchk & ~sw, th1 = en & pchk & sw (en = rfon & ten): which detector's
 *   pilot-threshold sink is on.
 *
-* Switches: sg13_lv_nmos w=2u l=0.13u, one finger, gate to vdd (on) or vss. Both sides sit
-*   at vb (~0.4 V) in DC, so VGS = vdd - vb ~0.7 V on (0.6 V at ss). What a switch costs is
-*   the RC that its Ron (~0.5 to 1 kohm) makes with the detector gate's ~8 fF (the gate, its
-*   resistor, the other switch's junction): omega R C ~0.2 at ss, ~1 % of the 5.8 GHz
-*   amplitude, and the same on both paths. Wider switches lower Ron and add junction and
-*   channel charge to Cp (~2 fF a um), which costs the tap's C_T / (C_T + Cp) and the
-*   pin load. The channel charge a switch lets go at a swap (~2 fC) leaves the 52 fF node
-*   within ~0.3 ns through the bias resistors.
+* Switches: sg13_lv_nmos w=2u l=0.13u, one finger, gate to vdd (on) or vss. Both sides sit at
+*   0 V in DC (kp_tap's path resistors, kp_det's input resistors), so VGS = vdd when on and
+*   there is no body effect: Ron ~0.7 to 1 kohm. What a switch costs is the RC that Ron makes
+*   with what it drives (the detector input: its coupling MIM in series with the gate, the
+*   other switch's junction, ~8 fF): omega R C ~0.25, a few % of the 5.8 GHz amplitude, and
+*   the same on both paths. Wider switches lower Ron and add junction and channel charge to
+*   Cp (~2 fF a um), which costs the tap's C_T / (C_T + Cp) and the pin load. The channel
+*   charge a switch lets go at a swap (~2 fC) leaves through the 100 kohm path and input
+*   resistors within a few ns.
 * Decode: static CMOS (NAND2, NOR2, NOR3, inverters), minimum length; NMOS 0.5 um, PMOS 1 um,
 *   1.5 um in the NOR3's series stack.
 *

@@ -5,25 +5,24 @@
 * its currents never move vbn/vbc of the core. ten low: the head switch is off, every rail
 * is pulled to vss, nothing carries current (the chain's idle row: <= 1 uA at ff).
 *
-*   vdd_en  vdd through XMEN (PMOS, gate tenb), shared by every reference branch; ~75 uA at
-*           ff through 20 um, a few mV of drop.
+*   vdd_en  vdd through XMEN (PMOS 20 um, gate tenb), shared by every reference branch.
 *   vb      the detectors' gate bias: a diode-connected replica of a detector device
-*           (kp_det: 32 um / 0.13 um, 8 fingers of 4 um) at a quarter of its width (8 um, two
-*           4 um fingers), fed from vdd_en by RB (rhigh, ~64 kohm): (vdd - vb)/RB ~12 uA, so each
-*           detector device carries ~4 x 12 = 50 uA (its drain sits 0.4 V higher: DIBL adds a
-*           little). Same L and finger as the detector, so vb tracks its threshold over the
-*           corners. CVB (MIM 30 x 30 um, ~1.35 pF) holds vb against the RF return of the
-*           eight gate and path resistors and the switches' charge; 1/gm of the diode
-*           (~2 kohm) x CVB sets the wake-up, ~3 ns, within the 160 ns that the loop gives.
+*           (kp_det: 4 um / 0.13 um, two 2 um fingers), fed from vdd_en by RB (rhigh 0.5 x
+*           50.5 um, ~164 kohm): (vdd - vb) / RB ~5 uA at tt; the detector devices run a
+*           little hotter (~7 uA) at their 0.6 V of VDS (DIBL). Same size and finger, so vb
+*           tracks their threshold over the corners (0.42 V tt, 0.50 V ss). CVB (MIM 30 um
+*           square, ~1.4 pF) holds vb against the gates' RF return and the switches' charge;
+*           1/gm of the diode (~7 kohm) x CVB ~10 ns, inside the loop's 16 clocks of wake-up.
 *           vb's own noise is common to both detectors and leaves V(d1) - V(d2).
 *   vbn     the NMOS rail of kp_cmp's tails and kp_det's pilot-threshold sinks: a diode
-*           XMRN (20 um / 1 um, twenty 1 um fingers) fed by RN (rhigh, ~35 kohm), ~20 uA at
-*           tt (1 uA per um of an l=1u sink). A current from a resistor of the same kind as
-*           the preamp's loads keeps the preamp's load drop (and so its gain) near the same
-*           at every corner.
-*   vcm     the comparator's common reference (preamp inputs and latch inputs while az=1):
-*           vdd_en / 2 from two equal rhigh bars (2 x ~130 kohm, ~4.6 uA), decoupled by CCM
-*           (MIM 20 x 20 um, 0.6 pF). One node for both sides: its noise is common mode.
+*           XMRN (20 um / 1 um, twenty 1 um fingers) fed by RN (rhigh 0.5 x 10.6 um, ~35 kohm),
+*           ~20 uA at tt (1 uA per um of an l=1u sink). A current from a resistor of the same
+*           kind as the preamp's loads keeps their drop (and the gain) near the same at every
+*           resistor corner.
+*   vcl/vcm the comparator's references while az=1: vcl (latch inputs) ~0.5 vdd_en and vcm
+*           (preamp inputs) ~0.42 vdd_en, from three rhigh bars (40, 6.3 and 33.6 um; ~4.6 uA),
+*           each decoupled by a MIM (14 um square, 0.3 pF). One node for both sides of each:
+*           their noise is common mode. vcm low enough that the pairs keep ~0.25 V of VDS at ss.
 *
 * Junctions by the kit's rule (z1=0.34u outer, z2=0.38u inner diffusion; see kp_gm).
 *

@@ -18,7 +18,7 @@
 *
 .subckt kp_sense inp inn outp outn ten sw rfon pchk az lclk cmp vdd vss
 xbias ten vb vbn vcm vcl vdd vss kp_sbias
-xtap inp inn outp outn ip in op on vb vss kp_tap
+xtap inp inn outp outn ip in op on vss kp_tap
 xsw ip in op on g1p g1n g2p g2n th1 th2 ten sw rfon pchk vdd vss kp_rfsw
 xd1 g1p g1n d1 th1 ten vb vbn vdd vss kp_det
 xd2 g2p g2n d2 th2 ten vb vbn vdd vss kp_det

@@ -3,35 +3,40 @@
 *
 * Per pin a MIM from the pin (bottom plate, Metal5) to a path node (top plate). Both paths'
 * nodes carry the same total capacitance C_T, so that each node's voltage is
-* V(pin) x Cc / (C_T + Cp): Cp (the switches, the detector gates, the bias resistors) is the
-* same on both paths, since the swap hands each detector to each path in turn, and the
-* ratio of the two paths is Cc_in / Cc_out whatever Cp is.
-*   out path: Cc_out = C_T = 1.5 fF/um2 x 5.2 x 5.2 um = 40.6 fF, no shunt.
-*   in path:  Cc_in = 0.9016 C_T (5.2 x 4.688 um, 36.6 fF) and Csh_in = C_T - Cc_in to vss
-*             (1.632 um square, 4.0 fF; 5.2 x 5.2 - 5.2 x 4.688 um2): the decision flips at |V(out)| / |V(in)| = 0.9016,
-*             -0.90 dB (the extracted filter's |1 + Sdd11| at 5.80 GHz, tt and ss, that
-*             centres the chosen code's gain; architecture, part 2, "What it senses").
-*   The ratio is one of areas (the model has no perimeter term worth a 0.01 dB: CJSW
-*   40 aF/m); Cc_in and Cc_out share one side (5.2 um).
-*   C_T: the largest that keeps the pin load <= 10 fF a side with Cp ~12 fF: the in pin sees
-*   Cc_in in series with (Csh_in + Cp), ~9 fF; the out pin C_T in series with Cp. The MIMs'
-*   mismatch is on (mm_ok=1): 1 %/sqrt(area in um2) a plate, ~0.2 % here, which moves the
-*   flip by ~0.02 dB (1 sigma).
-* RBI/RBO (rhigh 0.5 x 1.75 um, ~6 kohm): each path node's DC at vb. Small for a bias
-*   resistor, on purpose: its thermal noise at low frequency sits on the detector gate (in
-*   parallel with kp_det's own gate resistor when the switch is on) and passes straight
-*   through the detector's gm; with the node's ~52 fF it still costs < 1 % of the 5.8 GHz
-*   amplitude (omega R C ~ 4.5 with both resistors). See kp_det for the noise budget.
+* V(pin) x Cc / (C_T + Cp): Cp (the switches, the detectors' inputs, the bias resistor) is the
+* same on both paths, since the swap hands each detector to each path in turn, and the ratio
+* of the two paths is Cc_in / Cc_out whatever Cp is.
+*   The kit's MIM is 1.5 fF/um2 of area and 40 aF/um of perimeter (both plates' edges, the
+*   model's CJSW), so the three plates are sized on both: C(w, l) = 1.5 w l + 0.08 (w + l) fF.
+*   out path: Cc_out = C_T = C(3.8, 3.8) = 22.27 fF, no shunt.
+*   in path:  Cc_in = C(3.8, 3.4208) = 20.08 fF = 0.90157 C_T, and Csh_in = C(1.1567, 1.1567)
+*             = 2.19 fF = C_T - Cc_in to vss: the decision flips at |V(out)| / |V(in)| =
+*             0.90157, -0.90 dB (the extracted filter's |1 + Sdd11| at 5.80 GHz, tt and ss,
+*             that centres the chosen code's gain; architecture, part 2, "What it senses").
+*             Sized on area alone (the first cut) the in path's node carried 0.16 fF more than
+*             the out path's and the flip sat 0.03 dB low (bench sense, tt).
+*   C_T: the pin load is Cc in series with what the path node sees (Cp ~15 fF with the
+*   switch on and the detector behind it): ~9.8 fF on the in pins at ss while tuning, the
+*   largest of the four pins and two states (bench sense_supply; <= 10 fF a side). A larger
+*   C_T raises the detectors' amplitude (C_T / (C_T + Cp) ~0.6) and the pin load with it.
+*   The MIMs' mismatch is on (mm_ok=1): 1 % / sqrt(area in um2) a plate, ~0.27 % for Cc,
+*   ~0.04 dB of flip (1 sigma) from Cc_in and Cc_out.
+* RBI/RBO (rhigh 0.5 x 30 um, ~100 kohm): each path node's DC at vss. The path nodes and the
+*   RF switches sit at 0 V, so the switches' gates get the whole vdd (at ss, with their
+*   channels at the detectors' 0.5 V bias, they barely conducted and the decision inverted);
+*   the detectors take their gate bias behind their own coupling capacitors (kp_det). Large,
+*   since their noise stays on this side of those capacitors: they load the node with
+*   omega R C ~ 90 and settle it within ~4 ns after a swap.
 *
-.subckt kp_tap inp inn outp outn ip in op on vb vss
+.subckt kp_tap inp inn outp outn ip in op on vss
 XCIP inp ip cap_cmim w=3.8u l=3.4208u mm_ok=1
 XCIN inn in cap_cmim w=3.8u l=3.4208u mm_ok=1
 XCSP ip vss cap_cmim w=1.1567u l=1.1567u mm_ok=1
 XCSN in vss cap_cmim w=1.1567u l=1.1567u mm_ok=1
 XCOP outp op cap_cmim w=3.8u l=3.8u mm_ok=1
 XCON outn on cap_cmim w=3.8u l=3.8u mm_ok=1
-XRBIP ip vb vss rhigh w=0.5u l=3u b=0
-XRBIN in vb vss rhigh w=0.5u l=3u b=0
-XRBOP op vb vss rhigh w=0.5u l=3u b=0
-XRBON on vb vss rhigh w=0.5u l=3u b=0
+XRBIP ip vss vss rhigh w=0.5u l=30u b=0
+XRBIN in vss vss rhigh w=0.5u l=30u b=0
+XRBOP op vss vss rhigh w=0.5u l=30u b=0
+XRBON on vss vss rhigh w=0.5u l=30u b=0
 .ends kp_tap

@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+"""The sense_noise bench of kunpass: the spread of the tune-mode chain's decision (design review T2).
+
+A command bench of signoff/kunpass.toml (cells kp_sbias, kp_tap, kp_rfsw, kp_det, kp_cmp), at the
+corner that signoff gives. transient noise can't be seeded in ngspice (trnoise), so:
+  1. benches/sense_noise.sp: .noise of the chain in phase A (pilot off) at v(d1, d2), the two
+     detectors' outputs, and at v(a1, a2), the preamp's inputs held by the az switches; and the
+     differential impedance at both pairs of nodes. The noise summary in its log says which
+     devices dominate: the detector devices (shot and 1/f noise of the drain current), their gate
+     resistors (thermal, through gm), the load resistors; then the az switches.
+  2. benches/sense.sp without noise at the design ratio -/+ 0.1 dB (order sw 0 -> 1, the loop's):
+     the latch's input difference l1 - l2 per dB (the slope) and r_i, where it interpolates to 0.
+  3. benches/sense.sp at r_i, SEEDS times, each with seeded noise sources (numpy, a fixed seed per
+     run), written as PWL current sources into the chain's nodes:
+       - at d1 and at d2, one each, independent: everything that .noise finds at v(d1, d2), the
+         detectors' own noise, their gate and load resistors, the switches and biases; spectrum
+         S_i(f) = 2 S_v(f) / |Z_diff(f)|^2, so that the pair rebuilds S_v(f) of v(d1, d2) in phase A;
+       - at a1 and at a2, one each, until az falls (160 ns) and zero after: the az switches'
+         thermal noise, which the falling edge freezes on the input capacitors (kT/C).
+     A noise record is 2.88 us at 0.1 ns (bins from 0.35 MHz to 5 GHz; below 0.35 MHz the 1/f
+     noise is left out: it moves by less than the decision resolves between its two samples,
+     180 ns apart, which the swap subtracts); the run uses its first 360 ns.
+     Not modelled: the preamp's and the latch's own noise (after a gain of ~10 and ~40; the
+     preamp's input pair at 5 uA a side gives ~30 uV rms a sample over its band against ~0.1 to
+     0.2 mV of the detectors'), and the vcm/vb references' noise (common to both sides).
+  4. The spread: sigma of l1 - l2 over the seeds (ddof 1) / slope, in dB; the row's figure is
+     3 sigma (sense_noise_3sigma_db); also the decisions' count of 1s (about half, at r_i).
+Exits non-zero when a run fails or a figure is missing.
+"""
+
+import concurrent.futures
+import math
+import os
+import sys
+
+import numpy as np
+
+from sense_run import JOBS, BenchError, Env
+
+DESIGN_DB = -0.90
+HALF = 0.1
+SEEDS = 10
+DT = 0.1e-9          # noise sample step
+KEEP = 3601          # 0 .. 360 ns
+RECORD = 8 * 3600    # the realisation's length (its lowest bin: 1 / 2.88 us)
+AZ_FALL = 160e-9
+NODES_D = ("xdut.d1", "xdut.d2")
+NODES_A = ("xdut.xcmp.a1", "xdut.xcmp.a2")
+
+
+def spectrum(folder, name):
+    path = os.path.join(folder, name)
+    if not os.path.isfile(path):
+        raise BenchError(f"sense_noise.sp did not write {name}")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[0] < 10 or not np.all(np.isfinite(data[:, :2])):
+        raise BenchError(f"{name}: no spectrum")
+    return data[:, 0], data[:, 1]
+
+
+def psd_on(freqs, f, s):
+    """Log-log interpolation of a one-sided PSD s(f) onto freqs, held flat beyond its ends."""
+    lf, ls = np.log(f), np.log(np.maximum(s, 1e-60))
+    return np.exp(np.interp(np.log(np.maximum(freqs, f[0])), lf, ls))
+
+
+def realisation(rng, freqs, psd):
+    """A gaussian record with one-sided PSD psd (A^2/Hz) at rate 1/DT, its first KEEP points."""
+    white = rng.standard_normal(RECORD)
+    shaped = np.fft.rfft(white) * np.sqrt(psd / (2 * DT))
+    shaped[0] = 0
+    return np.fft.irfft(shaped, RECORD)[:KEEP]
+
+
+def pwl(name, node, values):
+    times = np.arange(KEEP) * DT
+    pairs = " ".join(f"{t:.4g} {v:.5g}" for t, v in zip(times, values))
+    lines, line = [], "+"
+    for token in pairs.split(" "):
+        if len(line) > 200:
+            lines.append(line)
+            line = "+"
+        line += " " + token
+    lines.append(line + " )")
+    return f"{name} 0 {node} pwl(\n" + "\n".join(lines) + "\n"
+
+
+def sources(seed, freqs, psd_d, psd_a):
+    rng = np.random.default_rng(20261223 + seed)
+    text = [f"* seeded noise sources, seed {seed} (benches/sense_noise.py): currents into the nodes"]
+    text.append("* detector side: all that .noise finds at v(d1, d2), one independent source a node")
+    for k, node in enumerate(NODES_D):
+        text.append(pwl(f"inzd{k}", node, realisation(rng, freqs, psd_d)))
+    text.append("* az switches' thermal noise on the preamp's inputs, until az falls")
+    gate = (np.arange(KEEP) * DT < AZ_FALL).astype(float)
+    for k, node in enumerate(NODES_A):
+        text.append(pwl(f"inza{k}", node, gate * realisation(rng, freqs, psd_a)))
+    return "\n".join(text) + "\n"
+
+
+def main():
+    env = Env("sense_noise")
+    folder = env.folder
+    deck = env.deck("sense_noise.sp", "sense_noise.sp", {})
+    text_log = [None]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        nz = pool.submit(env.run, deck, ())
+        ends = {}
+        for r in (DESIGN_DB - HALF, DESIGN_DB + HALF):
+            name = env.deck("sense.sp", f"sense_quiet_{len(ends)}.sp", {"rdb": f"{r:.6f}", "ord": 1})
+            ends[r] = pool.submit(env.run, name, ("sense_dl_v", "sense_cmp_v", "sense_d1_op_v", "sense_d2_op_v"))
+        nz.result()
+        (lo, vlo), (hi, vhi) = sorted((r, f.result()) for r, f in ends.items())
+    a, b = vlo["sense_dl_v"], vhi["sense_dl_v"]
+    if a == b:
+        raise BenchError("l1 - l2 the same at both ends")
+    slope = (b - a) / (hi - lo)
+    r_i = lo - a / slope
+
+    f_d, s_d = spectrum(folder, "sense_nz_d.txt")
+    f_a, s_a = spectrum(folder, "sense_nz_a.txt")
+    f_zd, z_d = spectrum(folder, "sense_nz_zd.txt")
+    f_za, z_a = spectrum(folder, "sense_nz_za.txt")
+    freqs = np.fft.rfftfreq(RECORD, DT)
+    # onoise_spectrum is V/sqrt(Hz): PSD = its square
+    psd_d = 2 * psd_on(freqs, f_d, s_d ** 2) / psd_on(freqs, f_zd, z_d ** 2)
+    psd_a = 2 * psd_on(freqs, f_a, s_a ** 2) / psd_on(freqs, f_za, z_a ** 2)
+    for mhz in (1, 10, 30):
+        print(f"sense_nz_d_{mhz}m_nv = {1e9 * float(np.interp(mhz * 1e6, f_d, s_d)):.4g}")
+    print(f"sense_nz_a_10m_nv = {1e9 * float(np.interp(1e7, f_a, s_a)):.4g}")
+
+    runs = []
+    for seed in range(1, SEEDS + 1):
+        name = f"sense_noise_seed{seed}.spice"
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write(sources(seed, freqs, psd_d, psd_a))
+        runs.append(env.deck("sense.sp", f"sense_noisy_{seed}.sp", {"rdb": f"{r_i:.6f}", "ord": 1},
+                             extra=f".include {name}\n"))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        results = list(pool.map(lambda d: env.run(d, ("sense_dl_v", "sense_cmp_v")), runs))
+    dl = np.array([v["sense_dl_v"] for v in results])
+    ones = sum(v["sense_cmp_v"] > env.vdd / 2 for v in results)
+    sigma_v = float(np.std(dl, ddof=1))
+    sigma_db = sigma_v / abs(slope)
+    if not math.isfinite(sigma_db) or sigma_v == 0:
+        raise BenchError(f"spread {sigma_v} V: the noise sources did nothing")
+    print(f"sense_noise_slope_mv_db = {1e3 * abs(slope):.4g}")
+    print(f"sense_noise_ri_err_db = {r_i - DESIGN_DB:.4f}")
+    print(f"sense_noise_dl_sigma_mv = {1e3 * sigma_v:.4g}")
+    print(f"sense_noise_dl_mean_mv = {1e3 * float(np.mean(dl)):.4g}")
+    print(f"sense_noise_ones = {ones}")
+    print(f"sense_noise_seeds = {SEEDS}")
+    print(f"sense_noise_sigma_db = {sigma_db:.4f}")
+    print(f"sense_noise_3sigma_db = {3 * sigma_db:.4f}")
+    print(f"sense_noise_runs = {env.count}")
+    print(f"sense_noise_core_s = {env.core_s:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"sense_noise bench: {error}", file=sys.stderr)
+        sys.exit(1)
