@@ -9,7 +9,8 @@ kunpass sense bench: one decision of the tune-mode sensing chain (kp_sense) at o
 * cmp is read at the end of that clock. .param ord: 1 plays sw 0 -> 1 (the loop's order;
 * cmp=1 means the out path is the larger), 2 plays sw 1 -> 0 (cmp=1 then means the smaller).
 * Printed: sense_cmp_v (cmp at 359 ns), sense_dl_v (l1 - l2 at the latch's inputs, the mean
-* over the last ns before lclk rises), the detector outputs at the operating point (t = 0, the
+* over the last ns before lclk rises), sense_do_v (o1 - o2, the first preamp stage's output,
+* the same mean; linear over a wider range), the detector outputs at the operating point (t = 0, the
 * same in every run of a sample: the bench checks that the mismatch draw is the same) and
 * at the ends of both phases, and the supply current over the decision.
 * benches/sense.py (the sense command bench) runs this deck at several ratios and both orders
@@ -43,11 +44,13 @@ xdut inp inn outp outn ten sw rfon pchk az lclk cmp vdd 0 kp_sense
 .options method=trap reltol=1e-3
 .control
 set num_threads=1
-save v(cmp) v(xdut.d1) v(xdut.d2) v(xdut.xcmp.l1) v(xdut.xcmp.l2) i(vdd)
+save v(cmp) v(xdut.d1) v(xdut.d2) v(xdut.xcmp.o1) v(xdut.xcmp.o2) v(xdut.xcmp.l1) v(xdut.xcmp.l2) i(vdd)
 tran 30p 360n 0 30p
 let dl = v(xdut.xcmp.l1) - v(xdut.xcmp.l2)
 meas tran sense_cmp_v find v(cmp) at=359n
 meas tran sense_dl_v avg dl from=339n to=340n
+let dout = v(xdut.xcmp.o1) - v(xdut.xcmp.o2)
+meas tran sense_do_v avg dout from=339n to=340n
 meas tran sense_d1_op_v find v(xdut.d1) at=0
 meas tran sense_d2_op_v find v(xdut.d2) at=0
 meas tran sense_d1a_v avg v(xdut.d1) from=155n to=160n

@@ -9,7 +9,8 @@ corner that signoff gives. transient noise can't be seeded in ngspice (trnoise),
      devices dominate: the detector devices (shot and 1/f noise of the drain current), their gate
      resistors (thermal, through gm), the load resistors; then the az switches.
   2. benches/sense.sp without noise at the design ratio -/+ 0.1 dB (order sw 0 -> 1, the loop's):
-     the latch's input difference l1 - l2 per dB (the slope) and r_i, where it interpolates to 0.
+     the latch's input difference l1 - l2 and the first stage's o1 - o2 per dB (the slopes),
+     and r_i, where l1 - l2 interpolates to 0.
   3. benches/sense.sp at r_i, SEEDS times, each with seeded noise sources (numpy, a fixed seed per
      run), written as PWL current sources into the chain's nodes:
        - at d1 and at d2, one each, independent: everything that .noise finds at v(d1, d2), the
@@ -23,7 +24,8 @@ corner that signoff gives. transient noise can't be seeded in ngspice (trnoise),
      Not modelled: the preamp's and the latch's own noise (after a gain of ~10 and ~40; the
      preamp's input pair at 5 uA a side gives ~30 uV rms a sample over its band against ~0.1 to
      0.2 mV of the detectors'), and the vcm/vb references' noise (common to both sides).
-  4. The spread: sigma of l1 - l2 over the seeds (ddof 1) / slope, in dB; the row's figure is
+  4. The spread: sigma of o1 - o2 (the first preamp stage's output, linear over the spread;
+     l1 - l2 behind three stages compresses) over the seeds (ddof 1) / its slope, in dB; the row's figure is
      3 sigma (sense_noise_3sigma_db); also the decisions' count of 1s (about half, at r_i).
 Exits non-zero when a run fails or a figure is missing.
 """
@@ -73,6 +75,8 @@ def realisation(rng, freqs, psd):
 
 
 def pwl(name, node, values):
+    values = np.array(values, float)
+    values[0] = 0.0
     times = np.arange(KEEP) * DT
     pairs = " ".join(f"{t:.4g} {v:.5g}" for t, v in zip(times, values))
     lines, line = [], "+"
@@ -86,6 +90,8 @@ def pwl(name, node, values):
 
 
 def sources(seed, freqs, psd_d, psd_a):
+    """The PWL sources of one seed. Each starts at 0 at t = 0, so that the operating point is the
+    noiseless one (sense_run checks it against the quiet runs)."""
     rng = np.random.default_rng(20261223 + seed)
     text = [f"* seeded noise sources, seed {seed} (benches/sense_noise.py): currents into the nodes"]
     text.append("* detector side: all that .noise finds at v(d1, d2), one independent source a node")
@@ -108,7 +114,7 @@ def main():
         ends = {}
         for r in (DESIGN_DB - HALF, DESIGN_DB + HALF):
             name = env.deck("sense.sp", f"sense_quiet_{len(ends)}.sp", {"rdb": f"{r:.6f}", "ord": 1})
-            ends[r] = pool.submit(env.run, name, ("sense_dl_v", "sense_cmp_v", "sense_d1_op_v", "sense_d2_op_v"))
+            ends[r] = pool.submit(env.run, name, ("sense_dl_v", "sense_do_v", "sense_cmp_v", "sense_d1_op_v", "sense_d2_op_v"))
         nz.result()
         (lo, vlo), (hi, vhi) = sorted((r, f.result()) for r, f in ends.items())
     a, b = vlo["sense_dl_v"], vhi["sense_dl_v"]
@@ -116,6 +122,11 @@ def main():
         raise BenchError("l1 - l2 the same at both ends")
     slope = (b - a) / (hi - lo)
     r_i = lo - a / slope
+    # the first stage's output o1 - o2: the spread's measure (l1 - l2, behind three stages,
+    # compresses beyond ~0.1 V, some tenths of a dB at ss)
+    slope_o = (vhi["sense_do_v"] - vlo["sense_do_v"]) / (hi - lo)
+    if slope_o == 0:
+        raise BenchError("o1 - o2 the same at both ends")
 
     f_d, s_d = spectrum(folder, "sense_nz_d.txt")
     f_a, s_a = spectrum(folder, "sense_nz_a.txt")
@@ -137,17 +148,20 @@ def main():
         runs.append(env.deck("sense.sp", f"sense_noisy_{seed}.sp", {"rdb": f"{r_i:.6f}", "ord": 1},
                              extra=f".include {name}\n"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        results = list(pool.map(lambda d: env.run(d, ("sense_dl_v", "sense_cmp_v")), runs))
+        results = list(pool.map(lambda d: env.run(d, ("sense_dl_v", "sense_do_v", "sense_cmp_v")), runs))
     dl = np.array([v["sense_dl_v"] for v in results])
+    do = np.array([v["sense_do_v"] for v in results])
     ones = sum(v["sense_cmp_v"] > env.vdd / 2 for v in results)
-    sigma_v = float(np.std(dl, ddof=1))
-    sigma_db = sigma_v / abs(slope)
+    sigma_v = float(np.std(do, ddof=1))
+    sigma_db = sigma_v / abs(slope_o)
     if not math.isfinite(sigma_db) or sigma_v == 0:
         raise BenchError(f"spread {sigma_v} V: the noise sources did nothing")
     print(f"sense_noise_slope_mv_db = {1e3 * abs(slope):.4g}")
+    print(f"sense_noise_slope_o_mv_db = {1e3 * abs(slope_o):.4g}")
     print(f"sense_noise_ri_err_db = {r_i - DESIGN_DB:.4f}")
-    print(f"sense_noise_dl_sigma_mv = {1e3 * sigma_v:.4g}")
-    print(f"sense_noise_dl_mean_mv = {1e3 * float(np.mean(dl)):.4g}")
+    print(f"sense_noise_do_sigma_mv = {1e3 * sigma_v:.4g}")
+    print(f"sense_noise_do_mean_mv = {1e3 * float(np.mean(do)):.4g}")
+    print(f"sense_noise_dl_sigma_db = {float(np.std(dl, ddof=1)) / abs(slope):.4f}")
     print(f"sense_noise_ones = {ones}")
     print(f"sense_noise_seeds = {SEEDS}")
     print(f"sense_noise_sigma_db = {sigma_db:.4f}")

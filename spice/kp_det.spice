@@ -24,7 +24,11 @@
 *     side sees their series ~5 fF.
 *   XRG (rhigh 0.5 x 0.83 um, ~3 kohm to vb): its 4 k T R at low frequency sits on the gate
 *     and passes straight through gm; its share of the spread is sqrt(2 k T R / tau) x
-*     2 gm/(d2I/dV2) / (0.23 A^2) ~0.08 dB (1 sigma) at 3 kohm. Smaller costs amplitude
+*     2 gm/(d2I/dV2) / (0.23 A^2) ~0.1 dB (1 sigma) at 3 kohm, the devices' shot noise
+*     sqrt(q / tau) x sqrt(ID)/(d2I/dV2) x 8.7 / A^2 ~0.2 dB; the bench sense_noise reads
+*     0.23 / 0.46 dB (1 sigma) at tt / ff in all, against 0.017 dB that the architecture's
+*     budget allows (T2 not met: the gate that the 10 fF pin budget allows holds ~4 uA of
+*     weak inversion, where the plan assumed ~100 uA). Smaller costs amplitude
 *     (omega R C ~11 at 106 fF: 0.4 %) and loads the pins while tuning (~0.1 mS a pin, a
 *     0.03 dB gain step between tuning and idle); larger adds noise as sqrt(R).
 *   XRS (rhigh 0.5 x 30 um, ~100 kohm): the input side's DC at vss when both switches are open.

@@ -16,9 +16,10 @@
 *             Sized on area alone (the first cut) the in path's node carried 0.16 fF more than
 *             the out path's and the flip sat 0.03 dB low (bench sense, tt).
 *   C_T: the pin load is Cc in series with what the path node sees (Cp ~15 fF with the
-*   switch on and the detector behind it): ~9.8 fF on the in pins at ss while tuning, the
-*   largest of the four pins and two states (bench sense_supply; <= 10 fF a side). A larger
-*   C_T raises the detectors' amplitude (C_T / (C_T + Cp) ~0.6) and the pin load with it.
+*   switch on and the detector behind it): 9.77 / 9.75 / 9.95 fF at tt / ss / ff while
+*   tuning, the largest pin (bench sense_supply; <= 10 fF a side), 4.3 to 5.8 fF idle. A
+*   larger C_T raises the detectors' amplitude (C_T / (C_T + Cp) ~0.6) and the pin load
+*   with it.
 *   The MIMs' mismatch is on (mm_ok=1): 1 % / sqrt(area in um2) a plate, ~0.27 % for Cc,
 *   ~0.04 dB of flip (1 sigma) from Cc_in and Cc_out.
 * RBI/RBO (rhigh 0.5 x 30 um, ~100 kohm): each path node's DC at vss. The path nodes and the
