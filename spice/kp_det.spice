@@ -36,10 +36,13 @@
 *     at ~14 uA (0.41 V at ss); tau = RL (CF + kp_cmp's 0.25 pF input capacitor while az=1)
 *     ~20 ns in phase A and ~11 ns in phase B, so 160 ns of a phase settle to ~e^-8 (the
 *     loop's 8-clock wait). The detection is ~4.5 mV at the pilot (tt).
-*   XMTS/XMTK: the pilot-check threshold I_th, an l=13u sink of 0.3 um on vbn (1 uA per
-*     square in kp_sbias: ~23 nA), switched onto out by th: ~0.6 mV, a detection ~9 dB below
-*     the nominal pilot's (~4.5 mV). Drawn on both detectors, so the junction it adds to out
-*     is the same on each.
+*   XMTS/XMTK: the pilot-check threshold I_th, an l=26u sink of 0.3 um on vbn (1 uA per
+*     square in kp_sbias: ~12 nA), switched onto out by th: ~0.3 mV, a detection ~12 dB below
+*     the sense bench's pilot (~4.5 mV at 56 mV differential on the input pins), so ~10 dB
+*     below a -20 dBm pilot's (44.7 mV at a matched input): the check passes a -23 dBm pilot
+*     and stops at about -30 dBm. At l=13u (~23 nA, 9 dB below 56 mV's) a -23 dBm pilot read
+*     as none in the tune bench (docs/failures.md). Drawn on both detectors, so the junction it
+*     adds to out is the same on each.
 * ten low: XMH off, vb at vss (kp_sbias): no current but leakage.
 *
 * Junctions by the kit's rule (z1=0.34u outer, z2=0.38u inner diffusion; see kp_gm).
@@ -59,5 +62,5 @@ XRGN xn vb vss rhigh w=0.5u l=0.83u b=0
 XRSP gp vss vss rhigh w=0.5u l=30u b=0
 XRSN gn vss vss rhigh w=0.5u l=30u b=0
 XMTS out th tk vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMTK tk vbn vss vss sg13_lv_nmos w=0.3u l=13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMTK tk vbn vss vss sg13_lv_nmos w=0.3u l=26u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends kp_det
