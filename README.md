@@ -13,9 +13,11 @@ kit's PCells, a bench for every row, and the sign-off configurations. Every "(ex
 runs on both extractions, in 30 fixed-seed mismatch samples where the specification asks. The
 model (`model/`, numpy and scikit-rf) gives SFDR and is compared with the transistors at every
 corner; [`docs/datasheet.md`](docs/datasheet.md) is the datasheet, generated from run R10. The
-specification has no logic (the loss bits are pins driven 0 or vdd), so there is no logic
-bench or flow yet; the tune mode of the architecture ("Beyond the specification", part 2) and
-the fourth-order version (part 3) are not built.
+tune mode of the architecture ("Beyond the specification", part 2) is built: a loop that sets
+the loss code from a pilot tone, its sensing chain in transistors (schematic, not drawn yet, and
+not yet attached in the specification's rows: below), its logic in SystemVerilog (`rtl/kp_tune.sv`) with an
+Icarus bench and an OpenROAD flow, and a bench of the whole filter with the logic in ngspice's
+d_cosim (below, "Tune mode"). The fourth-order version (part 3) is not built.
 
 ## Block diagram
 
@@ -43,7 +45,15 @@ the fourth-order version (part 3) are not built.
 | kp_buf | `spice/kp_buf.spice`; drawn by `layout/kp_buf.py` | R_T (rppd), 50 ohm gate stoppers, followers and cascodes finger by finger as drawn, 3.2 mA sinks, 4.5 pF DC blocks; 254 x 123 um ([picture](docs/kp_buf_layout.png)) |
 | kp_res, kp_res1, kp_res2 | `spice/kp_res.spice` | ideal ladders, three pi sections a half, bare Q 10 at 5.80 GHz, series R 80 % of the loss |
 | kp_core | `spice/kp_core.spice`; drawn by `layout/kp_core.py` (with `kp_sinks.py`, `kp_pair.py`, `kp_bias.py`) | the drawn core, 193 x 146 um ([picture](docs/kp_core_layout.png)) |
+| kp_tap | `spice/kp_tap.spice` | the tune mode's taps: a MIM from each pin into a path node, both nodes 22.27 fF; the designed ratio -0.90 dB is Cc_in / Cc_out (design review T1) |
+| kp_rfsw | `spice/kp_rfsw.spice` | eight 2 um NMOS RF switches at DC 0 and their decode: the swap (sw), rfon, the pilot check (pchk) |
+| kp_det | `spice/kp_det.spice` | envelope detector (two instances): 4 um / 0.13 um NMOS pair in weak inversion, gates AC-coupled (100 fF, 3 kohm to vb), 40 kohm / 0.25 pF load that travels with it, the pilot-check threshold sink |
+| kp_cmp | `spice/kp_cmp.spice` | three preamp stages (gain ~240 at tt) with offset storage before, between and after them (az), a StrongARM latch on lclk, a NOR SR latch: cmp |
+| kp_sbias | `spice/kp_sbias.spice` | the chain's biases from resistors, all switched by ten (<= 1 uA idle) |
+| kp_sense | `spice/kp_sense.spice` | the sensing chain: taps, switches, two detectors, comparator, bias |
+| kp_tune | `rtl/kp_tune.sv` | the loop: pilot check, successive approximation over the code (width N), settle counts, reset, restart, auto passthrough |
 | kp_top | `spice/kp_top.spice` | the whole filter, included by every row's deck |
+| kp_tune_top | `spice/kp_tune_top.spice` | kp_top with the sensing chain on its pins, for the tune bench |
 
 ## Results
 
@@ -146,6 +156,94 @@ buffer's |S22| in 5.3 to 6.3 GHz reads -7.0 to -7.2 dB (blk_buf), short of the -
 target after three recorded attempts (pending budget-s22). `docs/review.md` names, for each
 design-review finding, the run that closes it and its figure.
 
+## Tune mode
+
+With `auto` high, the loop finds the loss code itself: the radio gives a pilot at 5.80 GHz at
+the input port (-20 dBm available) and raises `start`; the loop compares the output pins'
+amplitude with the input pins', searches the code and raises `done`, holding the code until
+the next `start`. With `auto` low, b0..b2 drive the DAC straight through. The clock is the
+radio's, 50 MHz.
+
+```
+  inp/inn --+--> filter (kp_core, ladders, kp_buf) --+--> outp/outn
+            |                                        |
+          [kp_tap in]  designed ratio -0.90 dB   [kp_tap out]
+            +------------[kp_rfsw: swap]-------------+
+                     |                   |
+                 [kp_det 1]          [kp_det 2]      loads travel with the detectors
+                      \                 /
+                 [kp_cmp: 3 preamp stages, storage, latch] --cmp--> [kp_tune] --> b0..b2 (code)
+                                               clk start auto b0..b2 ->  done err
+```
+
+Pins of the loop (`rtl/kp_tune.sv`, N = 3): in `clk rst_n start auto b[N-1:0] cmp`, out
+`code[N-1:0] done err ten sw rfon pchk az lclk`; kp_tune_top (kp_top with the chain) adds
+`ten sw rfon pchk az lclk` (in) and `cmp` (out) to kp_top's pins; ten low turns the chain off
+(<= 1 uA).
+
+One search (83 clocks, 1.66 us): a pilot check, then three decisions. A decision: the code
+under test applied and phase A tracked (az high, sw low) for 8 clocks (16 on the first, the
+chain's bias waking), az falls (phase A stored), the detectors swapped (sw high) for 8 clocks,
+then lclk high for a clock and cmp sampled: cmp = 1 when the output is above the designed
+ratio of the input. The search takes the lowest code at or above the threshold (design review
+T3): r = 0; for k = N-1 down to 0, test code r + 2^k - 1 and add 2^k to r if cmp = 0. The
+pilot check is a decision with only the input path connected and a threshold current on the
+other detector: cmp = 1 there means no pilot, and the search ends with `done` and `err`, the
+code as it was.
+
+```
+clk    _|~|_|~|_|~|_ ... 50 MHz
+start  __|~~~~~~~~~~ ...          (two flops: the search begins 3 clocks after the rise)
+ten    _____|~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~ ... ~~~~~~~~~~|_______
+pchk   _____|~~~~~~~~~~~~~~~~~~~~~~~~~~|___________ ...
+code   =held=================================X==3==X== ... ==X==result=====
+az     _____|~~~~~~~~~~~~~~~~~~|___________|~~~~~~~ ...   phase A tracked, kept at the fall
+sw     ________________________|~~~~~~~~|_________ ...   phase B: the detectors swapped
+lclk   ________________________________|~|_______ ...   the comparator decides on the rise
+done   _______________________________________________ ... ____________|~~~~~
+         |<- pilot check: 16 + 1 + 8 + 1 clocks ->|<- 3 decisions x (8 + 1 + 8 + 1) ->|
+```
+
+Results (runs of docs/review.md; the tune bench is the whole filter in transistors, both drawn
+cells extracted, with the loop in d_cosim):
+
+| corner | pilot | code chosen | \|Sdd21\| at 5.80 GHz | start to done | error flag | run |
+|---|---|---|---|---|---|---|
+| tt | -20 dBm | 4 | -0.668 dB | 1.641 us | 0 | R11 |
+| tt | -23 dBm | 4 | -0.668 dB | 1.641 us | 0 | R11 |
+| tt | -17 dBm | 6 | +0.032 dB | 1.641 us | 0 | R11 |
+| tt | none | 2 (as it was) | -1.396 dB | 0.561 us | 1 | R11 |
+| ss | -20 dBm | 4 | +0.382 dB | 1.641 us | 0 | R11 (and TU1) |
+| ff | -20 dBm | not run | | | | R11 was stopped first |
+
+The sensing chain alone (R11's sense benches, schematic): the flip less the designed ratio
+-0.90 dB, worst of both phase orders, 0.0035 / 0.0012 / 0.0051 dB at tt / ss / ff nominal and
+at most 0.034 / 0.033 / 0.057 dB in 5 mismatch samples a corner; halving the step moves it
+0.0002 dB; the decision's spread with seeded noise 3 sigma 0.69 / 0.24 / 1.39 dB (row 0.05 dB:
+pending); 0.10 / 0.048 / 0.22 mW while tuning, 0.006 / 0.0001 / 0.28 uA with ten low, pin load
+9.77 / 9.75 / 9.95 fF; the first decision after ten rises decides right at every corner. The
+loop's logic (R11): 0 failures of 2590 cases (N = 3 and 4), the two planted slips caught
+(LG1: 2538 and 2590 failures); its flow: setup slack 8.26 ns, hold slack 0.098 ns over the slow
+and fast corners, 0 DRC violations but the chip-level density rules (13, pending), core
+8578 um^2, 229 cells. A search costs about 39 min of one core at 5 ps on a loaded machine.
+
+The chain is not attached to kp_top in the specification's rows yet: attached and idle, it made
+|Sdd11| rise above 0 dB near 6 GHz at ss in 28 of 30 mismatch samples (R11; the detectors'
+rhigh resistors in mismatch; `signoff/pending`, sense-attach). The tune benches run kp_tune_top,
+the filter with the chain on its pins (`spice/kp_tune_top.spice`).
+
+`docs/datasheet.md` is still R10's: `tools/datasheet.py` now writes a "Tune mode" section (the
+timing, and the tune bench's search per corner) and a group of the tune rows, but the
+datasheet was not regenerated in this session, which would need a whole sign-off run of this
+tree and a schematic run.
+
+What stands open, each in `signoff/pending` with its figure: the chain attached in the
+specification's rows (above), tune_gain at tt (the decision in the whole filter moves with the
+pilot's level: code 4, -0.67 dB, where the chain alone flips on the designed ratio) and at ff (no code within 0.5 dB at 5.80 GHz on this filter: best -0.68 dB;
+design finding T6, docs/review.md: the input pins' |1 + Sdd11| moves 1.7 dB over the corners,
+so no fixed ratio serves all three), the decision's noise (T2: 3 sigma 0.24 to 1.39 dB against
+0.05), the flip's 30 samples a corner (5 run), and the chain's layout.
+
 ## Model
 
 `model/kunpass.py` (numpy and scikit-rf) is the filter as its odd-mode half circuit, one
@@ -192,7 +290,14 @@ reruns the kick bench's per-code decks at other time steps against the first (th
 its 4 ps, run K1). `make model CORNER=tt` runs the model bench through `signoff sim`, prints each
 block simulation as it ends (about 7 min in all at tt), then, per code, the model's |Sdd21| at
 f0 against the whole filter in transistors, its P1dB, IIP3, NF and SFDR, and where its
-Touchstone files are. `make datasheet` writes `docs/datasheet.md` and
+Touchstone files are. `make tune CORNER=tt` runs the tune bench through `signoff sim` (one
+search of the whole filter in transistors with the loop in d_cosim; at tt four pilots side by
+side, about 30 min) and prints, per pilot, the code chosen, |Sdd21| at 5.80 GHz at that code,
+the time from start to done and the error flag; it checks its arguments as `make sim` does.
+`make logic` runs the loop's Icarus bench (a few seconds), `make flow` its OpenROAD flow on
+ihp-sg13g2 (about 2 min on 2 cores, work folder build/flow; it prints setup and hold slack at
+the slow and fast corners, DRC violations and area), `make flow-png` redraws
+`docs/kp_tune_layout.png` from the flow's GDS. `make datasheet` writes `docs/datasheet.md` and
 `docs/plots/` from a finished sign-off run and a schematic run of the same tree (`RUN=`,
 `SCHEMATIC=`, and the run's name as the datasheet cites it, `NAME=`); where they are missing
 it runs them first (the spec rows and the schematic run, about 40 min on 8 cores), and it
@@ -215,7 +320,12 @@ runs side by side (the two drawn cells' with two jobs each, the filter's with ev
   miss, see `signoff/pending`; and bw_high, which it fails), resonator 2's ladder with its
   inductance a decade small (must fail sfdr, by the model). The kick bench (benches/kick.py)
   runs its eight codes side by side, so that the DAC fault's three corners, which signoff runs
-  one after another, take their slowest codes' time.
+  one after another, take their slowest codes' time. The tune mode's rows are in it too: the
+  tune bench at every corner, the sensing chain's benches (sense, sense_step, sense_noise,
+  sense_supply), the loop's logic bench and flow (command benches with `no_corners`, rows at
+  one corner), with three more faults: the search keeping the wrong half and the settle count
+  cut to one clock (caught by the logic bench), the input path's ratio capacitor 10 % off
+  (caught by the nominal flip row, sense_flip_typ).
 - `signoff/kp_core.toml` (kind analog): drc, lvs and pex of the drawn core, its rows on the
   extraction (each tail's current, the DAC's monotonicity, the stray r1-r2 coupling) and two
   layout faults (a C12 plate drawn 5 % small, caught by lvs; the r1-r2 overlap, caught by the
@@ -225,7 +335,20 @@ runs side by side (the two drawn cells' with two jobs each, the filter's with ev
   corner; wiring on sp/sn and outp/outn, beyond the devices' own strips and plates, <= 30 fF)
   and a layout fault (the DC blocks drawn 5 % small, caught by lvs). About 30 s on 2 cores.
 
-`make test` took 33 min 16 s on 8 cores (run R10 of docs/review.md: `bash .ci/run`, which
+With the tune mode, `.ci/run` was run once (R11 of docs/review.md, a fresh clone with an
+empty HOME, 2026-12-23, from 20:53) on the tree that still hung the idle chain on kp_top in
+every row's deck. It was stopped after 57 min, with the tune bench at ff and the faults not yet
+run, because the spec benches it had finished showed s11_peak failing at ss (above, and
+`signoff/pending`, sense-attach); its tune and sense figures are those quoted in "Tune mode".
+The tree was then changed (the chain moved to kp_tune_top; the specification's decks back to
+R10's) and `.ci/run` was not run again in this session: on the changes only the tests (88
+passed), `signoff validate`, `signoff sim ... sp --corner ss --samples 2`, `power --corner tt`
+and the start of `tune --corner ss` were run. A whole run holds the tune bench (about 40 min of
+one core a pilot at each corner, four pilots at tt) and the sense bench (4 to 6 min of one core
+a sample): expect well over R10's 33 min, past the issue's aim of 60 min on 8 cores (pending:
+ci-time).
+
+Before the tune mode, `make test` took 33 min 16 s on 8 cores (run R10 of docs/review.md: `bash .ci/run`, which
 calls `make test`, in a fresh clone with an empty HOME, 2026-12-23, the machine to itself but
 for the three configurations): 64 tests passed; kp_core SIGNOFF PASS, kp_buf SIGNOFF PASS,
 kunpass SIGNOFF OPEN, exit 0: every row met, four of the five faults caught (the DAC unit ten
@@ -252,7 +375,13 @@ CORNER=tt` rerun). They were not rerun through `.ci/run`.
   `kp_core_png.py` draws the PNGs.
 - `model/`: `kunpass.py`, the model as its equations; `bench.py`, the model bench (a command
   bench); `decks/`, its plain ngspice decks.
-- `tools/`: `sim.py` (the `make sim` printer), `model.py` (the `make model` printer),
+- `rtl/kp_tune.sv`: the tune mode's loop; `flow/`: its OpenROAD flow's configuration
+  (config.mk, constraint.sdc, the Tcl hooks); `benches/tune_logic.py` with `kp_tune_tb.sv` (its
+  Icarus bench), `benches/flow.py` (its flow run), `benches/tune.py` with `kp_tune_cosim.sv`
+  (the whole filter with the loop in d_cosim), `benches/sense*.py`, `sense*.sp` (the sensing
+  chain alone).
+- `tools/`: `sim.py` (the `make sim` printer), `model.py` (the `make model` printer), `tune.py`
+  (the `make tune` printer),
   `core_netlist.py` (the simulated extractions), `recentre.py` (the ladders' re-centring),
   `kick_step.py` (the kick bench's step study), `datasheet.py` (`make datasheet`).
 - `signoff/`: the three configurations (`kunpass.toml`, `kp_core.toml`, `kp_buf.toml`), the
@@ -260,10 +389,11 @@ CORNER=tt` rerun). They were not rerun through `.ci/run`.
 - `tests/`: `test_sp_post.py` (the sp post script on a passive network, design review L4),
   `test_make_args.py` (bad arguments stop make), `test_core_netlist.py`, `test_stray.py`,
   `test_buf_wiring.py`, `test_blk_buf.py` (blk_buf's replicas are the buffer's devices),
-  `test_kick.py`, `test_model.py`, `test_datasheet.py`;
+  `test_kick.py`, `test_model.py`, `test_datasheet.py`, `test_tune.py` (the tune bench's decks),
+  `test_tune_logic.py` (the logic bench's cases), `test_sense.py` (the sense benches' decks);
   `cases/` (test inputs the project writes), `faults/` (planted bugs for `[[fault]]`).
 - `docs/review.md`: the design review's findings and the runs that close them;
   `docs/failures.md`: each design failure met, with its cause and fix;
   `docs/kp_core_layout.png`, `docs/kp_buf_layout.png`: the drawn core and buffer (made by
-  `make layout-png`); `docs/datasheet.md`
+  `make layout-png`); `docs/kp_tune_layout.png`: the loop routed by the flow (`make flow-png`); `docs/datasheet.md`
   and `docs/plots/`: the datasheet (made by `make datasheet`).

@@ -215,3 +215,52 @@ Each failure met while building kunpass: symptom, cause, fix. Newest last.
 - Symptom: a first d_cosim test with a two-bit input port counted nothing; then the tune deck stopped on "ambiguous output redirect" and printed no code.
 - Cause: d_cosim hands a Verilog vector port its nets most significant bit first, so the clock landed on the reset; and ngspice's control language reads '>' in a `let` as a redirection.
 - Fix: benches/kp_tune_cosim.sv gives d_cosim one-bit ports only, in a fixed order, and the deck's `let` lines compare with `gt` (tests/test_tune.py checks both).
+
+## Sensing chain: the detection too small
+- Symptom: with 32 um detectors at about 70 uA the gates kept only 0.33 of the pin's amplitude and the detection was about 1.4 mV (sense bench, tt).
+- Cause: about 33 fF a gate of overlap and fringe (the OSDI operating point showed 3.9 fF, the intrinsic part only), and the switch's on-resistance ahead of it.
+- Fix: 4 um / 0.13 um detectors at about 7 uA, in weak inversion (the kit's lv NMOS has about 1 fF/um of overlap and fringe at any current).
+
+## Sensing chain: the preamp dead
+- Symptom: the first preamp stage's output sat at 0.04 V.
+- Cause: a node-name clash: the SR latch's inner node s1 was also the preamp's tail.
+- Fix: the tails renamed pt1 and pt2.
+
+## Sensing chain: the decision inverted at ss
+- Symptom: at ss the chain read "out larger" at -1.0 dB and not at -0.8 dB.
+- Cause: the RF switches sat at vb (about 0.5 V): VGS 0.58 V, barely above threshold at -40 C.
+- Fix: switches and path nodes at DC 0 V (100 kohm to vss), the detector gates AC-coupled (100 fF) and biased at vb through 3 kohm.
+
+## Sensing chain: the flip 0.03 dB low at tt
+- Symptom: the nominal flip read -0.93 dB against the designed -0.90 dB.
+- Cause: the taps were sized on the MIM's area alone; its 40 aF/um perimeter term made the input path's node 0.16 fF heavier.
+- Fix: Cc_in, Cc_out and Csh sized on area and perimeter; the nominal flip within 0.002 dB.
+
+## Sensing chain: the latch favoured one side
+- Symptom: 5 mV (0.055 dB) of offset at tt with no mismatch.
+- Cause: the NAND SR latch loaded the StrongARM's two outputs differently with its stored state.
+- Fix: an inverter on each latch output, then a NOR SR latch.
+
+## Sensing chain: the latch's offset in mismatch
+- Symptom: 6.6 and 11.7 mV of latch offset behind a preamp gain of 38 (0.085 and 0.15 dB); tt sample 3 failed sense_flip.
+- Fix: a third preamp stage (gain about 240 at tt), storage before, between and after the stages, and a larger latch pair: the same samples read 0.002 and 0.010 dB.
+
+## Sensing chain: noise (design review T2) out of reach
+- Symptom: sense_noise's 3 sigma 0.69 / 0.24 / 1.39 dB at tt / ss / ff against 0.05 dB.
+- Cause: the gates see about 12 mV a side at the flip (a -20 dBm pilot through taps held to 10 fF of pin load); with tau about 15 ns the detectors' shot noise alone is about 0.2 dB (1 sigma), the 3 kohm gate bias about 0.1 dB, kT/C of the 0.25 pF storage about 0.06 dB.
+- Tried: the three designs above (32 um at 70 uA; 4 um in weak inversion; the three-stage preamp). What would reach it: about 10x the gate amplitude squared or 100x the current times the averaging time (a higher pilot, more pin load, or many decisions a step). Pending (signoff/pending, sense_noise).
+
+## The pilot check missed a -23 dBm pilot
+- Symptom: in the tune bench at tt (run TU1 of docs/review.md) a -23 dBm pilot ended the search at once with the error flag.
+- Cause: the brief gave the sense bench 56 mV differential at the input pins for the pilot, but a -20 dBm pilot from 100 ohm is 44.7 mV at a matched input; the threshold current (~23 nA), 9 dB under the detection at 56 mV, sat only about 5 dB under a -23 dBm pilot's and the decision fell on the wrong side.
+- Fix: the threshold sink twice as long (kp_det XMTK, l = 26 um, ~12 nA): about 10 dB under a -20 dBm pilot's detection. Shown by R11's tune bench (tune_m23_err).
+
+## The tune mode's code at tt depends on the pilot's level
+- Symptom: at tt the search picks code 4 (-0.67 dB) with a -20 dBm pilot and code 6 (+0.03 dB) at -17 dBm, where the designed ratio asks for code 5; at ss it picks code 4 (+0.38 dB), as designed (run TU1).
+- Cause: not found in this session. The chain alone, from ideal sources, flips within 0.004 dB of the designed ratio at tt; in the whole filter the pins have 50 ohm and the filter behind them, and the level moves the decision.
+- Fix: none yet; tune_gain at tt stands pending with its figure.
+
+## The idle sensing chain made |Sdd11| rise above 0 dB at ss
+- Symptom: run R11, with kp_sense hung on kp_top's pins in every row's deck (ten low): sp at ss read |Sdd11| above 0 dB near 6 GHz in 28 of 30 mismatch samples (+1.62 dB at worst, sample 27), at every code; nominal -0.0002 dB; tt and ff clean.
+- Cause (sample 14, code 0, 5.5 to 6.5 GHz, its own deck rerun by hand): +0.58 dB with the chain; -2.2 dB without it or with kp_det empty; +0.57 dB with the taps' MIM mismatch off; +0.38 dB with kp_det's gate resistors ideal; +0.05 dB with its input resistors ideal. The detectors' small rhigh resistors in mismatch at ss make the idle chain a negative conductance at the pins; why the kit's resistor model does so was not found.
+- Fix: none yet. The specification's rows run kp_top without the chain (their decks as in R10); the chain runs in the tune benches through kp_tune_top. Pending (sense-attach).
