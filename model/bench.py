@@ -292,13 +292,13 @@ def evaluate(folder, env, models_dir, logs, twotone):
     fgrid = np.real(bsp["frequency"])
     S4 = np.stack([np.stack([bsp[f"S_{i}_{j}"] for j in range(1, 5)], axis=1) for i in range(1, 5)], axis=1)
     y_buf = kunpass.buffer_y(fgrid, S4)
-    k58 = int(np.argmin(abs(fgrid - 5.8e9)))
     bni = read_data(os.path.join(folder, "buf_noise_in.data"))
     bno = read_data(os.path.join(folder, "buf_noise_out.data"))
     fn = bni["frequency"]
     s_buf_in = 2 * bni["inoise_spectrum"] ** 2
     y22 = np.interp(fn, fgrid, y_buf[:, 1, 1].real) + 1j * np.interp(fn, fgrid, y_buf[:, 1, 1].imag)
     s_buf_out = bno["onoise_spectrum"] ** 2 / 2 * np.abs(y22 + 1 / kunpass.R0) ** 2
+    k58 = int(np.argmin(abs(fgrid - 5.8e9)))
     print(f"model_buf_gin_5g8_ms = {y_buf[k58, 0, 0].real * 1e3:.4f}")
     print(f"model_buf_cin_5g8_ff = {y_buf[k58, 0, 0].imag / (2 * np.pi * fgrid[k58]) * 1e15:.3f}")
 
@@ -361,8 +361,6 @@ def evaluate(folder, env, models_dir, logs, twotone):
             "g3_1": g3rf[1], "g3_2": g3rf[2], "dy_1": g3rf[1, "table"], "dy_2": g3rf[2, "table"],
             "s_cell1": on_grid(2 * n1["inoise_spectrum"] ** 2), "s_cell2": on_grid(2 * n2["inoise_spectrum"] ** 2),
             "y_buf": y_buf, "s_buf_in": on_grid(s_buf_in), "s_buf_out": on_grid(s_buf_out),
-            # the specification's rows run kp_top without the tune mode's sensing chain
-            "y_sense_in": np.zeros(len(fgrid)), "y_sense_out": np.zeros(len(fgrid)),
         }
         model = kunpass.Filter(p)
         f0_tr, s21_tr = trans[c]
