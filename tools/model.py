@@ -62,21 +62,31 @@ def summary(log):
     return out + [line for line in lines if keep.search(line)]
 
 
-def main():
-    args, at = point()
-    out = os.path.join("build", f"model_{args.corner}")
-    cmd = ["signoff", "sim", CONFIG, "model", "--corner", args.corner, "--out", out] + \
+def run_followed(bench, args, at, what):
+    """`signoff sim` of one bench at the point into build/BENCH_CORNER, its progress file printed
+    while it runs (what: the line said first); returns signoff's exit status and the newest
+    command.log, or stops when the run left none. tools/tune.py runs its bench so too."""
+    out = os.path.join("build", f"{bench}_{args.corner}")
+    cmd = ["signoff", "sim", CONFIG, bench, "--corner", args.corner, "--out", out] + \
         [w for a in at for w in ("--at", a)]
     print("$ " + " ".join(cmd), flush=True)
-    print("model: block simulations two at a time, each printed as it ends (about 7 min in all at tt)", flush=True)
-    with open(os.path.join(ROOT, "build", f"model_{args.corner}.signoff.log"), "w") as sink:
+    print(what, flush=True)
+    os.makedirs(os.path.join(ROOT, "build"), exist_ok=True)
+    with open(os.path.join(ROOT, "build", f"{bench}_{args.corner}.signoff.log"), "w") as sink:
         proc = subprocess.Popen(cmd, cwd=ROOT, stdout=sink, stderr=subprocess.STDOUT)
-        rc = follow(proc, os.path.join(ROOT, out, "spec", "model", "**", "progress.log"))
-    logs = glob.glob(os.path.join(ROOT, out, "spec", "model", "**", "command.log"), recursive=True)
+        rc = follow(proc, os.path.join(ROOT, out, "spec", bench, "**", "progress.log"))
+    logs = glob.glob(os.path.join(ROOT, out, "spec", bench, "**", "command.log"), recursive=True)
     if not logs:
-        sys.exit(f"model: signoff sim exited {rc} and left no command.log under {out}; "
-                 f"see build/model_{args.corner}.signoff.log")
-    print("\n".join(summary(max(logs, key=os.path.getmtime))))
+        sys.exit(f"{bench}: signoff sim exited {rc} and left no command.log under {out}; "
+                 f"see build/{bench}_{args.corner}.signoff.log")
+    return rc, max(logs, key=os.path.getmtime)
+
+
+def main():
+    args, at = point()
+    rc, log = run_followed("model", args, at, "model: block simulations two at a time, each printed "
+                           "as it ends (about 7 min in all at tt)")
+    print("\n".join(summary(log)))
     if rc != 0:
         sys.exit(f"model: signoff sim exited {rc}; see build/model_{args.corner}.signoff.log")
 

@@ -12,15 +12,13 @@ Makefile checks the arguments before this runs. A failed run, or a log without t
 stops it with a non-zero status.
 """
 
-import glob
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
-from model import follow  # noqa: E402  (prints a bench's progress file while signoff runs it)
+from model import run_followed  # noqa: E402  (signoff sim of a bench, its progress printed as it runs)
 from sim import point  # noqa: E402  (the --corner --temp --vdd point, as make sim reads it)
 
 CONFIG = "signoff/kunpass.toml"
@@ -43,21 +41,8 @@ def table(text):
 
 def main():
     args, at = point()
-    out = os.path.join("build", f"tune_{args.corner}")
-    cmd = ["signoff", "sim", CONFIG, "tune", "--corner", args.corner, "--out", out] + \
-        [w for a in at for w in ("--at", a)]
-    print("$ " + " ".join(cmd), flush=True)
     cases = "four cases side by side" if args.corner == "tt" else "one case"
-    print(f"tune: one search of the whole filter in transistors, {cases} (about 30 min)", flush=True)
-    os.makedirs(os.path.join(ROOT, "build"), exist_ok=True)
-    with open(os.path.join(ROOT, "build", f"tune_{args.corner}.signoff.log"), "w") as sink:
-        proc = subprocess.Popen(cmd, cwd=ROOT, stdout=sink, stderr=subprocess.STDOUT)
-        rc = follow(proc, os.path.join(ROOT, out, "spec", "tune", "**", "progress.log"))
-    logs = glob.glob(os.path.join(ROOT, out, "spec", "tune", "**", "command.log"), recursive=True)
-    if not logs:
-        sys.exit(f"tune: signoff sim exited {rc} and left no command.log under {out}; "
-                 f"see build/tune_{args.corner}.signoff.log")
-    log = max(logs, key=os.path.getmtime)
+    rc, log = run_followed("tune", args, at, f"tune: one search of the whole filter in transistors, {cases} (about 30 min)")
     rows = table(open(log).read())
     if rows is None:
         sys.exit(f"tune: the tune bench gave no figures; see {log}")
