@@ -20,7 +20,7 @@ Each case is one deck, tune_<case>.sp, in $SIGNOFF_DIR:
     code as it was" is 2); start rising at 110 ns;
   - a transient (trapezoidal, step 5 ps: 34 points a period of the pilot; KLU, which serves a
     transient and an AC point here, 14 % faster than Sparse on this netlist) that stops when
-    done rises or at TSTOP. At 5 ps trapezoidal keeps a tone's amplitude and warps its
+    done has risen (7 ns after, for the code's bits to settle) or at TSTOP. At 5 ps trapezoidal keeps a tone's amplitude and warps its
     frequency by (omega h)^2 / 12 = 0.28 %, 16 MHz at 5.8 GHz, which moves the filter's
     |Sdd21| at 5.80 GHz by about 0.003 dB near f0; both detectors' paths see the same step;
   - then, in the same deck, the filter alone at the chosen code (tune_ac.sp, sourced): an AC
@@ -114,14 +114,19 @@ rq8 q_lclk lclk 1k
 .model tune_dac dac_bridge out_low=0 out_high={vdd} out_undef={vth} t_rise=50p t_fall=50p
 rdone done 0 1meg
 rerr err 0 1meg
+* done delayed by ~7 ns (1 kohm, 10 pF) for the stop: done and the code change on one clock
+* edge, and the code's bits reach the DAC's gates through 1 kohm, so the code is read once
+* they have settled, not at the instant done rises
+rdd done done_d 1k
+cdd done_d 0 10p
 .options method=trap klu
 .control
 set num_threads=1
-save v(done) v(err) v(b0) v(b1) v(b2) v(outp) v(outn) v(inp) v(inn) v(cmp) v(lclk) v(az) v(sw) v(pchk) v(ten)
-stop when v(done) > {vth}
+save v(done) v(done_d) v(err) v(b0) v(b1) v(b2) v(outp) v(outn) v(inp) v(inn) v(cmp) v(lclk) v(az) v(sw) v(pchk) v(ten)
+stop when v(done_d) > {vth}
 tran {TSTEP:.3e} {TSTOP:.4e} 0 {TSTEP:.3e}
 let n = length(time) - 1
-let tend = time[n]
+meas tran tend when v(done)={vth} rise=1
 let done_f = v(done)[n] gt {vth}
 let err_f = v(err)[n] gt {vth}
 let code_f = (v(b0)[n] gt {vth}) + 2 * (v(b1)[n] gt {vth}) + 4 * (v(b2)[n] gt {vth})

@@ -47,7 +47,10 @@ def test_deck_wires_the_loop():
     assert "rise_delay=1p" in deck and "t_rise=50p" in deck
     # the pilot: 44.72 mV a side of EMF peak, antiphase
     assert "sin(0 4.472136e-02 5.800000e+09)" in deck and "sin(0 -4.472136e-02 5.800000e+09)" in deck
-    assert "stop when v(done) > 0.6" in deck and "source tune_ac.sp" in deck
+    assert "stop when v(done_d) > 0.6" in deck and "source tune_ac.sp" in deck
+    # the time from done's own rise; the stop waits on its ~7 ns delayed copy, so that the code
+    # is read after its bits have settled (they change on the same clock edge as done)
+    assert "meas tran tend when v(done)=0.6 rise=1" in deck and "cdd done_d 0 10p" in deck
     # control lines use gt (a '>' in a let is read as a redirection)
     for line in deck.splitlines():
         if line.startswith("let "):
