@@ -207,14 +207,21 @@ done   _______________________________________________ ... ____________|~~~~~
 Results (runs of docs/review.md; the tune bench is the whole filter in transistors, both drawn
 cells extracted, with the loop in d_cosim):
 
-| corner | pilot | code chosen | \|Sdd21\| at 5.80 GHz | start to done | error flag | run |
+| corner | pilot | decisions (code tested: cmp) | code chosen | \|Sdd21\| at 5.80 GHz at it (TS1's AC) | start to done | error flag |
 |---|---|---|---|---|---|---|
-| tt | -20 dBm | 4 | -0.668 dB | 1.641 us | 0 | R11 |
-| tt | -23 dBm | 4 | -0.668 dB | 1.641 us | 0 | R11 |
-| tt | -17 dBm | 6 | +0.032 dB | 1.641 us | 0 | R11 |
-| tt | none | 2 (as it was) | -1.396 dB | 0.561 us | 1 | R11 |
-| ss | -20 dBm | 4 | +0.382 dB | 1.641 us | 0 | R11 (and TU1) |
-| ff | -20 dBm | not run | | | | R11 was stopped first |
+| tt | -20 dBm | pilot 0; 3: 0, 5: 1, 4: 0 | 5 | -0.352 dB | 1.641 us | 0 |
+| tt | -23 dBm | pilot 0; 3: 0, 5: 1, 4: 0 | 5 | -0.352 dB | 1.641 us | 0 |
+| tt | -17 dBm | pilot 0; 3: 0, 5: 0, 6: 1 | 6 | -0.012 dB | 1.641 us | 0 |
+| tt | none | pilot 1 | 2 (as it was) | | 0.561 us | 1 |
+| ss | -20 dBm | pilot 0; 3: 0, 5: 1, 4: 0 | 5 | +0.665 dB | 1.641 us | 0 |
+| ff | -20 dBm | not run (R11 was stopped first) | | | | |
+
+The decisions, codes and times are read from R11's tune waveforms (tune_<case>.data). R11's
+bench printed the code at the instant done rose, before the last bit had reached the DAC (1 kohm
+into its gates), so it printed 4 where the search chose 5 at tt and ss (and its AC gain, -0.668 dB
+at tt and +0.382 dB at ss, at code 4); the bench now reads the code about 7 ns after done, and
+was not rerun. The gains in the table are TS1's AC sweep of the filter without the idle chain
+(about 0.02 dB from it, by the 10 fF pin-load check of this session) at the chosen code.
 
 The sensing chain alone (R11's sense benches, schematic): the flip less the designed ratio
 -0.90 dB, worst of both phase orders, 0.0035 / 0.0012 / 0.0051 dB at tt / ss / ff nominal and
@@ -238,8 +245,8 @@ datasheet was not regenerated in this session, which would need a whole sign-off
 tree and a schematic run.
 
 What stands open, each in `signoff/pending` with its figure: the chain attached in the
-specification's rows (above), tune_gain at tt (the decision in the whole filter moves with the
-pilot's level: code 4, -0.67 dB, where the chain alone flips on the designed ratio) and at ff (no code within 0.5 dB at 5.80 GHz on this filter: best -0.68 dB;
+specification's rows (above), tune_gain at ss (code 5, +0.67 dB: the chain sensed code 4 below
+the designed ratio) and at ff (no code within 0.5 dB at 5.80 GHz on this filter: best -0.68 dB;
 design finding T6, docs/review.md: the input pins' |1 + Sdd11| moves 1.7 dB over the corners,
 so no fixed ratio serves all three), the decision's noise (T2: 3 sigma 0.24 to 1.39 dB against
 0.05), the flip's 30 samples a corner (5 run), and the chain's layout.

@@ -255,10 +255,10 @@ Each failure met while building kunpass: symptom, cause, fix. Newest last.
 - Cause: the brief gave the sense bench 56 mV differential at the input pins for the pilot, but a -20 dBm pilot from 100 ohm is 44.7 mV at a matched input; the threshold current (~23 nA), 9 dB under the detection at 56 mV, sat only about 5 dB under a -23 dBm pilot's and the decision fell on the wrong side.
 - Fix: the threshold sink twice as long (kp_det XMTK, l = 26 um, ~12 nA): about 10 dB under a -20 dBm pilot's detection. Shown by R11's tune bench (tune_m23_err).
 
-## The tune mode's code at tt depends on the pilot's level
-- Symptom: at tt the search picks code 4 (-0.67 dB) with a -20 dBm pilot and code 6 (+0.03 dB) at -17 dBm, where the designed ratio asks for code 5; at ss it picks code 4 (+0.38 dB), as designed (run TU1).
-- Cause: not found in this session. The chain alone, from ideal sources, flips within 0.004 dB of the designed ratio at tt; in the whole filter the pins have 50 ohm and the filter behind them, and the level moves the decision.
-- Fix: none yet; tune_gain at tt stands pending with its figure.
+## The tune bench printed the code before the last decision
+- Symptom: R11's tune bench printed code 4 at tt (-20 and -23 dBm) and at ss, and code 6 at -17 dBm: as if the decision moved with the pilot's level, while the chain alone flips on the designed ratio.
+- Cause: read from the waveforms, the searches ended on code 5 (tt, -20 and -23 dBm; ss) and 6 (tt, -17 dBm). The deck stopped the transient when done rose and read the code at that instant; done and the code change on one clock edge, and the code's bits reach the DAC's gates through 1 kohm, so the last bit had not risen yet. The AC gain was then taken at the wrong code.
+- Fix: benches/tune.py stops on a copy of done delayed by ~7 ns (1 kohm, 10 pF) and takes the time from done's own rise (tests/test_tune.py checks both). Not rerun in this session: the figures in the README come from R11's waveforms and TS1's AC at the chosen code.
 
 ## The idle sensing chain made |Sdd11| rise above 0 dB at ss
 - Symptom: run R11, with kp_sense hung on kp_top's pins in every row's deck (ten low): sp at ss read |Sdd11| above 0 dB near 6 GHz in 28 of 30 mismatch samples (+1.62 dB at worst, sample 27), at every code; nominal -0.0002 dB; tt and ff clean.

@@ -177,6 +177,6 @@ Runs of the issue that built the tune mode, 2026-12-23:
 |---|---|---|---|
 | T1 | swapping the detectors cancelled the designed ratio | SE1; R11 | closed: the ratio sits in kp_tap, ahead of the swap: per pin a MIM into a path node, both paths' nodes of one total capacitance C_T = 22.27 fF, so the ratio is Cc_in / Cc_out = 20.08 / 22.27 fF (area and perimeter) whatever the switches and detectors add; each detector's load travels with it, so phase A minus phase B is [f1 + f2](in) - [f1 + f2](out), stored as charge (storage before, between and after the three preamp stages) before one decision. The chain alone flips within 0.0035 / 0.0012 / 0.0051 dB of the designed -0.90 dB at tt / ss / ff with no mismatch, and within 0.034 / 0.033 / 0.057 dB in 5 mismatch samples a corner (R11; SE1 alike), both phase orders (sw 0 -> 1 and 1 -> 0), the orders at most 0.08 dB apart. The input coupling capacitor 10 % off moves the flip +0.39 / +0.37 / +0.42 dB (the fault ratio_cap_off). The issue's 30 samples a corner cost about 7 core-hours and stand pending (sense-flip-samples) |
 | T2 | noise alone broke the 0.1 dB budget | SE1 (sense_noise: 10 seeds a corner, sources sized from .noise); R11 | open: 3 sigma 0.69 / 0.24 / 1.39 dB at tt / ss / ff against 0.05 dB, after three designs (docs/failures.md); the pilot at -20 dBm and the pin load of 10 fF bound the gate's amplitude (about 12 mV a side), and a decision of 360 ns bounds the averaging; the preamp's gain is about 240 (the latch's own offset 0.009 dB at tt and ss, 0.024 dB at ff). Pending (sense_noise) |
-| T3 | one threshold can't pick the nearer of two neighbours | LG1 (tune_logic: 2590 cases, N = 3 and 4, unequal steps, +-0.2 dB of sensing error at every crossing); TU1 | closed in the logic: the threshold half a step low and the lowest code at or above it (r = 0; for k = N-1 .. 0: test r + 2^k - 1, keep the bit if below); no case fails, the worst chosen gain over tables that allow it 0.48 dB, a search 83 clocks (1.653 us; 2.013 us at N = 4). In transistors (R11, and TU1 alike): ss code 4, +0.38 dB (met); tt code 4, -0.668 dB at -20 and -23 dBm, code 6, +0.032 dB at -17 dBm (pending: the decision moves with the pilot's level); no pilot: done with the error flag, the code left at 2, 0.561 us; ff out of reach (T6), not run in R11 |
+| T3 | one threshold can't pick the nearer of two neighbours | LG1 (tune_logic: 2590 cases, N = 3 and 4, unequal steps, +-0.2 dB of sensing error at every crossing); TU1 | closed in the logic: the threshold half a step low and the lowest code at or above it (r = 0; for k = N-1 .. 0: test r + 2^k - 1, keep the bit if below); no case fails, the worst chosen gain over tables that allow it 0.48 dB, a search 83 clocks (1.653 us; 2.013 us at N = 4). In transistors (R11's waveforms; its printed codes were read too early, docs/failures.md): tt code 5 at -20 and -23 dBm (-0.35 dB by TS1's AC, met), code 6 at -17 dBm (-0.01 dB); ss code 5 (+0.67 dB: pending, the chain sensed code 4, +0.32 dB, below the ratio); no pilot: done with the error flag, the code left at 2, 0.561 us; ff out of reach (T6), not run in R11 |
 | T6 | (found in building) the input pins do not carry V_inc (1 + Sdd11) "about -18 dB and in phase" | TS1 | the sensed ratio |Sdd21| / \|1 + Sdd11\| at 5.80 GHz on the extracted filter: \|1 + Sdd11\| is +0.24 to +0.55 dB at tt, +0.94 to +1.11 dB at ss and -0.69 to +0.33 dB at ff over the codes (Sdd11 -13 to -25 dB, its phase -140 to +85 degrees), so the ratio at the threshold (Sdd21 = -0.18 dB) is about -0.39 dB at tt and -1.24 dB at ss, and not reachable at ff: 1.7 dB of drift against the budget's 0.1 dB. No fixed ratio holds all three; -0.90 dB (in kp_tap) puts tt's choice on code 5 (-0.35 dB) and ss's on code 4 (+0.32 dB), each about 0.15 dB inside its window. At ff no code is within 0.5 dB at 5.80 GHz (best -0.68 dB at code 7; f0 is 5.895 GHz there): tune_gain at ff is out of reach for any loop on this filter (pending) |
 | tune mode | the loop, its logic, flow and mixed-signal bench built (architecture, part 2) | LG1; TU1; SE1; R11 | built: rtl/kp_tune.sv (synthesisable, N a parameter, SETTLE 8 clocks = 160 ns, WAKE 8); its Icarus bench (failures 0 of 2590; the two logic faults caught with 2538 and 2590 failures); its flow (ORFS on ihp-sg13g2, slow and fast: setup slack 8.26 ns, hold 0.098 ns at fast, 229 cells, core 8578 um^2, DRC 0 but the chip's density rules, pending tune-flow-density, 1.6 min on 2 cores); the tune bench (kp_tune_top: the whole filter, both drawn cells extracted, with the chain, the loop in d_cosim; a search 1.64 us from start to done, 29 min of one core at 5 ps alone, 39 min on R11's loaded machine); the sensing chain in transistors (kp_sbias, kp_tap, kp_rfsw, kp_det, kp_cmp; 0.10 / 0.048 / 0.22 mW while tuning, 0.006 / 0.0001 / 0.28 uA idle, pin load 9.8 to 9.95 fF tuning, 4.3 to 5.8 fF idle; R11 alike), schematic, not drawn; not attached in the specification's rows (pending sense-attach: idle on the pins it broke s11_peak at ss in mismatch, R11), so those rows still run kp_top alone and read "met" |
