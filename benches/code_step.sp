@@ -17,10 +17,11 @@ kunpass code_step bench: the loss code stepped 0 -> 7 -> 0 under a tone at f0
 * benches/code_step_post.py demodulates the envelope and prints the figures.
 .include $ROOT/spice/kp_core.spice
 .include $ROOT/spice/kp_top.spice
+.include $ROOT/spice/kp_sense.spice
 .include $ROOT/spice/kp_res.spice
 .include $ROOT/spice/kp_buf.spice
 .param code=0 vpk=0 ftone=5.8g
-xdut inp inn outp outn b0 b1 b2 iref vdd 0 kp_top
+xdut inp inn outp outn b0 b1 b2 iref 0 0 0 0 0 0 cmp vdd 0 kp_top
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 * the bits: from .param code during the AC search, then the step sequence;

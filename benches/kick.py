@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """The kick bench of kunpass: benches/kick.sp at every loss code, the codes side by side.
 
-A command bench of signoff/kunpass.toml (cells kp_core and kp_buf, as signoff extracts them).
-In $SIGNOFF_DIR it writes kick_env.spice (signoff's header for the corner, its netlist of the
-drawn cells, and the fixture from spice/: the ladders and kp_top; model/bench.py's write_env),
-then for each code c = 0..7
-kick_code<c>.sp: benches/kick.sp with its four includes replaced by kick_env.spice and its
+A command bench of signoff/kunpass.toml (its cells: kp_core and kp_buf as signoff extracts
+them, and the sensing chain's blocks). In $SIGNOFF_DIR it writes kick_env.spice (signoff's
+header for the corner, its netlist of the cells, and the fixture from spice/: the ladders, the
+sensing chain's top and kp_top; model/bench.py's write_env), then for each code c = 0..7
+kick_code<c>.sp: benches/kick.sp with its five includes replaced by kick_env.spice and its
 .param code set to c. It runs the eight decks with ngspice, one thread each, as many at once as
 there are cores (eight at most), so that a corner takes the time of its slowest code and not
 the sum (design review E1: the fault's corners run one after another). It prints, per code,
@@ -26,16 +26,16 @@ from bench import BenchError, run_deck, write_env  # noqa: E402  (the model benc
 
 DECK = os.path.join(ROOT, "benches", "kick.sp")
 CODES = range(8)
-INCLUDE = re.compile(r"^\.include \$ROOT/spice/kp_(core|top|res|buf)\.spice\n", re.M)
+INCLUDE = re.compile(r"^\.include \$ROOT/spice/kp_(core|top|res|buf|sense)\.spice\n", re.M)
 CODE = re.compile(r"^\.param code=0$", re.M)
 NAMES = ("kick_mv", "kick_decay", "kick_seed_r1_mv", "kick_seed_r2_mv")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
 def deck_for(text, code):
-    """benches/kick.sp for one code, reading kick_env.spice in place of its four includes."""
-    if len(INCLUDE.findall(text)) != 4 or len(CODE.findall(text)) != 1:
-        raise BenchError(f"{DECK}: expected its four .include $ROOT/spice/kp_*.spice lines and one '.param code=0'")
+    """benches/kick.sp for one code, reading kick_env.spice in place of its five includes."""
+    if len(INCLUDE.findall(text)) != 5 or len(CODE.findall(text)) != 1:
+        raise BenchError(f"{DECK}: expected its five .include $ROOT/spice/kp_*.spice lines and one '.param code=0'")
     first = INCLUDE.search(text).start()
     text = INCLUDE.sub("", text)
     text = text[:first] + ".include kick_env.spice\n" + text[first:]

@@ -23,10 +23,11 @@ kunpass kick bench: supply-step kick and ringing, every loss code
 * of its slowest code.
 .include $ROOT/spice/kp_core.spice
 .include $ROOT/spice/kp_top.spice
+.include $ROOT/spice/kp_sense.spice
 .include $ROOT/spice/kp_res.spice
 .include $ROOT/spice/kp_buf.spice
 .param code=0
-xdut inp inn outp outn b0 b1 b2 iref vsup 0 kp_top
+xdut inp inn outp outn b0 b1 b2 iref 0 0 0 0 0 0 cmp vsup 0 kp_top
 vdd vsup 0 pwl(0 {vdd} 20n {vdd} 20.01n {vdd+0.06})
 iref vsup iref 50u
 * the loss code's bits, from the one parameter code = 4 b2 + 2 b1 + b0

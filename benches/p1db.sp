@@ -17,11 +17,12 @@ kunpass p1db bench: input 1-dB compression, one-tone transients at f0
 * (it then prints p1db_zcode, and ip1db_dbm only in the 0 dB code's run).
 .include $ROOT/spice/kp_core.spice
 .include $ROOT/spice/kp_top.spice
+.include $ROOT/spice/kp_sense.spice
 .include $ROOT/spice/kp_res.spice
 .include $ROOT/spice/kp_buf.spice
 .param code=0 vpk=0.01 ftone=5.8g only=-1
 .csparam onlyc={only}
-xdut inp inn outp outn b0 b1 b2 iref vdd 0 kp_top
+xdut inp inn outp outn b0 b1 b2 iref 0 0 0 0 0 0 cmp vdd 0 kp_top
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 * the loss code's bits, from the one parameter code = 4 b2 + 2 b1 + b0

@@ -5,9 +5,10 @@ kunpass power bench: supply power at the highest loss code
 * hangs from vdd, so its 50 uA is in the figure.
 .include $ROOT/spice/kp_core.spice
 .include $ROOT/spice/kp_top.spice
+.include $ROOT/spice/kp_sense.spice
 .include $ROOT/spice/kp_res.spice
 .include $ROOT/spice/kp_buf.spice
-xdut inp inn outp outn b0 b1 b2 iref vdd 0 kp_top
+xdut inp inn outp outn b0 b1 b2 iref 0 0 0 0 0 0 cmp vdd 0 kp_top
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 vb0 b0 0 {vdd}

@@ -2,9 +2,8 @@
 """The tune bench of kunpass: one search of the tune mode, the whole filter in transistors.
 
 A command bench of signoff/kunpass.toml. Its cells are kp_core and kp_buf as signoff extracts
-them and the sensing chain's blocks (all in $SIGNOFF_NETLIST); kp_top, the ladders, the
-chain's top kp_sense and kp_tune_top (the filter with the chain on its pins) are the fixture
-from spice/ (model/bench.py's write_env). The loop is
+them and the sensing chain's blocks (all in $SIGNOFF_NETLIST); kp_top, the ladders and the
+chain's top kp_sense are the fixture from spice/ (model/bench.py's write_env). The loop is
 rtl/kp_tune.sv itself, compiled here by Icarus (iverilog -g2012, with benches/kp_tune_cosim.sv
 around it) and run inside ngspice by the d_cosim model (simulation "ivlng"): one instance, one
 list of inputs and one of outputs, through adc and dac bridges whose delays are set (1 ps in,
@@ -72,10 +71,10 @@ def tune_deck(case, dbm, vdd):
     hb = [vdd * ((HAND_CODE >> k) & 1) for k in range(3)]
     vth = vdd / 2
     return f"""kunpass tune bench: one search, case {case} ({'no pilot' if dbm is None else f'{dbm:g} dBm'})
-* Written by benches/tune.py; the whole filter with the sensing chain (kp_tune_top: the
-* extracted core and buffer, the ladders, kp_sense) with rtl/kp_tune.sv in d_cosim.
+* Written by benches/tune.py; the whole filter (kp_top: the extracted core and buffer, the
+* ladders, the sensing chain) with rtl/kp_tune.sv in d_cosim.
 .include tune_env.spice
-xdut inp inn outp outn b0 b1 b2 iref ten sw rfon pchk az lclk cmp vdd 0 kp_tune_top
+xdut inp inn outp outn b0 b1 b2 iref ten sw rfon pchk az lclk cmp vdd 0 kp_top
 vdd vdd 0 {{vdd}}
 iref vdd iref 50u
 * the pilot: {half * 2 * 1e3:.2f} mV differential EMF peak, 50 ohm a side
@@ -151,10 +150,10 @@ echo "case_gain_db = $&g_db"
 AC_DECK = """kunpass tune bench: the filter alone at the chosen code, |Sdd21| at 5.80 GHz
 * Written by benches/tune.py; sourced by each tune_<case>.sp after its search, the code set by
 * alterparam. A 1 V differential source of 50 ohm a side, loads of 50 ohm a side, the sensing
-* chain idle (its controls low).
+* chain idle (its controls low), as in the specification's rows.
 .include tune_env.spice
 .param code=0
-xdut inp inn outp outn b0 b1 b2 iref 0 0 0 0 0 0 cmp vdd 0 kp_tune_top
+xdut inp inn outp outn b0 b1 b2 iref 0 0 0 0 0 0 cmp vdd 0 kp_top
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 vb0 b0 0 {vdd*(code - 2*floor(code/2))}
@@ -204,8 +203,7 @@ def main():
     if missing:
         raise BenchError(f"not set: {', '.join(missing)} (run through signoff sim or signoff run)")
     folder, corner, vdd = env["SIGNOFF_DIR"], env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"])
-    write_env(folder, "tune_env.spice", "the tune bench", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-              extra=("spice/kp_sense.spice", "spice/kp_tune_top.spice"))
+    write_env(folder, "tune_env.spice", "the tune bench", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
     compile_logic(folder)
     cases = list(CASES) if corner == "tt" else ["p20"]
     with open(os.path.join(folder, "tune_ac.sp"), "w") as handle:

@@ -9,6 +9,8 @@ signoff extracts it), it runs the plain decks in model/decks/, two at a time, on
     g3.sp       the cells' differential DC I-V per code (its slope checks the AC read)
     g3rf.sp     the cells driven at f0 with growing amplitude per code (cubic term, P1dB)
     buf.sp      R_T and the buffer as a two-port (four-port S), its input and output noise
+    sense.sp    the sensing chain idle (the tune mode's detectors, ten low): its admittance at
+                the input pins and at the output pins, a shunt at each
     filter.sp   the whole filter (kp_top, extracted core): Sdd21 per code, f0, the 0 dB code,
                 and noise.sp's NF at the 0 dB code
     twotone.sp  (tt only) a two-tone transient of the whole filter at the 0 dB code
@@ -71,21 +73,21 @@ def spiceinit(pdk_root):
     return "\n".join(lines) + "\n"
 
 
-# The levels above the cells that signoff supplies: the ladders (the fixture) and kp_top; the
-# decks of the command benches (model, kick, tune) include them through one env file (the
-# tune bench adds the sensing chain's top and kp_tune_top).
-FIXTURE = ("spice/kp_res.spice", "spice/kp_top.spice")
+# The levels above the cells that signoff supplies: the ladders (the fixture), the sensing
+# chain's top and kp_top; the decks of the command benches (model, kick, tune) include them
+# through one env file.
+FIXTURE = ("spice/kp_res.spice", "spice/kp_sense.spice", "spice/kp_top.spice")
 
 
-def write_env(folder, name, who, header, netlist, extra=()):
-    """In folder: name (signoff's header and cells, then the fixture from spice/ and extra) and
-    the .spiceinit with the kit's OSDI models, for a command bench's decks."""
+def write_env(folder, name, who, header, netlist):
+    """In folder: name (signoff's header and cells, then the fixture from spice/) and the
+    .spiceinit with the kit's OSDI models, for a command bench's decks."""
     for path in (header, netlist):
         if not os.path.isfile(path):
             raise BenchError(f"missing: {path}")
     with open(os.path.join(folder, name), "w") as handle:
         handle.write(f"* {who}'s netlists: signoff's header and cells, the fixture from spice/\n")
-        for path in (header, netlist) + tuple(os.path.join(ROOT, p) for p in FIXTURE + tuple(extra)):
+        for path in (header, netlist) + tuple(os.path.join(ROOT, p) for p in FIXTURE):
             handle.write(f".include {path}\n")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(spiceinit(os.environ.get("PDK_ROOT", "")))
@@ -205,6 +207,7 @@ def simulate(folder, corner):
         "g3rf.sp": [f"g3rf_{c}_{k}.data" for c in CODES for k in range(len(RF_AMPS))],
         "g3.sp": [f"g3_{c}.data" for c in CODES],
         "buf.sp": ["buf_sp.data", "buf_noise_in.data", "buf_noise_out.data"],
+        "sense.sp": ["sense_yin.data", "sense_yout.data"],
     }
     logs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
@@ -292,13 +295,22 @@ def evaluate(folder, env, models_dir, logs, twotone):
     fgrid = np.real(bsp["frequency"])
     S4 = np.stack([np.stack([bsp[f"S_{i}_{j}"] for j in range(1, 5)], axis=1) for i in range(1, 5)], axis=1)
     y_buf = kunpass.buffer_y(fgrid, S4)
+    # ---- parameters: the sensing chain idle, a shunt at the input and at the output pins
+    y_sense = {}
+    for side in ("in", "out"):
+        d = read_data(os.path.join(folder, f"sense_y{side}.data"))
+        if not np.allclose(np.real(d["frequency"]), fgrid):
+            raise BenchError("sense.sp and buf.sp frequency grids differ")
+        y_sense[side] = d[f"y_{side}"]
+    k58 = int(np.argmin(abs(fgrid - 5.8e9)))
+    for side in ("in", "out"):
+        print(f"model_sense_c{side}_5g8_ff = {y_sense[side][k58].imag / (2 * np.pi * fgrid[k58]) * 1e15:.3f}")
     bni = read_data(os.path.join(folder, "buf_noise_in.data"))
     bno = read_data(os.path.join(folder, "buf_noise_out.data"))
     fn = bni["frequency"]
     s_buf_in = 2 * bni["inoise_spectrum"] ** 2
     y22 = np.interp(fn, fgrid, y_buf[:, 1, 1].real) + 1j * np.interp(fn, fgrid, y_buf[:, 1, 1].imag)
     s_buf_out = bno["onoise_spectrum"] ** 2 / 2 * np.abs(y22 + 1 / kunpass.R0) ** 2
-    k58 = int(np.argmin(abs(fgrid - 5.8e9)))
     print(f"model_buf_gin_5g8_ms = {y_buf[k58, 0, 0].real * 1e3:.4f}")
     print(f"model_buf_cin_5g8_ff = {y_buf[k58, 0, 0].imag / (2 * np.pi * fgrid[k58]) * 1e15:.3f}")
 
@@ -361,6 +373,7 @@ def evaluate(folder, env, models_dir, logs, twotone):
             "g3_1": g3rf[1], "g3_2": g3rf[2], "dy_1": g3rf[1, "table"], "dy_2": g3rf[2, "table"],
             "s_cell1": on_grid(2 * n1["inoise_spectrum"] ** 2), "s_cell2": on_grid(2 * n2["inoise_spectrum"] ** 2),
             "y_buf": y_buf, "s_buf_in": on_grid(s_buf_in), "s_buf_out": on_grid(s_buf_out),
+            "y_sense_in": y_sense["in"], "y_sense_out": y_sense["out"],
         }
         model = kunpass.Filter(p)
         f0_tr, s21_tr = trans[c]

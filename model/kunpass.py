@@ -301,7 +301,8 @@ class Filter:
     p holds: f (the block benches' grid), y_lad1/y_lad2 (callables of f), c01, c12, c_in,
     y_cell1/y_cell2, s_cell1/s_cell2 (on the grid), g3_k (complex) and dy_k (the table
     A, Delta Y(A) a side at f0) of each cell, y_buf (n, 2, 2), s_buf_in, s_buf_out (grid),
-    temp (K).
+    y_sense_in, y_sense_out (grid: the idle sensing chain's shunt at the input and the output
+    pins; its own noise, of a network with no current and a few fF, is left out), temp (K).
     """
 
     def __init__(self, p):
@@ -328,14 +329,14 @@ class Filter:
         jw = 1j * 2 * np.pi * f
         yb = self.at("y_buf", f)
         Y = np.zeros((len(f), 4, 4), dtype=complex)
-        Y[:, 0, 0] = 1 / R0 + jw * (p["c01"] + p["c_in"])
+        Y[:, 0, 0] = 1 / R0 + jw * (p["c01"] + p["c_in"]) + self.at("y_sense_in", f)
         Y[:, 0, 1] = Y[:, 1, 0] = -jw * p["c01"]
         Y[:, 1, 1] = jw * (p["c01"] + p["c12"]) + p["y_lad1"](f) + self.at("y_cell1", f)
         Y[:, 1, 2] = Y[:, 2, 1] = -jw * p["c12"]
         Y[:, 2, 2] = jw * p["c12"] + p["y_lad2"](f) + self.at("y_cell2", f) + yb[:, 0, 0]
         Y[:, 2, 3] = yb[:, 0, 1]
         Y[:, 3, 2] = yb[:, 1, 0]
-        Y[:, 3, 3] = yb[:, 1, 1] + 1 / R0
+        Y[:, 3, 3] = yb[:, 1, 1] + 1 / R0 + self.at("y_sense_out", f)
         return Y
 
     def z_node(self, f):

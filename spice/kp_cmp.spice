@@ -44,11 +44,25 @@
 *   first cut's latch favoured one side by ~5 mV, 0.055 dB, at tt without mismatch). The SR
 *   latch (NOR2 pair) holds the result while the latch resets; cmp is its buffered output.
 * ten low: vbn at vss (kp_sbias), the preamp carries nothing; the latch and gates are static
-*   CMOS (leakage only; the loop holds lclk low in idle).
+*   CMOS (leakage only; the loop holds lclk low in idle). With az low too, the stages' gates
+*   a, b, c and l would hang on their capacitors alone: XH* hold them at vss while ten is low
+*   (design review T9: every node a DC path in every mode).
 *
 * Junctions by the kit's rule (z1=0.34u outer, z2=0.38u inner diffusion; see kp_gm).
 *
-.subckt kp_cmp d1 d2 az lclk cmp vcm vcl vbn vdd vss
+.subckt kp_cmp d1 d2 az lclk cmp ten vcm vcl vbn vdd vss
+* tenb = not ten, for the idle holds
+XTI1 tenb ten vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTI2 tenb ten vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* idle holds: smallest devices, one a gate node, the same on both sides; off while tuning
+XHA1 a1 tenb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XHA2 a2 tenb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XHB1 b1 tenb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XHB2 b2 tenb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XHC1 c1 tenb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XHC2 c2 tenb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XHL1 l1 tenb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XHL2 l2 tenb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * azb = not az
 XAI1 azb az vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XAI2 azb az vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

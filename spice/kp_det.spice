@@ -43,7 +43,9 @@
 *     and stops at about -30 dBm. At l=13u (~23 nA, 9 dB below 56 mV's) a -23 dBm pilot read
 *     as none in the tune bench (docs/failures.md). Drawn on both detectors, so the junction it
 *     adds to out is the same on each.
-* ten low: XMH off, vb at vss (kp_sbias): no current but leakage.
+* ten low: XMH off, vb at vss (kp_sbias): no current but leakage. XMOL holds out (and hd,
+*   through RL) at vss: without it out had no DC path but the off devices' leakage, and the
+*   filter's DC solve failed in mismatch (design review T9).
 *
 * Junctions by the kit's rule (z1=0.34u outer, z2=0.38u inner diffusion; see kp_gm).
 *
@@ -63,4 +65,6 @@ XRSP gp vss vss rhigh w=0.5u l=30u b=0
 XRSN gn vss vss rhigh w=0.5u l=30u b=0
 XMTS out th tk vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMTK tk vbn vss vss sg13_lv_nmos w=0.3u l=26u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* idle hold (T9): smallest device; off while tuning, its junction the same on both detectors
+XMOL out tenb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends kp_det

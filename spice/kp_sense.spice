@@ -22,5 +22,5 @@ xtap inp inn outp outn ip in op on vss kp_tap
 xsw ip in op on g1p g1n g2p g2n th1 th2 ten sw rfon pchk vdd vss kp_rfsw
 xd1 g1p g1n d1 th1 ten vb vbn vdd vss kp_det
 xd2 g2p g2n d2 th2 ten vb vbn vdd vss kp_det
-xcmp d1 d2 az lclk cmp vcm vcl vbn vdd vss kp_cmp
+xcmp d1 d2 az lclk cmp ten vcm vcl vbn vdd vss kp_cmp
 .ends kp_sense

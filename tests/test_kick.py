@@ -1,4 +1,4 @@
-"""The kick bench's per-code decks (benches/kick.py): benches/kick.sp with its four includes
+"""The kick bench's per-code decks (benches/kick.py): benches/kick.sp with its five includes
 replaced by the bench's netlist file and its code set, nothing else changed."""
 
 import os

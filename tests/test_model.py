@@ -88,7 +88,7 @@ def passive_filter(f, c_cell=50e-15):
          "y_lad2": lambda x: kunpass.ladder_admittance(x, lad2),
          "y_cell1": 1j * w * c_cell, "y_cell2": 1j * w * c_cell, "y_buf": y_buf,
          "s_cell1": zero, "s_cell2": zero, "s_buf_in": zero, "s_buf_out": zero,
-         "g3_1": 0.0, "g3_2": 0.0}
+         "g3_1": 0.0, "g3_2": 0.0, "y_sense_in": zero, "y_sense_out": zero}
     return kunpass.Filter(p), lad1, lad2
 
 

@@ -38,7 +38,7 @@ def test_pilot_level():
 def test_deck_wires_the_loop():
     deck = tune_deck("p20", -20.0, 1.2)
     assert ".include tune_env.spice" in deck and "$ROOT" not in deck
-    assert re.search(r"^xdut inp inn outp outn b0 b1 b2 iref ten sw rfon pchk az lclk cmp vdd 0 kp_tune_top$", deck, re.M)
+    assert re.search(r"^xdut inp inn outp outn b0 b1 b2 iref ten sw rfon pchk az lclk cmp vdd 0 kp_top$", deck, re.M)
     # one d_cosim instance: the wrapper's eight inputs, then its eleven outputs, in order
     m = re.search(r"^alogic \[([^\]]*)\]\n\+ \[([^\]]*)\] kp_tune_logic$", deck, re.M)
     assert m and len(m[1].split()) == 8 and len(m[2].split()) == 11
@@ -63,7 +63,7 @@ def test_no_pilot_deck_has_no_tone():
 
 
 def test_ac_deck_holds_the_chain_idle():
-    assert re.search(r"^xdut inp inn outp outn b0 b1 b2 iref 0 0 0 0 0 0 cmp vdd 0 kp_tune_top$", tune.AC_DECK, re.M)
+    assert re.search(r"^xdut inp inn outp outn b0 b1 b2 iref 0 0 0 0 0 0 cmp vdd 0 kp_top$", tune.AC_DECK, re.M)
 
 
 def test_make_tune_table():

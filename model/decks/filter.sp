@@ -9,7 +9,7 @@ kunpass model, transistor side: the whole filter, AC at every code and .noise at
 * noiseless (VCCS), F = N_total / (N_total - N_quiet), referred to 290 K.
 .include model_env.spice
 .param code=0 rs=50 gs=0
-xdut inp inn outp outn b0 b1 b2 iref vdd 0 kp_top
+xdut inp inn outp outn b0 b1 b2 iref 0 0 0 0 0 0 cmp vdd 0 kp_top
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 vb0 b0 0 {vdd*(code - 2*floor(code/2))}

@@ -8,7 +8,7 @@ kunpass model, transistor side: a two-tone transient of the whole filter
 * 1/df.
 .include model_env.spice
 .include twotone_param.spice
-xdut inp inn outp outn b0 b1 b2 iref vdd 0 kp_top
+xdut inp inn outp outn b0 b1 b2 iref 0 0 0 0 0 0 cmp vdd 0 kp_top
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 vb0 b0 0 {vdd*(code - 2*floor(code/2))}
