@@ -1,0 +1,20 @@
+"""The pilot as the sensing chain sees it at the filter's input pins, per corner.
+
+A -20 dBm pilot from the radio's 100 ohm differential source is 44.7 mV peak differential at a
+matched input; the pins carry that times |1 + Sdd11| at 5.80 GHz at the decision codes (design
+review, "Review after the tune mode was built", T12: 46 / 50 / 42 mV at tt / ss / ff, from the
+sp bench's Sdd11 on the extracted filter). The sense benches drive the input pins with these,
+and the output pins with the ratio under test times them.
+"""
+
+PILOT_DBM = -20.0
+MATCHED_MV = 44.7  # peak differential at a matched input, -20 dBm from 100 ohm
+PIN_MV = {"tt": 46.0, "ss": 50.0, "ff": 42.0}  # peak differential at the input pins
+
+
+def pin_mv(corner):
+    """Peak differential pilot at the input pins at this corner (mV); an unknown corner stops."""
+    try:
+        return PIN_MV[corner]
+    except KeyError:
+        raise ValueError(f"no pilot amplitude for corner '{corner}' (known: {', '.join(PIN_MV)})") from None
