@@ -37,9 +37,10 @@ import sys
 
 import numpy as np
 
+from pilot import TAP_RATIO_DB
 from sense_run import JOBS, BenchError, Env
 
-DESIGN_DB = -0.90
+DESIGN_DB = TAP_RATIO_DB  # the chain's own designed ratio, kp_tap (benches/pilot.py)
 HALF = 0.1
 SEEDS = 10
 DT = 0.1e-9          # noise sample step

@@ -38,6 +38,7 @@ BAND_DB = 3.0  # "-3 dB band" as the limits file defines f0
 F_START, F_STOP = 10e6, 20e9  # the sweep the sp row asks for
 STEP_MAX, STEP_ABOVE = 10e6, 1e9  # steps <= 10 MHz above 1 GHz (L4)
 F_REJ = {"rej4g6": 4.6e9, "rej7g0": 7.0e9}
+F_PILOT = 5.80e9  # the tune mode's pilot (architecture, "Beyond the specification", part 2)
 F_HF = 1e9  # design review E3: the reflection peaks where the pairs are strong, above 1 GHz
 F_CONV = (4.5e9, 7.5e9)  # design review E4: mode conversion judged around the band
 CONV_FLOOR_DB = -240.0  # a perfectly symmetric netlist converts nothing: printed as this floor
@@ -299,6 +300,11 @@ def code_figures(f, s):
     d21 = db20(s21)
     gain = at(f, d21, f0)
     out = {"f0": f0, "bw": f_high - f_low, "gain": gain, "scc21": at(f, db20(c21), f0)}
+    # the tune mode's pilot (design review T7): the pins' voltage gain |Sdd21 / (1 + Sdd11)|,
+    # which the loop holds, beside |Sdd21| and the input pins' |1 + Sdd11|, at 5.80 GHz
+    s11p, s21p = (complex(at(f, x.real, F_PILOT), at(f, x.imag, F_PILOT)) for x in (s11, s21))
+    out["s21p"], out["pinp"] = db20(s21p), db20(1 + s11p)
+    out["vgainp"] = out["s21p"] - out["pinp"]
     for name, fx in F_REJ.items():
         out[name] = gain - at(f, d21, fx)
     for name, sx in (("s11pk", s11), ("s22pk", s22)):
@@ -343,6 +349,7 @@ def row_figures(per_code):
         "s22_peak_hf_code": worst22hf,
         "sdc21_max_db": max(per_code[c]["sdc21"] for c in codes),
         "scd21_max_db": max(per_code[c]["scd21"] for c in codes),
+        "vgain_top_5g8_db": per_code[codes[-1]]["vgainp"],
         "f0_min_ghz": min(f0) / 1e9,
         "f0_max_ghz": max(f0) / 1e9,
         "zero_db_code": min(codes, key=lambda c: abs(per_code[c]["gain"])),
@@ -371,6 +378,9 @@ def printed(per_code, row):
             f"s22pkhf_code{c}_ghz = {x['s22pkhf_f'] / 1e9:.9g}",
             f"sdc21_code{c}_db = {x['sdc21']:.9g}",
             f"scd21_code{c}_db = {x['scd21']:.9g}",
+            f"s21_code{c}_5g8_db = {x['s21p']:.9g}",
+            f"pin_code{c}_5g8_db = {x['pinp']:.9g}",
+            f"vgain_code{c}_5g8_db = {x['vgainp']:.9g}",
         ]
     for name, value in row.items():
         lines.append(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.9g}")
