@@ -9,6 +9,7 @@ import sys
 
 import importlib.util
 
+import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -48,6 +49,10 @@ def test_deck_wires_the_loop():
     # the pilot: 44.72 mV a side of EMF peak, antiphase
     assert "sin(0 4.472136e-02 5.800000e+09)" in deck and "sin(0 -4.472136e-02 5.800000e+09)" in deck
     assert "stop when v(done_d) > 0.6" in deck and "source tune_ac.sp" in deck
+    # the AC points at the chosen code and at the code below (design review T7), and the pins
+    # written for the ratio the chain was shown
+    assert deck.count("ac lin 1 5.800000e+09 5.800000e+09") == 2 and "if $code_bv >= 0" in deck
+    assert "wrdata tune_p20_pins.data v(inp) v(inn) v(outp) v(outn)" in deck
     # the time from done's own rise; the stop waits on its ~7 ns delayed copy, so that the code
     # is read after its bits have settled (they change on the same clock edge as done)
     assert "meas tran tend when v(done)=0.6 rise=1" in deck and "cdd done_d 0 10p" in deck
@@ -72,7 +77,7 @@ def test_make_tune_table():
                      "tune_nopilot_done = 1", "tune_nopilot_err = 1", "tune_nopilot_code = 2",
                      "tune_nopilot_time_us = 0.56", "tune_nopilot_gain_db = -1.8", "tune_nopilot_gain_abs_db = 1.8"])
     rows = tool.table(log)
-    assert len(rows) == 3 and rows[1].startswith("-20 dBm") and " 5 " in rows[1] and rows[2].startswith("no pilot")
+    assert len(rows) == 4 and rows[2].startswith("-20 dBm") and " 5 " in rows[2] and rows[3].startswith("no pilot")
     assert tool.table("nothing = 1") is None
 
 
@@ -81,3 +86,39 @@ def test_logic_compiles_with_its_wrapper(tmp_path):
     done = subprocess.run(["iverilog", "-g2012", "-o", str(out)] + tune.RTL, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert out.is_file()
+
+
+def test_decisions_read_the_pins(tmp_path):
+    """A written pins file: two decisions (codes 3 and 5) after a pilot check, the output pins at
+    -0.7 and +0.2 dB of the input's amplitude; the pilot check is left out, the ratios read
+    within 1e-3 dB, and each decision's cmp at lclk's fall."""
+    f, vdd, dt = tune.F_PILOT, 1.2, 5e-12
+    t = np.arange(0, 1.2e-6, dt)
+    segs = [(0.0, 0.4e-6, 0, 1), (0.4e-6, 0.8e-6, 3, 0), (0.8e-6, 1.2e-6, 5, 0)]  # (t0, t1, code, pchk)
+    ratio_db = {0: 0.0, 3: -0.7, 5: 0.2}
+    cols = {n: np.zeros_like(t) for n in ("inp", "inn", "outp", "outn", "b0", "b1", "b2", "cmp", "lclk", "az", "pchk", "rfon")}
+    for t0, t1, code, pchk in segs:
+        k = (t >= t0) & (t < t1)
+        a = 0.023 * np.sin(2 * np.pi * f * t[k])
+        cols["inp"][k], cols["inn"][k] = a, -a
+        cols["outp"][k] = a * 10 ** (ratio_db[code] / 20)
+        cols["outn"][k] = -cols["outp"][k]
+        for b in range(3):
+            cols[f"b{b}"][k] = vdd * ((code >> b) & 1)
+        cols["pchk"][k] = vdd * pchk
+        cols["az"][k & (t < t0 + 0.18e-6)] = vdd          # TRACK, az falls at t0 + 180 ns
+        cols["lclk"][k & (t >= t0 + 0.36e-6) & (t < t0 + 0.38e-6)] = vdd   # DECIDE
+        cols["cmp"][k & (t >= t0 + 0.37e-6)] = vdd * (code == 3)
+    path = tmp_path / "pins.data"
+    names = ["v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(b0)", "v(b1)", "v(b2)", "v(cmp)", "v(lclk)", "v(az)", "v(pchk)", "v(rfon)"]
+    data = np.column_stack([t] + [cols[n[2:-1]] for n in names])
+    np.savetxt(path, data, header=" ".join(["time"] + names), comments="")
+    got = tune.decisions(str(path), vdd)
+    assert [(c, m) for c, _, m in got] == [(3, 1), (5, 0)]
+    assert got[0][1] == pytest.approx(-0.7, abs=1e-3) and got[1][1] == pytest.approx(0.2, abs=1e-3)
+    lines = tune.printed("tune", {"done": 1, "err": 0, "code": 5, "time_us": 1.6, "gain_db": -0.3,
+                                  "vgain_db": 0.1, "vgain_below_db": -0.5, "decisions": got})
+    figs = dict(line.split(" = ") for line in lines)
+    assert float(figs["tune_sensed_db"]) == pytest.approx(0.2, abs=1e-3)
+    assert float(figs["tune_sense_less_ac_db"]) == pytest.approx(0.1, abs=1e-3)
+    assert "tune_sensed_below_db" not in figs   # code 4 was not tested

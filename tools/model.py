@@ -62,10 +62,11 @@ def summary(log):
     return out + [line for line in lines if keep.search(line)]
 
 
-def run_followed(bench, args, at, what):
+def run_followed(bench, args, at, what, env=None):
     """`signoff sim` of one bench at the point into build/BENCH_CORNER, its progress file printed
     while it runs (what: the line said first); returns signoff's exit status and the newest
-    command.log, or stops when the run left none. tools/tune.py runs its bench so too."""
+    command.log, or stops when the run left none. tools/tune.py runs its bench so too (env: more
+    variables for the bench's command)."""
     out = os.path.join("build", f"{bench}_{args.corner}")
     cmd = ["signoff", "sim", CONFIG, bench, "--corner", args.corner, "--out", out] + \
         [w for a in at for w in ("--at", a)]
@@ -73,7 +74,8 @@ def run_followed(bench, args, at, what):
     print(what, flush=True)
     os.makedirs(os.path.join(ROOT, "build"), exist_ok=True)
     with open(os.path.join(ROOT, "build", f"{bench}_{args.corner}.signoff.log"), "w") as sink:
-        proc = subprocess.Popen(cmd, cwd=ROOT, stdout=sink, stderr=subprocess.STDOUT)
+        proc = subprocess.Popen(cmd, cwd=ROOT, stdout=sink, stderr=subprocess.STDOUT,
+                                env=None if env is None else {**os.environ, **env})
         rc = follow(proc, os.path.join(ROOT, out, "spec", bench, "**", "progress.log"))
     logs = glob.glob(os.path.join(ROOT, out, "spec", bench, "**", "command.log"), recursive=True)
     if not logs:
