@@ -56,7 +56,10 @@ test: deps extract
 	echo "make test: all configurations ended $$(date -u +%H:%M:%S)"; \
 	for c in $(CELL_CONFIGS) $(CONFIG); do \
 	  echo "==== signoff run $$c ===="; cat build/test/$$(basename $$c .toml).log; \
-	done; exit $$rc
+	done; \
+	echo "==== tools/opcheck.py: no operating point from ngspice's transient fallback (design review T9) ===="; \
+	$(PYTHON) tools/opcheck.py $(foreach c,$(CELL_CONFIGS) $(CONFIG),build/signoff/$(basename $(notdir $(c)))) || rc=1; \
+	exit $$rc
 
 # The drawn core: one klayout.db script, IHP PCells placed one at a time.
 KLAYOUT_PATH_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
