@@ -722,9 +722,11 @@ done   _______________________________________________ ... ____________|~~~~~
 
 
 def tune_section(run, pending, corners):
-    """The tune mode: its timing, and the tune bench's search per corner (the code chosen,
-    |Sdd21| at 5.80 GHz at that code, the time from start to done)."""
-    cases = (("tune", "-20 dBm"), ("tune_m23", "-23 dBm"), ("tune_m17", "-17 dBm"), ("tune_nopilot", "no pilot"))
+    """The tune mode: its timing, and the tune bench's search per corner (the code chosen, the
+    pins' voltage gain at it and at the code below, |Sdd21| at 5.80 GHz at it, the ratio sensed
+    at the pins in the search, the time from start to done)."""
+    cases = (("tune", "-20 dBm"), ("tune_m23", "-23 dBm"), ("tune_m21", "-21 dBm"), ("tune_m19", "-19 dBm"),
+             ("tune_m17", "-17 dBm"), ("tune_nopilot", "no pilot"))
     out = ["One search: the pilot check, then three decisions of the successive approximation "
            "(rtl/kp_tune.sv), 83 clocks of 20 ns from start's rise to done's:", "", "```", *TUNE_TIMING.splitlines(), "```", ""]
     if not os.path.isdir(os.path.join(run.folder, "spec", "tune")):
@@ -732,10 +734,15 @@ def tune_section(run, pending, corners):
         return out + [f"The tune bench is not in this run: {run.label} has no `tune` bench"
                       + (f" ({reason})" if reason else "") + ".", ""]
     out += ["The tune bench (`benches/tune.py`): the whole filter in transistors (both drawn cells "
-            "extracted) with the loop in ngspice's d_cosim, a pilot at 5.80 GHz; the hand-set code "
-            "before the search is 2.", "",
-            "| corner | pilot | code chosen | \\|Sdd21\\| at 5.80 GHz (dB) | start to done (us) | error flag |",
-            "|---|---|---|---|---|---|"]
+            "extracted, the sensing chain on the pins) with the loop in ngspice's d_cosim, a pilot at "
+            "5.80 GHz; the hand-set code before the search is 2. The voltage gain is the pins' "
+            "\\|Sdd21 / (1 + Sdd11)\\| at 5.80 GHz from an AC run at the chosen code and at the code "
+            "below, which the loop holds at or above the designed -0.81 dB (design review T7); the "
+            "sensed ratio is the pins' \\|Vout\\| / \\|Vin\\| in the search's transient at the chosen "
+            "code, the pilot's compression and the chain's load included (T10).", "",
+            "| corner | pilot | code chosen | voltage gain (dB) | at the code below (dB) | \\|Sdd21\\| (dB) "
+            "| sensed (dB) | start to done (us) | error flag |",
+            "|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         figs = run.printed("tune", corner)
         for prefix, label in cases:
@@ -746,8 +753,11 @@ def tune_section(run, pending, corners):
                 if not values:
                     raise Missing(f"{run.label}: the tune bench at {corner} printed no {prefix}_{name}")
                 return values[-1]
-            out.append(f"| {corner} | {label} | {one('code'):.0f} | {one('gain_db'):+.3f} | {one('time_us'):.3f} "
-                       f"| {one('err'):.0f} |")
+            def maybe(name):
+                values = figs.get(f"{prefix}_{name}")
+                return f"{values[-1]:+.3f}" if values else "-"
+            out.append(f"| {corner} | {label} | {one('code'):.0f} | {maybe('vgain_db')} | {maybe('vgain_below_db')} "
+                       f"| {one('gain_db'):+.3f} | {maybe('sensed_db')} | {one('time_us'):.3f} | {one('err'):.0f} |")
     return out + [""]
 
 
