@@ -10,11 +10,13 @@ and the output pins with the ratio under test times them.
 # The designed ratio (design review T7, T10). The loop holds the pins' voltage gain
 # |Sdd21 / (1 + Sdd11)| at 5.80 GHz at or above DESIGN_VGAIN_DB in small signal (the tune rows
 # judge it from an AC run); at -20 dBm the filter compresses and the chain loads the pins while
-# tuning, so the chain itself flips at the lower TAP_RATIO_DB, the ratio of kp_tap's capacitors.
+# tuning, so the pins' ratio in the search reads SENSED_LESS_AC_DB below the AC voltage gain
+# at the decision codes (run TU2 of docs/review.md: 0.314 / 0.310 / 0.299 dB at tt / ss / ff,
+# the review's estimate 0.16 + 0.03 dB), and the chain itself flips at the lower TAP_RATIO_DB,
+# the ratio of kp_tap's capacitors.
 DESIGN_VGAIN_DB = -0.81
-COMPRESSION_DB = 0.16  # the filter's mean compression at -20 dBm at the decision codes (T10)
-TUNING_LOAD_DB = 0.03  # the gain step that the chain's load makes while tuning (T10)
-TAP_RATIO_DB = -1.00   # = DESIGN_VGAIN_DB - COMPRESSION_DB - TUNING_LOAD_DB, in kp_tap
+SENSED_LESS_AC_DB = 0.31
+TAP_RATIO_DB = -1.12   # = DESIGN_VGAIN_DB - SENSED_LESS_AC_DB, in kp_tap
 
 PILOT_DBM = -20.0
 MATCHED_MV = 44.7  # peak differential at a matched input, -20 dBm from 100 ohm

@@ -18,7 +18,7 @@ For each order:
 Prints per order sense_flip_<order>_err_db (flip - design ratio, dB), sense_slope_<order>_mv_db
 (l1 - l2 per dB at the flip) and sense_latch_os_<order>_db (flip - r_i: the latch's offset and
 what the interpolation leaves), then the row's figure sense_flip_err_db = the larger |error| of
-the two orders, and the cost (runs, core seconds). The design ratio is kp_tap's, -1.00 dB (benches/pilot.py).
+the two orders, and the cost (runs, core seconds). The design ratio is kp_tap's, -1.12 dB (benches/pilot.py).
 
 --step-check: step 1 and 2 of order sw01 at 30 ps and at 15 ps; prints sense_step_shift_db, how
 far halving the step moves r_i (the flip less the latch's offset).

@@ -23,7 +23,7 @@ kunpass sense bench: one decision of the tune-mode sensing chain (kp_sense) at o
 .include $ROOT/spice/kp_det.spice
 .include $ROOT/spice/kp_cmp.spice
 .include $ROOT/spice/kp_sense.spice
-.param rdb=-1.0
+.param rdb=-1.12
 .param ord=1
 .param ain=0.028
 .param aout={ain*pow(10, rdb/20)}

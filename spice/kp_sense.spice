@@ -8,7 +8,7 @@
 *   pchk         pilot check: out path open, I_th into the detector that would be on it
 *   az           offset storage (1), its falling edge stores phase A
 *   lclk         latch clock, rising edge decides
-*   cmp          1: |Vout| / |Vin| above the designed ratio (-1.00 dB, kp_tap); in a pilot check: no pilot
+*   cmp          1: |Vout| / |Vin| above the designed ratio (-1.12 dB, kp_tap); in a pilot check: no pilot
 * Control inputs are logic levels 0 / vdd from the loop (kp_tune); cmp is 0 / vdd.
 *
 * The loop's decision: sw=0, az=1 (phase A settles, 8 clocks of 20 ns); az=0 for a clock; sw=1

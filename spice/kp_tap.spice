@@ -9,13 +9,14 @@
 *   The kit's MIM is 1.5 fF/um2 of area and 40 aF/um of perimeter (both plates' edges, the
 *   model's CJSW), so the three plates are sized on both: C(w, l) = 1.5 w l + 0.08 (w + l) fF.
 *   out path: Cc_out = C_T = C(3.8, 3.8) = 22.27 fF, no shunt.
-*   in path:  Cc_in = C(3.8, 3.381) = 19.846 fF = 0.89124 C_T, and Csh_in = C(1.2184, 1.2184)
-*             = 2.422 fF = C_T - Cc_in to vss: the decision flips at |V(out)| / |V(in)| =
-*             0.89124, -1.00 dB, the ratio sensed at a -20 dBm pilot: the designed voltage
+*   in path:  Cc_in = C(3.8, 3.3339) = 19.574 fF = 0.87902 C_T, and Csh_in = C(1.2879, 1.2879)
+*             = 2.694 fF = C_T - Cc_in to vss: the decision flips at |V(out)| / |V(in)| =
+*             0.87902, -1.12 dB, the ratio sensed at a -20 dBm pilot: the designed voltage
 *             gain -0.81 dB (the pins' |Sdd21 / (1 + Sdd11)| at 5.80 GHz that the loop holds,
-*             midway between the codes at tt, ss and ff) less the filter's mean compression at
-*             the pilot at the decision codes (0.16 dB) and the chain's load while tuning
-*             (0.03 dB) (design review T7, T10; docs/sense-chain.md).
+*             midway between the codes at tt, ss and ff) less what the search's transient
+*             reads below the AC at the decision codes, the filter's compression at the pilot
+*             and the chain's load while tuning together: 0.31 dB (run TU2 of docs/review.md;
+*             design review T7, T10).
 *             Sized on area alone (the first cut) the in path's node carried 0.16 fF more than
 *             the out path's and the flip sat 0.03 dB low (bench sense, tt).
 *   C_T: the pin load is Cc in series with what the path node sees (Cp ~15 fF with the
@@ -33,10 +34,10 @@
 *   omega R C ~ 90 and settle it within ~4 ns after a swap.
 *
 .subckt kp_tap inp inn outp outn ip in op on vss
-XCIP inp ip cap_cmim w=3.8u l=3.381u mm_ok=1
-XCIN inn in cap_cmim w=3.8u l=3.381u mm_ok=1
-XCSP ip vss cap_cmim w=1.2184u l=1.2184u mm_ok=1
-XCSN in vss cap_cmim w=1.2184u l=1.2184u mm_ok=1
+XCIP inp ip cap_cmim w=3.8u l=3.3339u mm_ok=1
+XCIN inn in cap_cmim w=3.8u l=3.3339u mm_ok=1
+XCSP ip vss cap_cmim w=1.2879u l=1.2879u mm_ok=1
+XCSN in vss cap_cmim w=1.2879u l=1.2879u mm_ok=1
 XCOP outp op cap_cmim w=3.8u l=3.8u mm_ok=1
 XCON outn on cap_cmim w=3.8u l=3.8u mm_ok=1
 XRBIP ip vss vss rhigh w=0.5u l=30u b=0
