@@ -263,4 +263,9 @@ Each failure met while building kunpass: symptom, cause, fix. Newest last.
 ## The idle sensing chain made |Sdd11| rise above 0 dB at ss
 - Symptom: run R11, with kp_sense hung on kp_top's pins in every row's deck (ten low): sp at ss read |Sdd11| above 0 dB near 6 GHz in 28 of 30 mismatch samples (+1.62 dB at worst, sample 27), at every code; nominal -0.0002 dB; tt and ff clean.
 - Cause (sample 14, code 0, 5.5 to 6.5 GHz, its own deck rerun by hand): +0.58 dB with the chain; -2.2 dB without it or with kp_det empty; +0.57 dB with the taps' MIM mismatch off; +0.38 dB with kp_det's gate resistors ideal; +0.05 dB with its input resistors ideal. The detectors' small rhigh resistors in mismatch at ss make the idle chain a negative conductance at the pins; why the kit's resistor model does so was not found.
-- Fix: none yet. The specification's rows run kp_top without the chain (their decks as in R10); the chain runs in the tune benches through kp_tune_top. Pending (sense-attach).
+- Fix, found in the design review after the tune mode was built (T9): the cause above was wrong. With `ten` low, kp_det's output node (and the node behind its load resistor) had no DC path but the off devices' leakage; at ss in mismatch ngspice's DC solve failed and fell back to a transient operating point, which ended before vbn settled, and the AC ran on a filter biased five times hot. kp_det now holds its output at vss through a 0.3 um NMOS on tenb, and kp_cmp holds its stages' gates (a, b, c, l) at vss while ten is low (with az low they hung on their capacitors alone). With the chain hung on kp_top's pins again in every row's deck: sp at ss in 30 samples (run AT1 of docs/review.md) reads s11_peak -2.2e-4 dB at worst (at 10 MHz, the taps' bias resistors) and above 1 GHz -0.086 dB, and no log of it says "Transient op finished". tools/opcheck.py fails `make test` when any log of the run does.
+
+## The search's pins read 0.31 dB below the AC voltage gain
+- Symptom: with the taps at -1.00 dB (the designed -0.81 dB less the review's 0.16 dB of compression and 0.03 dB of tuning load), the tune bench at ss (run TU2 of docs/review.md) chose code 4 with the chain shown -0.950 dB at the pins: 0.05 dB from the flip, where the plan left 0.1 dB either side.
+- Cause: the pins' ratio in the search's transient reads 0.314 / 0.310 / 0.299 dB below the AC voltage gain at the chosen code at tt / ss / ff (the bench's _sense_less_ac_db), against the 0.19 dB estimated: the filter's compression at a -20 dBm pilot and the chain's load while tuning, together.
+- Fix: the taps flip at -1.12 dB, the designed voltage gain less the measured 0.31 dB (benches/pilot.py; kp_tap's in-path capacitor 3.3339 um long, its shunt 1.2879 um square). Run TU3.
