@@ -101,9 +101,11 @@ model: check-args deps extract
 	@$(PYTHON) tools/model.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
 
 # The tune mode at one corner: one search of the whole filter in transistors with the loop
-# (rtl/kp_tune.sv) in ngspice's d_cosim, a pilot of -20 dBm at 5.80 GHz (at tt also -23 dBm,
-# -17 dBm and no pilot, side by side); it prints the code chosen, |Sdd21| at 5.80 GHz at that
-# code and the time from start to done (tools/tune.py, benches/tune.py). About 30 min.
+# (rtl/kp_tune.sv) in ngspice's d_cosim, a pilot of -20 dBm at 5.80 GHz (at tt also no pilot and
+# the pilots off -20 dBm, -23, -21, -19 and -17 dBm, side by side: KP_TUNE_PILOTS=all, which CI
+# does not set); it prints the code chosen, the pins' voltage gain at it and at the code below,
+# |Sdd21| there, the ratio the chain was shown, and the time from start to done (tools/tune.py,
+# benches/tune.py). About 30 min, on six cores at tt.
 tune: check-args deps extract
 	@command -v iverilog >/dev/null || { echo "error: iverilog not found (Icarus Verilog runs the loop in d_cosim)"; exit 1; }
 	@$(PYTHON) tools/tune.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))

@@ -180,3 +180,49 @@ Runs of the issue that built the tune mode, 2026-12-23:
 | T3 | one threshold can't pick the nearer of two neighbours | LG1 (tune_logic: 2590 cases, N = 3 and 4, unequal steps, +-0.2 dB of sensing error at every crossing); TU1 | closed in the logic: the threshold half a step low and the lowest code at or above it (r = 0; for k = N-1 .. 0: test r + 2^k - 1, keep the bit if below); no case fails, the worst chosen gain over tables that allow it 0.48 dB, a search 83 clocks (1.653 us; 2.013 us at N = 4). In transistors (R11's waveforms; its printed codes were read too early, docs/failures.md): tt code 5 at -20 and -23 dBm (-0.35 dB by TS1's AC, met), code 6 at -17 dBm (-0.01 dB); ss code 5 (+0.67 dB: pending, the chain sensed code 4, +0.32 dB, below the ratio); no pilot: done with the error flag, the code left at 2, 0.561 us; ff out of reach (T6), not run in R11 |
 | T6 | (found in building) the input pins do not carry V_inc (1 + Sdd11) "about -18 dB and in phase" | TS1 | the sensed ratio |Sdd21| / \|1 + Sdd11\| at 5.80 GHz on the extracted filter: \|1 + Sdd11\| is +0.24 to +0.55 dB at tt, +0.94 to +1.11 dB at ss and -0.69 to +0.33 dB at ff over the codes (Sdd11 -13 to -25 dB, its phase -140 to +85 degrees), so the ratio at the threshold (Sdd21 = -0.18 dB) is about -0.39 dB at tt and -1.24 dB at ss, and not reachable at ff: 1.7 dB of drift against the budget's 0.1 dB. No fixed ratio holds all three; -0.90 dB (in kp_tap) puts tt's choice on code 5 (-0.35 dB) and ss's on code 4 (+0.32 dB), each about 0.15 dB inside its window. At ff no code is within 0.5 dB at 5.80 GHz (best -0.68 dB at code 7; f0 is 5.895 GHz there): tune_gain at ff is out of reach for any loop on this filter (pending) |
 | tune mode | the loop, its logic, flow and mixed-signal bench built (architecture, part 2) | LG1; TU1; SE1; R11 | built: rtl/kp_tune.sv (synthesisable, N a parameter, SETTLE 8 clocks = 160 ns, WAKE 8); its Icarus bench (failures 0 of 2590; the two logic faults caught with 2538 and 2590 failures); its flow (ORFS on ihp-sg13g2, slow and fast: setup slack 8.26 ns, hold 0.098 ns at fast, 229 cells, core 8578 um^2, DRC 0 but the chip's density rules, pending tune-flow-density, 1.6 min on 2 cores); the tune bench (kp_tune_top: the whole filter, both drawn cells extracted, with the chain, the loop in d_cosim; a search 1.64 us from start to done, 29 min of one core at 5 ps alone, 39 min on R11's loaded machine); the sensing chain in transistors (kp_sbias, kp_tap, kp_rfsw, kp_det, kp_cmp; 0.10 / 0.048 / 0.22 mW while tuning, 0.006 / 0.0001 / 0.28 uA idle, pin load 9.8 to 9.95 fF tuning, 4.3 to 5.8 fF idle; R11 alike), schematic, not drawn; not attached in the specification's rows (pending sense-attach: idle on the pins it broke s11_peak at ss in mismatch, R11), so those rows still run kp_top alone and read "met" |
+
+## Review after the tune mode was built (T6 to T14): the second pass
+
+Runs of the issue that made the loop judged on the gain it can sense, 2026-12-24 (each
+`signoff sim signoff/kunpass.toml ...` on this tree, both drawn cells extracted, the sensing
+chain hung idle on kp_top's pins in every deck):
+
+- **AT1**: `sp --corner ss -j 4` (30 samples) and `sp --corner tt|ss|ff --samples 0` with the
+  chain attached after the T9 repair (kp_det's output held low with ten low, kp_cmp's stage
+  gates held), the taps then at -0.90 dB; `p1db noise code_step --corner ss`; `model --corner tt`.
+- **TS2**: AT1's nominal sp runs read by benches/sp_post.py, which now prints |Sdd21|, the input
+  pins' |1 + Sdd11| and the pins' voltage gain |Sdd21 / (1 + Sdd11)| at 5.80 GHz per code
+  (table under T7 below).
+- **HOT1**: `sp --corner ss --at temp=85 --samples 0` and `sp --corner ff --at vdd=1.08
+  --samples 0`: the crossing of T11.
+- **TU2**: `tune --corner tt|ss|ff` with the taps at -1.00 dB (the designed voltage gain
+  -0.81 dB less the review's estimate of compression and tuning load, 0.19 dB).
+- **TU3**: `tune --corner tt|ss` with the taps at -1.12 dB (less the 0.31 dB that TU2 measured).
+
+TS2, the pins at 5.80 GHz per code on the extracted filter with the idle chain (nominal):
+
+| corner | | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | voltage gain (dB) | -2.70 | -2.26 | -1.82 | -1.39 | -0.97 | -0.55 | -0.15 | +0.25 |
+| tt | \|Sdd21\| (dB) | -2.15 | -1.77 | -1.40 | -1.03 | -0.67 | -0.31 | +0.03 | +0.37 |
+| ss | voltage gain | -2.23 | -1.82 | -1.41 | -1.02 | -0.64 | -0.27 | +0.10 | +0.46 |
+| ss | \|Sdd21\| | -1.13 | -0.73 | -0.34 | +0.03 | +0.38 | +0.73 | +1.07 | +1.39 |
+| ff | voltage gain | -3.61 | -3.08 | -2.55 | -2.02 | -1.50 | -0.99 | -0.48 | +0.03 |
+| ff | \|Sdd21\| | -3.29 | -2.90 | -2.51 | -2.13 | -1.75 | -1.39 | -1.02 | -0.66 |
+| ss, 85 C (HOT1) | voltage gain | -3.61 | -3.28 | -2.95 | -2.64 | -2.32 | -2.02 | -1.72 | -1.42 |
+| ff, 1.08 V (HOT1) | voltage gain | -3.73 | -3.17 | -2.62 | -2.09 | -1.55 | -1.03 | -0.51 | +0.01 |
+
+The designed voltage gain, -0.81 dB, sits between two codes at each corner with at least
+0.16 dB either side (tt between codes 4 and 5, ss between 3 and 4, ff between 5 and 6); the
+|Sdd21| that follows is -0.31 / +0.38 / -1.02 dB: at ff no code that the loop may pick is within
+0.5 dB of 0 dB, and at 5.80 GHz no code at all is (-0.66 dB at code 7), as T7 says.
+
+| tag | finding | shown by | status |
+|---|---|---|---|
+| T6, T7 | the pins don't carry the incident wave; no loop that senses them can hold \|Sdd21\| | TS2; TU2; TU3 | closed on what the loop holds: the tune bench runs an AC at the chosen code and the code below in its own deck and prints the pins' voltage gain at both and \|Sdd21\| (benches/tune.py); rows tune_vgain (>= -0.91 dB) and tune_vgain_below (<= -0.71 dB) at tt, ss and ff. TU2: code 5 at tt (-0.555 / -0.969 dB at it and below; \|Sdd21\| -0.314 dB), 4 at ss (-0.640 / -1.021; +0.383), 6 at ff (-0.477 / -0.988; -1.022): both rows met at every corner. TU3 (taps at -1.12 dB): the same codes and figures at tt and ss. tune_gain (\|Sdd21\| within 0.5 dB) kept and printed: met at tt and ss, -1.02 dB at ff (pending, out of reach by T7's analysis after three recorded attempts: R11's ratio -0.90 dB on \|Sdd21\|, TU2, TU3) |
+| T8, T12 | the decision too noisy; the sense benches drove the pins too hard | see the sensing chain's rows below | the sense benches drive the input pins at each corner's pilot amplitude (benches/pilot.py: 46 / 50 / 42 mV peak differential at tt / ss / ff) |
+| T9 | the idle chain broke the operating point | AT1 | closed: kp_det's output held at vss by a 0.3 um NMOS on tenb, kp_cmp's stage gates (a, b, c, l) by 0.3 um NMOS while ten is low; the chain hangs idle on kp_top's pins in every row's deck again. AT1: s11_peak at ss in 30 samples -2.2e-4 dB at worst (at 10 MHz; above 1 GHz -0.086 dB), p1db -11.30 dBm, nf 10.07 dB, code_step 20.5 ns at ss; model_fit 0.0041 dB and sfdr 66.1 dB at tt; no log says "Transient op finished". signoff keeps the figures of such a run with a note (and signoff sim prints none): pending row tool-transient-op, with tools/opcheck.py failing `make test` and naming the deck beside it |
+| T10 | the loop decides on a compressed filter | TU2; TU3 | closed: the bench prints, per decision, the code under test, the pins' ratio in the transient and cmp, and at the chosen code the sensed ratio less the AC voltage gain: -0.314 / -0.310 / -0.299 dB at tt / ss / ff (TU2), the filter's compression at -20 dBm and the chain's load while tuning together, against 0.19 dB estimated. The taps now flip at -1.12 dB, the designed -0.81 dB less 0.31 dB: in TU3 the chain was shown -0.869 dB at tt's code 5 and -1.261 dB at code 4 (0.25 dB above and 0.14 dB below the flip), -0.950 / -1.319 dB at ss's codes 4 and 3 (0.17 above, 0.20 below); TU2 at -1.00 dB had left ss 0.05 dB above |
+| T11 | the code range runs out at hot with the MIM high | HOT1 | open: the top code's voltage gain at the ss corner at 85 C is -1.42 dB against the row tune_range_hot (>= -0.51 dB: the designed ratio plus one step); gain_top there -0.37 dB and at ff at 1.08 V -0.70 dB (printed rows) |
+| T13 | the fourth order's chain arithmetic | - | the fourth order is not built (pending, fourth-order) |
+| T14 | CI can't hold parts 2 and 3 | see the CI run below | the off -20 dBm pilots run only through `make tune` (KP_TUNE_PILOTS=all), the tune bench is first in the configuration; tools/tune_step.py is the step study, outside CI; tools/ci_minutes.py makes the table of core-minutes per bench from a finished run (docs/ci-time.md) |
