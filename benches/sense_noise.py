@@ -8,6 +8,8 @@ corner that signoff gives. transient noise can't be seeded in ngspice (trnoise),
      differential impedance at both pairs of nodes. The noise summary in its log says which
      devices dominate: the detector devices (shot and 1/f noise of the drain current), their gate
      resistors (thermal, through gm), the load resistors; then the az switches.
+  The input pins carry the pilot's true amplitude at the corner, benches/pilot.py pin_mv (46 / 50 /
+  42 mV peak differential at tt / ss / ff, design review T12), the output pins that times r.
   2. benches/sense.sp without noise at the design ratio -/+ 0.1 dB (order sw 0 -> 1, the loop's):
      the latch's input difference l1 - l2 and the first stage's o1 - o2 per dB (the slopes),
      and r_i, where l1 - l2 interpolates to 0.
@@ -37,7 +39,7 @@ import sys
 
 import numpy as np
 
-from pilot import TAP_RATIO_DB
+from pilot import TAP_RATIO_DB, pin_mv
 from sense_run import JOBS, BenchError, Env
 
 DESIGN_DB = TAP_RATIO_DB  # the chain's own designed ratio, kp_tap (benches/pilot.py)
@@ -108,13 +110,18 @@ def sources(seed, freqs, psd_d, psd_a):
 def main():
     env = Env("sense_noise")
     folder = env.folder
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    try:
+        ain = f"{pin_mv(corner) / 2000:.6f}"   # a side, V: the pilot's true amplitude (design review T12)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
     deck = env.deck("sense_noise.sp", "sense_noise.sp", {})
     text_log = [None]
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
         nz = pool.submit(env.run, deck, ())
         ends = {}
         for r in (DESIGN_DB - HALF, DESIGN_DB + HALF):
-            name = env.deck("sense.sp", f"sense_quiet_{len(ends)}.sp", {"rdb": f"{r:.6f}", "ord": 1})
+            name = env.deck("sense.sp", f"sense_quiet_{len(ends)}.sp", {"rdb": f"{r:.6f}", "ord": 1, "ain": ain})
             ends[r] = pool.submit(env.run, name, ("sense_dl_v", "sense_do_v", "sense_cmp_v", "sense_d1_op_v", "sense_d2_op_v"))
         nz.result()
         (lo, vlo), (hi, vhi) = sorted((r, f.result()) for r, f in ends.items())
@@ -146,7 +153,7 @@ def main():
         name = f"sense_noise_seed{seed}.spice"
         with open(os.path.join(folder, name), "w") as handle:
             handle.write(sources(seed, freqs, psd_d, psd_a))
-        runs.append(env.deck("sense.sp", f"sense_noisy_{seed}.sp", {"rdb": f"{r_i:.6f}", "ord": 1},
+        runs.append(env.deck("sense.sp", f"sense_noisy_{seed}.sp", {"rdb": f"{r_i:.6f}", "ord": 1, "ain": ain},
                              extra=f".include {name}\n"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
         results = list(pool.map(lambda d: env.run(d, ("sense_dl_v", "sense_do_v", "sense_cmp_v")), runs))
@@ -157,6 +164,7 @@ def main():
     sigma_db = sigma_v / abs(slope_o)
     if not math.isfinite(sigma_db) or sigma_v == 0:
         raise BenchError(f"spread {sigma_v} V: the noise sources did nothing")
+    print(f"sense_noise_pin_mv = {2000 * float(ain):.4g}")
     print(f"sense_noise_slope_mv_db = {1e3 * abs(slope):.4g}")
     print(f"sense_noise_slope_o_mv_db = {1e3 * abs(slope_o):.4g}")
     print(f"sense_noise_ri_err_db = {r_i - DESIGN_DB:.4f}")

@@ -1,5 +1,7 @@
 kunpass sense_supply bench: the tune-mode chain's supply and pin load
-* kp_sense alone, from {vdd}. Three runs in one deck:
+* kp_sense alone, from {vdd}; benches/sense_supply.py sets .param ain (the pilot's true amplitude
+* at the input pins at the corner, a side: benches/pilot.py, design review T12) and rdb (the
+* designed ratio + 0.1 dB), and checks every measure. Three runs in one deck:
 * 1. Idle (ten low, every control input low): a 1 us transient from the operating point, the
 *    mean supply current over its last 500 ns (a transient, not .op: a failed operating point
 *    would pass silently). Row: <= 1 uA (architecture, part 2).
@@ -8,18 +10,20 @@ kunpass sense_supply bench: the tune-mode chain's supply and pin load
 *    (inp/inn, then outp/outn). Row: <= 10 fF a side (the largest of the four figures).
 * 3. Tuning: ten rises at 0, then the loop's first decision after it (16 clocks of bias
 *    wake-up with sw=0 and az=1, az=0 for a clock, sw=1 for 8 clocks, lclk=1 for a clock;
-*    20 ns a clock) with the pilot at the pins (28 mV a side at the input, 0.90 x that at the
-*    output, -0.80 dB, 0.1 dB above the designed ratio): the mean supply power over the 680 ns
+*    20 ns a clock) with the pilot at the pins (ain a side at the input, the ratio rdb at the
+*    output, 0.1 dB above the designed ratio): the mean supply power over the 680 ns
 *    (row: <= 1 mW), and the decision: cmp must read 1 (out larger) at 679 ns, the bench's
 *    check that the chain wakes up within the loop's 16 clocks (sense_wake_ok = 1).
+* The chain's leaf cells (kp_rfamp too) come with signoff's netlist (benches/sense_run.py).
 .include $ROOT/spice/kp_sbias.spice
 .include $ROOT/spice/kp_tap.spice
 .include $ROOT/spice/kp_rfsw.spice
 .include $ROOT/spice/kp_det.spice
 .include $ROOT/spice/kp_cmp.spice
 .include $ROOT/spice/kp_sense.spice
-.param ain=0.028
-.param aout={ain*pow(10, -0.8/20)}
+.param ain=0.023
+.param rdb=-0.9
+.param aout={ain*pow(10, rdb/20)}
 .csparam vddv={vdd}
 .csparam ain={ain}
 .csparam aout={aout}
