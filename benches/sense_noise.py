@@ -51,6 +51,13 @@ RECORD = 8 * 3600    # the realisation's length (its lowest bin: 1 / 2.88 us)
 AZ_FALL = 160e-9
 NODES_D = ("xdut.d1", "xdut.d2")
 NODES_A = ("xdut.xcmp.a1", "xdut.xcmp.a2")
+# the RF gain stages (kp_rfamp): their outputs' RF noise, which the detectors mix down, at a step
+# that resolves 5.8 GHz; their bases' low-frequency noise, which moves their gain
+NODES_H = ("xdut.h1p", "xdut.h1n", "xdut.h2p", "xdut.h2n")
+NODES_B = ("xdut.xa1.bp", "xdut.xa1.bn", "xdut.xa2.bp", "xdut.xa2.bn")
+F_PILOT = 5.8e9      # the RF sources are I/Q records on the pilot's carrier
+F_BB = 1e9           # their band: the pilot -/+ 1 GHz (the detectors keep ~20 MHz of it)
+F_SPLIT = 1e9        # base sources below (no band counted twice)
 
 
 def spectrum(folder, name):
@@ -69,19 +76,20 @@ def psd_on(freqs, f, s):
     return np.exp(np.interp(np.log(np.maximum(freqs, f[0])), lf, ls))
 
 
-def realisation(rng, freqs, psd):
-    """A gaussian record with one-sided PSD psd (A^2/Hz) at rate 1/DT, its first KEEP points."""
-    white = rng.standard_normal(RECORD)
-    shaped = np.fft.rfft(white) * np.sqrt(psd / (2 * DT))
+def realisation(rng, freqs, psd, dt=DT, record=RECORD, keep=KEEP):
+    """A gaussian record with one-sided PSD psd (A^2/Hz) at rate 1/dt, its first keep points."""
+    white = rng.standard_normal(record)
+    shaped = np.fft.rfft(white) * np.sqrt(psd / (2 * dt))
     shaped[0] = 0
-    return np.fft.irfft(shaped, RECORD)[:KEEP]
+    return np.fft.irfft(shaped, record)[:keep]
 
 
-def pwl(name, node, values):
+def pwl(name, node, values, dt=DT, voltage=False):
+    """A PWL current into node (or, voltage=True, a PWL voltage at node)."""
     values = np.array(values, float)
     values[0] = 0.0
-    times = np.arange(KEEP) * DT
-    pairs = " ".join(f"{t:.4g} {v:.5g}" for t, v in zip(times, values))
+    times = np.arange(len(values)) * dt
+    pairs = " ".join(f"{t:.7g} {v:.5g}" for t, v in zip(times, values))
     lines, line = [], "+"
     for token in pairs.split(" "):
         if len(line) > 200:
@@ -89,12 +97,15 @@ def pwl(name, node, values):
             line = "+"
         line += " " + token
     lines.append(line + " )")
-    return f"{name} 0 {node} pwl(\n" + "\n".join(lines) + "\n"
+    nodes = f"{node} 0" if voltage else f"0 {node}"
+    return f"{name} {nodes} pwl(\n" + "\n".join(lines) + "\n"
 
 
-def sources(seed, freqs, psd_d, psd_a):
+def sources(seed, freqs, psd_d, psd_a, psd_b=None, psd_iq=None):
     """The PWL sources of one seed. Each starts at 0 at t = 0, so that the operating point is the
-    noiseless one (sense_run checks it against the quiet runs)."""
+    noiseless one (sense_run checks it against the quiet runs). psd_b and psd_iq (on freqs) add
+    the gain stages' sources: at their bases, and at their outputs as I and Q records (V = A) of
+    a current on the pilot's carrier, each record of one-sided PSD S(f0 + f) + S(f0 - f)."""
     rng = np.random.default_rng(20261223 + seed)
     text = [f"* seeded noise sources, seed {seed} (benches/sense_noise.py): currents into the nodes"]
     text.append("* detector side: all that .noise finds at v(d1, d2), one independent source a node")
@@ -104,6 +115,19 @@ def sources(seed, freqs, psd_d, psd_a):
     gate = (np.arange(KEEP) * DT < AZ_FALL).astype(float)
     for k, node in enumerate(NODES_A):
         text.append(pwl(f"inza{k}", node, gate * realisation(rng, freqs, psd_a)))
+    if psd_b is not None:
+        text.append("* gain stages' bases below 1 GHz: what .noise finds at v(xa1.bp), one source a base")
+        for k, node in enumerate(NODES_B):
+            text.append(pwl(f"inzb{k}", node, realisation(rng, freqs, psd_b)))
+    if psd_iq is not None:
+        text.append("* gain stages' outputs near the pilot: what .noise finds at v(h1p, h1n) within the pilot")
+        text.append("* -/+ 1 GHz, as I and Q records (seeded, PWL) on the pilot's carrier, one source a node")
+        for k, node in enumerate(NODES_H):
+            for part in ("i", "q"):
+                values = realisation(rng, freqs, psd_iq)
+                text.append(pwl(f"vnzh{part}{k}", f"nzh{part}{k}", values, voltage=True))
+            text.append(f"bnzh{k} 0 {node} i = v(nzhi{k}) * cos({2 * math.pi * F_PILOT:.8e} * time)"
+                        f" - v(nzhq{k}) * sin({2 * math.pi * F_PILOT:.8e} * time)")
     return "\n".join(text) + "\n"
 
 
@@ -144,6 +168,19 @@ def main():
     # onoise_spectrum is V/sqrt(Hz): PSD = its square
     psd_d = 2 * psd_on(freqs, f_d, s_d ** 2) / psd_on(freqs, f_zd, z_d ** 2)
     psd_a = 2 * psd_on(freqs, f_a, s_a ** 2) / psd_on(freqs, f_za, z_a ** 2)
+    # the gain stages: a base's own spectrum (single-ended) below F_SPLIT, the outputs'
+    # differential spectrum above it, each as independent currents
+    f_b, s_b = spectrum(folder, "sense_nz_b.txt")
+    f_zb, z_b = spectrum(folder, "sense_nz_zb.txt")
+    f_h, s_h = spectrum(folder, "sense_nz_h.txt")
+    f_zh, z_h = spectrum(folder, "sense_nz_zh.txt")
+    psd_b = psd_on(freqs, f_b, s_b ** 2) / psd_on(freqs, f_zb, z_b ** 2) * (freqs < F_SPLIT)
+    # RF current at an output node, one-sided S_i(f) = 2 S_v / |Z|^2; its I and Q records each
+    # carry S_i(f0 + f) + S_i(f0 - f) up to F_BB
+    s_i = lambda f: 2 * psd_on(f, f_h, s_h ** 2) / psd_on(f, f_zh, z_h ** 2)
+    psd_iq = (s_i(F_PILOT + freqs) + s_i(np.abs(F_PILOT - freqs))) * (freqs < F_BB)
+    print(f"sense_nz_h_5g8_nv = {1e9 * float(np.interp(5.8e9, f_h, s_h)):.4g}")
+    print(f"sense_nz_b_1m_nv = {1e9 * float(np.interp(1e6, f_b, s_b)):.4g}")
     for mhz in (1, 10, 30):
         print(f"sense_nz_d_{mhz}m_nv = {1e9 * float(np.interp(mhz * 1e6, f_d, s_d)):.4g}")
     print(f"sense_nz_a_10m_nv = {1e9 * float(np.interp(1e7, f_a, s_a)):.4g}")
@@ -152,7 +189,7 @@ def main():
     for seed in range(1, SEEDS + 1):
         name = f"sense_noise_seed{seed}.spice"
         with open(os.path.join(folder, name), "w") as handle:
-            handle.write(sources(seed, freqs, psd_d, psd_a))
+            handle.write(sources(seed, freqs, psd_d, psd_a, psd_b, psd_iq))
         runs.append(env.deck("sense.sp", f"sense_noisy_{seed}.sp", {"rdb": f"{r_i:.6f}", "ord": 1, "ain": ain},
                              extra=f".include {name}\n"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:

@@ -59,12 +59,10 @@ XMDP out xp vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd
 XMDN out xn vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XCGP gp xp cap_cmim w=8.16u l=8.16u
 XCGN gn xn cap_cmim w=8.16u l=8.16u
-XRGP xp vb vss rhigh w=0.5u l=0.83u b=0
-XRGN xn vb vss rhigh w=0.5u l=0.83u b=0
-XRSP gp vss vss rhigh w=0.5u l=30u b=0
-XRSN gn vss vss rhigh w=0.5u l=30u b=0
+XRGP xp vb vss rhigh w=0.5u l=2.75u b=0
+XRGN xn vb vss rhigh w=0.5u l=2.75u b=0
 XMTS out th tk vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMTK tk vbn vss vss sg13_lv_nmos w=0.3u l=26u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMTK tk vbn vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * idle hold (T9): smallest device; off while tuning, its junction the same on both detectors
 XMOL out tenb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends kp_det

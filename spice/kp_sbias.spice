@@ -26,7 +26,7 @@
 *
 * Junctions by the kit's rule (z1=0.34u outer, z2=0.38u inner diffusion; see kp_gm).
 *
-.subckt kp_sbias ten vb vbn vcm vcl vdd vss
+.subckt kp_sbias ten vb vbn vcm vcl vq vdd vss
 * enable: tenb = not ten
 XMTI1 tenb ten vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTI2 tenb ten vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -48,4 +48,13 @@ XRC2 vcl vcm vss rhigh w=0.5u l=6.3u b=0
 XRC3 vcm vss vss rhigh w=0.5u l=33.6u b=0
 XCCL vcl vss cap_cmim w=14u l=14u
 XCCM vcm vss cap_cmim w=14u l=14u
+* vq: the RF gain stages' base bias (kp_rfamp): a replica of half a pair (XQR, Nx=1, with two of
+* the tail's resistors in series for the tail that carries two devices' current), fed by RQ
+* (rppd, the loads' kind: gain ~ Ic RL / UT keeps the resistor corner out) ~65 uA at tt
+XRQ vdd_en vq vss rppd w=0.5u l=9.2u b=0
+XQR vq vq eq vss npn13G2 Nx=1 selft=0
+XRTR1 eq mq vss rppd w=1u l=3u b=0
+XRTR2 mq vss vss rppd w=1u l=3u b=0
+XCQ vq vss cap_cmim w=10u l=10u
+XMPQ vq tenb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends kp_sbias

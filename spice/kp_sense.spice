@@ -17,10 +17,12 @@
 * preamp's static terms and leaves it alone (design review T1).
 *
 .subckt kp_sense inp inn outp outn ten sw rfon pchk az lclk cmp vdd vss
-xbias ten vb vbn vcm vcl vdd vss kp_sbias
+xbias ten vb vbn vcm vcl vq vdd vss kp_sbias
 xtap inp inn outp outn ip in op on vss kp_tap
 xsw ip in op on g1p g1n g2p g2n th1 th2 ten sw rfon pchk vdd vss kp_rfsw
-xd1 g1p g1n d1 th1 ten vb vbn vdd vss kp_det
-xd2 g2p g2n d2 th2 ten vb vbn vdd vss kp_det
+xa1 g1p g1n h1p h1n vq vdd vss kp_rfamp
+xa2 g2p g2n h2p h2n vq vdd vss kp_rfamp
+xd1 h1p h1n d1 th1 ten vb vbn vdd vss kp_det
+xd2 h2p h2n d2 th2 ten vb vbn vdd vss kp_det
 xcmp d1 d2 az lclk cmp ten vcm vcl vbn vdd vss kp_cmp
 .ends kp_sense
