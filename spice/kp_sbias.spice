@@ -51,7 +51,7 @@ XCCM vcm vss cap_cmim w=14u l=14u
 * vq: the RF gain stages' base bias (kp_rfamp): a replica of half a pair (XQR, Nx=1, with two of
 * the tail's resistors in series for the tail that carries two devices' current), fed by RQ
 * (rppd, the loads' kind: gain ~ Ic RL / UT keeps the resistor corner out) ~65 uA at tt
-XRQ vdd_en vq vss rppd w=0.5u l=9.2u b=0
+XRQ vdd_en vq vss rppd w=0.5u l=8.4u b=0
 XQR vq vq eq vss npn13G2 Nx=1 selft=0
 XRTR1 eq mq vss rppd w=1u l=3u b=0
 XRTR2 mq vss vss rppd w=1u l=3u b=0

@@ -33,12 +33,12 @@
 *   omega R C ~ 90 and settle it within ~4 ns after a swap.
 *
 .subckt kp_tap inp inn outp outn ip in op on vss
-XCIP inp ip cap_cmim w=3.4304u l=3.0516u mm_ok=1
-XCIN inn in cap_cmim w=3.4304u l=3.0516u mm_ok=1
-XCSP ip vss cap_cmim w=1.0966u l=1.0966u mm_ok=1
-XCSN in vss cap_cmim w=1.0966u l=1.0966u mm_ok=1
-XCOP outp op cap_cmim w=3.4304u l=3.4304u mm_ok=1
-XCON outn on cap_cmim w=3.4304u l=3.4304u mm_ok=1
+XCIP inp ip cap_cmim w=3.5985u l=3.2015u mm_ok=1
+XCIN inn in cap_cmim w=3.5985u l=3.2015u mm_ok=1
+XCSP ip vss cap_cmim w=1.152u l=1.152u mm_ok=1
+XCSN in vss cap_cmim w=1.152u l=1.152u mm_ok=1
+XCOP outp op cap_cmim w=3.5985u l=3.5985u mm_ok=1
+XCON outn on cap_cmim w=3.5985u l=3.5985u mm_ok=1
 XRBIP ip vss vss rhigh w=0.5u l=30u b=0
 XRBIN in vss vss rhigh w=0.5u l=30u b=0
 XRBOP op vss vss rhigh w=0.5u l=30u b=0
