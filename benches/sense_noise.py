@@ -1,31 +1,41 @@
 #!/usr/bin/env python3
 """The sense_noise bench of kunpass: the spread of the tune-mode chain's decision (design review T2).
 
-A command bench of signoff/kunpass.toml (cells kp_sbias, kp_tap, kp_rfsw, kp_det, kp_cmp), at the
-corner that signoff gives. transient noise can't be seeded in ngspice (trnoise), so:
+A command bench of signoff/kunpass.toml (the chain's cells, kp_rfamp too), at the corner that
+signoff gives. transient noise can't be seeded in ngspice (trnoise), so:
   1. benches/sense_noise.sp: .noise of the chain in phase A (pilot off) at v(d1, d2), the two
-     detectors' outputs, and at v(a1, a2), the preamp's inputs held by the az switches; and the
-     differential impedance at both pairs of nodes. The noise summary in its log says which
-     devices dominate: the detector devices (shot and 1/f noise of the drain current), their gate
-     resistors (thermal, through gm), the load resistors; then the az switches.
+     detectors' outputs; at v(a1, a2), the preamp's inputs held by the az switches; at
+     v(h1p, h1n), gain stage 1's outputs, 1 to 20 GHz; at v(xa1.bp), one of its bases, below
+     1 GHz; and the impedance at each of those nodes.
   The input pins carry the pilot's true amplitude at the corner, benches/pilot.py pin_mv (46 / 50 /
   42 mV peak differential at tt / ss / ff, design review T12), the output pins that times r.
   2. benches/sense.sp without noise at the design ratio -/+ 0.1 dB (order sw 0 -> 1, the loop's):
      the latch's input difference l1 - l2 and the first stage's o1 - o2 per dB (the slopes),
      and r_i, where l1 - l2 interpolates to 0.
   3. benches/sense.sp at r_i, SEEDS times, each with seeded noise sources (numpy, a fixed seed per
-     run), written as PWL current sources into the chain's nodes:
-       - at d1 and at d2, one each, independent: everything that .noise finds at v(d1, d2), the
-         detectors' own noise, their gate and load resistors, the switches and biases; spectrum
+     run), written as PWL sources into the chain's nodes, each node its own independent source:
+       - at d1 and at d2: everything that .noise finds at v(d1, d2), the detectors' own noise,
+         their gate and load resistors, the switches and biases; spectrum
          S_i(f) = 2 S_v(f) / |Z_diff(f)|^2, so that the pair rebuilds S_v(f) of v(d1, d2) in phase A;
-       - at a1 and at a2, one each, until az falls (160 ns) and zero after: the az switches'
-         thermal noise, which the falling edge freezes on the input capacitors (kT/C).
+       - at a1 and at a2, until az falls (160 ns) and zero after: the az switches' thermal noise,
+         which the falling edge freezes on the input capacitors (kT/C);
+       - at the gain stages' four bases, below 1 GHz: S_v(xa1.bp) / |Z(xa1.bp)|^2, the noise
+         that moves a stage's bias and so its gain (in common mode through the tail, between the
+         bases cancelled to first order in the full-wave detector: the transient does both);
+       - at the gain stages' four outputs, the RF noise (the stages' devices and resistors and
+         all ahead of them) that the detectors mix down with the pilot: a B source
+         i = I(t) cos(w0 t) - Q(t) sin(w0 t) at the pilot's 5.8 GHz, I and Q seeded records of
+         one-sided PSD S_i(f0 + f) + S_i(f0 - f) up to 1 GHz, S_i = 2 S_v(h) / |Z_diff(h)|^2.
      A noise record is 2.88 us at 0.1 ns (bins from 0.35 MHz to 5 GHz; below 0.35 MHz the 1/f
      noise is left out: it moves by less than the decision resolves between its two samples,
      180 ns apart, which the swap subtracts); the run uses its first 360 ns.
-     Not modelled: the preamp's and the latch's own noise (after a gain of ~10 and ~40; the
-     preamp's input pair at 5 uA a side gives ~30 uV rms a sample over its band against ~0.1 to
-     0.2 mV of the detectors'), and the vcm/vb references' noise (common to both sides).
+     Not modelled: the detectors' shot noise with the pilot on (.noise runs pilot-off; with the
+     pilot the HBT detectors carry ~1.5x the current at tt: the quiet runs' d1 against its
+     operating point say by how much, and sigma x sqrt of it bounds the error); the RF noise
+     beyond the pilot -/+ 1 GHz (a run at tt with white RF sources from 1 to 25 GHz at a 20 ps
+     step read ~15 % more spread on the same seeds: within what 10 seeds resolve, but it costs
+     ~4x the time); correlations between nodes (vq's and vb's noise, common to both stages and
+     detectors); the preamp's and the latch's own noise (behind the detection), and vcm's.
   4. The spread: sigma of o1 - o2 (the first preamp stage's output, linear over the spread;
      l1 - l2 behind three stages compresses) over the seeds (ddof 1) / its slope, in dB; the row's figure is
      3 sigma (sense_noise_3sigma_db); also the decisions' count of 1s (about half, at r_i).
@@ -146,7 +156,8 @@ def main():
         ends = {}
         for r in (DESIGN_DB - HALF, DESIGN_DB + HALF):
             name = env.deck("sense.sp", f"sense_quiet_{len(ends)}.sp", {"rdb": f"{r:.6f}", "ord": 1, "ain": ain})
-            ends[r] = pool.submit(env.run, name, ("sense_dl_v", "sense_do_v", "sense_cmp_v", "sense_d1_op_v", "sense_d2_op_v"))
+            ends[r] = pool.submit(env.run, name, ("sense_dl_v", "sense_do_v", "sense_cmp_v", "sense_d1_op_v",
+                                                 "sense_d2_op_v", "sense_d1a_v"))
         nz.result()
         (lo, vlo), (hi, vhi) = sorted((r, f.result()) for r, f in ends.items())
     a, b = vlo["sense_dl_v"], vhi["sense_dl_v"]
@@ -212,6 +223,12 @@ def main():
     print(f"sense_noise_seeds = {SEEDS}")
     print(f"sense_noise_sigma_db = {sigma_db:.4f}")
     print(f"sense_noise_3sigma_db = {3 * sigma_db:.4f}")
+    # what the pilot-off .noise leaves out: the detectors' current with the pilot against their
+    # operating point (V(d1) below vdd; the head switch's drop neglected), and the spread if all
+    # of it were their shot noise at that current
+    ratio = (env.vdd - vlo["sense_d1a_v"]) / (env.vdd - vlo["sense_d1_op_v"])
+    print(f"sense_noise_det_i_ratio = {ratio:.3f}")
+    print(f"sense_noise_3sigma_shot_bound_db = {3 * sigma_db * math.sqrt(max(ratio, 1.0)):.4f}")
     print(f"sense_noise_runs = {env.count}")
     print(f"sense_noise_core_s = {env.core_s:.0f}")
 

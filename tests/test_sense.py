@@ -134,4 +134,4 @@ def test_noise_sources_are_seeded_and_gated():
 def test_fault_patch_says_it_is_a_planted_bug():
     text = open(os.path.join(ROOT, "tests", "faults", "ratio_cap_off.patch")).read()
     assert text.startswith("Deliberate test bug")
-    assert "--- a/spice/kp_tap.spice" in text and "+XCIP inp ip cap_cmim w=3.4304u l=3.3620u" in text
+    assert "--- a/spice/kp_tap.spice" in text and "+XCIP inp ip cap_cmim w=3.5985u l=3.5269u" in text

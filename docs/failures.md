@@ -264,3 +264,38 @@ Each failure met while building kunpass: symptom, cause, fix. Newest last.
 - Symptom: run R11, with kp_sense hung on kp_top's pins in every row's deck (ten low): sp at ss read |Sdd11| above 0 dB near 6 GHz in 28 of 30 mismatch samples (+1.62 dB at worst, sample 27), at every code; nominal -0.0002 dB; tt and ff clean.
 - Cause (sample 14, code 0, 5.5 to 6.5 GHz, its own deck rerun by hand): +0.58 dB with the chain; -2.2 dB without it or with kp_det empty; +0.57 dB with the taps' MIM mismatch off; +0.38 dB with kp_det's gate resistors ideal; +0.05 dB with its input resistors ideal. The detectors' small rhigh resistors in mismatch at ss make the idle chain a negative conductance at the pins; why the kit's resistor model does so was not found.
 - Fix: none yet. The specification's rows run kp_top without the chain (their decks as in R10); the chain runs in the tune benches through kp_tune_top. Pending (sense-attach).
+
+## Sensing chain: the noise bench drove the pins too hard (design review T12)
+- Symptom: sense_noise read 3 sigma 0.69 / 0.24 / 1.39 dB at tt / ss / ff with 56 mV peak differential on the input pins.
+- Cause: a -20 dBm pilot is 44.7 mV x |1 + Sdd11| at the pins, 46 / 50 / 42 mV at the decision codes; detection goes with the amplitude squared.
+- Fix: sense_noise and sense_supply drive the pins at benches/pilot.py's pin_mv per corner. On the chain as it was (before the gain stage): 1.04 / 0.30 / 2.52 dB (the baseline of the designs below).
+
+## Sensing chain, noise design 1: an RF gain stage, 2.7x to 11x short
+- Symptom: with an HBT gain stage ahead of each detector (kp_rfamp), sense_noise 0.160 / 0.112 / 0.226 dB at tt / ss / ff against 0.05; sense_power 0.47 / 0.21 / 0.87 mW, pin load 8.78 / 8.97 / 8.58 fF, flip at tt 0.0033 dB.
+- Cause: the stage's gain is gm / |G + j omega C| at its output, ~11 fF (the detector's gate behind its coupling MIM, the collectors, the neutralising dummies): 2.8 / 3.9 / 4.7 from the switch side at ss / tt / ff, its current (33 / 63 / 98 uA a device) following (vdd - VBE) / RQ and held at ff by the 1 mW row. The spread is then the detectors' own shot noise within the ~20 ns output RC; the stage's RF noise mixed down by the pilot is a few % of the variance at ff (19 to 25 nV/sqrt(Hz) at its output against ~70 mV of pilot).
+- Fix: design 2 (the detection over a longer RC, larger taps), then design 3 (HBT detectors).
+
+## Sensing chain: the gain stage's output loaded by the detector's gate resistor
+- Symptom: the first cut of kp_rfamp gained 2.5 (tt, AC from the switch side to the detector input) where gm RL promised ~6.
+- Cause: the detector's 3 kohm gate-bias resistor, seen through its 100 fF coupling MIM, was 0.33 mS of the output node's 0.79 mS; the node's ~9 fF did the rest.
+- Fix: the gate resistors 9.2 kohm (behind the stage the detection is ~10x larger, so their noise weighs less), the loads 4.7 kohm: 3.9 at tt.
+
+## Sensing chain: the gain stage's input took the pin load over 10 fF
+- Symptom: with kp_rfamp behind the switches the tuning pin load read 10.3 / 10.4 fF (tt / ss, an AC run) against 10 fF.
+- Cause: the HBT's input (its base-emitter capacitance, and ~1 fF of base-collector capacitance times the stage's gain) is about 2 fF more than the 4 um detector gate it replaced on the path node.
+- Fix: cross-coupled dummies neutralise the Miller term, and the taps' C_T went from 22.27 to 18.2 fF (design 1), then back to 20.0 fF (design 2: 9.19 / 9.43 / 8.97 fF in sense_supply).
+
+## Sensing chain: white RF noise at a 20 ps step ran past the bench's time
+- Symptom: the first sense_noise with the gain stage's RF noise as PWL currents at a 20 ps step (1 to 25 GHz) took ~3 min a decision and was stopped by the bench's 30 min limit at seed 9 (tt).
+- Cause: 18,000 breakpoints a source force the transient's step.
+- Fix: the RF noise as I and Q records at 0.1 ns on the pilot's carrier (B sources), within the pilot +-1 GHz: ~40 s a decision. On the 9 seeds that both finished, the white model's spread was 5.18 mV at the preamp against 4.53 mV (3 sigma ~0.185 against 0.160 dB): within what 10 seeds resolve, and said in the bench's notes (docs/sense-chain.md).
+
+## Sensing chain, noise design 2: a longer detection RC, still 1.4x to 3.3x short
+- Symptom: design 1 with the detectors' output RC ~30 ns (CF 0.5 pF), the taps back to 20.0 fF and the gain stages' bias 9 % up: sense_noise 0.107 / 0.068 / 0.165 dB at tt / ss / ff; 0.50 / 0.22 / 0.91 mW, pin load 9.19 / 9.43 / 8.97 fF.
+- Cause: the spread is still the MOS detectors' shot noise against their detection, (A / n UT)^2 with n ~1.3; tau stops at ~30 ns, where 8 clocks leave 0.5 % of the previous decision in this one (docs/sense-chain.md, kp_det).
+- Fix: design 3, the detectors HBTs (n = 1).
+
+## Sensing chain, noise design 3: HBT detectors, ff 3 % short
+- Symptom: design 2 with HBT detectors (Nx = 1, ~7 uA each at tt, RL 20 kohm, CF 1.25 pF, tau ~30 ns): sense_noise 0.037 / 0.032 / 0.052 dB at tt / ss / ff against 0.05; flip at tt 0.0001 dB.
+- Cause: at ff the gain stage's current is held by the 1 mW row, UT is 19 % larger than at tt and the pilot 9 % smaller; 10 seeds resolve the figure to about +-25 %. The model leaves out the detectors' shot noise at the pilot's current (1.4x to 1.5x their operating point's): at most 0.045 / 0.038 / 0.061 dB with it.
+- Fix: not found within the three recorded designs. What would reach it: the detection over more than ~30 ns with the detectors cleared between decisions (a change in the loop's sequence), or a flatter bias for the gain stage; several decisions a step last. Pending (sense_noise at ff).

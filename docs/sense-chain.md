@@ -111,31 +111,44 @@ the detector's: an HBT pair (npn13G2, Nx = 1) with a resistive tail and resistiv
 
 ## kp_det: the detectors
 
-Full wave: XMDP and XMDN (sources at vss) share the output node; their gates take the p and n
-output of a gain stage through XCGP/XCGN (100 fF) and sit at vb through XRGP/XRGN. In weak
-inversion the drain current is I0 exp(v / n UT), and a tone of amplitude A a side raises its
-mean by I0 (I0(A / n UT) - 1) a device (the modified Bessel function; (A / n UT)^2 / 4 for small
-A): the detection.
+Full wave: two devices with their emitters (sources) at vss share the output node; their bases
+(gates) take the p and n outputs of a gain stage through XCGP/XCGN (100 fF) and sit at vb
+through XRGP/XRGN. An exponential device's current is I0 exp(v / n UT), and a tone of amplitude
+A a side raises its mean by I0 (I0(A / n UT) - 1) a device (the modified Bessel function;
+(A / n UT)^2 / 4 for small A): the detection.
 
-- XMD: 4 um / 0.13 um (two 2 um fingers) at ~7 uA (tt), in weak inversion, where both of its
-  noise figures are best at a given width: sqrt(ID) / (d2I/dV2), the shot-noise figure, is flat
-  within 10 % from 4 to 10 uA and 40 % worse at 50 uA. Before the gain stage the gate's
-  capacitance loaded the path node directly (the kit's lv NMOS has ~1 fF a um of overlap and
-  fringe at any current); now it loads the stage's output.
-- XCG (MIM 8.16 um square, ~100 fF): the gate's own DC at vb, the stage's at its collector.
+- Designs 1 and 2: lv NMOS 4 um / 0.13 um (two 2 um fingers) at ~7 uA (tt), in weak inversion,
+  where both of its noise figures are best at a given width (sqrt(ID) / (d2I/dV2), the
+  shot-noise figure, flat within 10 % from 4 to 10 uA). Design 3: an HBT (npn13G2, Nx = 1) at the
+  same ~7 uA: n = 1 against the MOS's ~1.3, so 1.7x the detection at the same current and shot
+  noise (2.3x with the bias's larger current, and more at the pilot's amplitude behind the gain
+  stage: A / UT ~2.8 at tt, where I0 grows faster than the square), and ~4 fF of input against
+  the 4 um gate's ~5 fF on the gain stage's output. The spread is the detectors' shot noise in
+  the output RC (.noise at v(d1, d2): the gate resistors' share through gm ~0.3 %, the load's
+  ~20 %).
+- XCG (MIM 8.16 um square, ~100 fF): the base's own DC at vb, the stage's at its collector.
 - XRG (rhigh 0.5 x 2.75 um, ~9 kohm to vb): 3 kohm before the gain stage, where its noise
-  (sqrt(2 k T R / tau) x 2 gm / (d2I/dV2) / (0.23 A^2), ~0.1 dB 1 sigma) mattered; behind the
-  stage the detection is ~10x larger, and the 3 kohm (0.33 mS behind the coupling capacitor)
-  was half of the stage's output load.
-- RL (rhigh 0.5 x 12.25 um, ~40 kohm) and CF: the output's load, travelling with the detector.
-  CF 0.25 pF (12.9 um) in design 1: tau = RL (CF + kp_cmp's 0.25 pF input capacitor while
-  az = 1) ~20 ns in phase A and ~11 ns in phase B. CF 0.5 pF (18.2 um) in design 2: ~30 ns, so
-  the phase's 160 ns leave e^-5.3 = 0.5 % of the previous phase (see "Integration" below).
+  mattered (~0.1 dB 1 sigma); behind the stage the 3 kohm (0.33 mS behind the coupling MIM) was
+  half of the stage's output load (docs/failures.md).
+- RL and CF, the output's load, travelling with the detector. Designs 1 and 2: RL ~40 kohm
+  (rhigh 0.5 x 12.25 um); CF 0.25 pF (design 1: tau = RL (CF + kp_cmp's 0.25 pF input capacitor
+  while az = 1) ~20 ns in phase A, ~11 ns in phase B) and 0.5 pF (design 2: ~30 ns). Design 3:
+  the HBTs' detection lifts the pair's current from ~14 to ~21 uA at the pilot (tt), so RL is
+  ~20 kohm (rhigh 0.5 x 6.05 um: the output at ~0.79 V at tt, ~0.79 V at ff) and CF 1.25 pF
+  (28.8 um) to keep tau ~30 ns.
+- tau against the loop's timing: 8 clocks (160 ns) a phase leave e^(-160/tau) of the previous
+  phase's level, which carries the previous decision's ratio error (a code's step and more)
+  into this one: ~x / 2 of that error in dB, x = e^-5.3 = 0.5 % at 30 ns (0.003 dB for 0.7 dB
+  away), e^-8 at 20 ns. A longer tau quiets the decision further (the noise of the two samples
+  180 ns apart correlates and the signal still settles) but leaks more of the last decision: at
+  40 ns 1.8 %, ~0.013 dB for 1.4 dB away. Longer still would need the loop to clear the
+  detectors between decisions (rtl/kp_tune.sv's timing unchanged here).
 - XMTS/XMTK: the pilot-check threshold I_th, a sink of 0.3 um on vbn switched onto the output by
-  th. Behind the gain stage the detection at a -20 dBm pilot is ~31 mV (tt, design 1) against
-  ~3 mV before it, so the sink went from l = 26 um (~12 nA, ~0.5 mV) to l = 4 um (~75 nA,
-  ~3 mV), again about 10 dB under a -20 dBm pilot's detection. Not checked in the tune bench
-  (not run in this session).
+  th. The detection at a -20 dBm pilot grew from ~0.08 uA (before the stage) to ~0.8 uA (design
+  1) and ~6.7 uA (design 3, tt), and at these amplitudes it falls faster than the square with the
+  pilot: the sink went from l = 26 um (~12 nA) to 4 um (~75 nA, design 1) and 2.3 um (~0.13 uA,
+  design 3). Not checked in the tune bench in this session: its -23 dBm and no-pilot cases
+  would show where the check now stops.
 - ten low: XMH off, vb at vss (kp_sbias): no current but leakage. XMOL holds the output (and,
   through RL, the head node) at vss: without it the output had no DC path but the off devices'
   leakage, and the filter's DC solve failed in mismatch (design review T9).
@@ -146,11 +159,11 @@ Local references from resistors, not from the filter's bias lines: the chain's w
 currents never move vbn/vbc of the core. ten low: the head switch (XMEN, PMOS 20 um, gate tenb)
 is off, every rail is pulled to vss, nothing carries current (<= 1 uA at ff).
 
-- vb: the detectors' gate bias, a diode-connected replica of a detector device (4 um / 0.13 um)
-  fed from vdd_en by RB (rhigh 0.5 x 50.5 um, ~164 kohm): ~5 uA at tt; the detector devices run
-  a little hotter (~7 uA) at their 0.6 V of VDS (DIBL). CVB (MIM 30 um square, ~1.4 pF) holds
-  vb against the gates' RF return; 1/gm of the diode x CVB ~10 ns. vb's noise is common to
-  both detectors and leaves V(d1) - V(d2).
+- vb: the detectors' base bias, a diode-connected replica of a detector HBT fed from vdd_en by
+  RB (rhigh 0.5 x 21.8 um, ~71 kohm): ~7 uA at tt, following (vdd - VBE) / RB like vq (designs 1
+  and 2: a replica of the 4 um NMOS on ~164 kohm). CVB (MIM 30 um square, ~1.4 pF) holds vb
+  against the bases' RF return. vb's noise is common to both detectors and leaves
+  V(d1) - V(d2).
 - vbn: the NMOS rail of kp_cmp's tails and the pilot-check sinks, a 20 um / 1 um diode fed by RN
   (rhigh 0.5 x 10.6 um), ~20 uA at tt (1 uA per um of an l = 1 um sink), from a resistor of the
   preamp loads' kind.
@@ -184,3 +197,37 @@ What the model leaves out:
   references' (vb, vq, vcm: common to both sides).
 - Correlation between the two bases' noise and between the outputs' (each node its own
   independent source).
+
+## Designs for the quiet decision (design review T8, T12)
+
+Row sense_noise <= 0.05 dB (3 sigma, 10 seeds) at tt, ss and ff, within sense_power <= 1 mW and
+sense_pin_load <= 10 fF (bench sense_supply), the nominal flip within 0.02 dB (bench sense,
+sense_flip_typ; its pins still at 56 mV, benches/sense.sp being another branch's). Each figure:
+`signoff sim signoff/kunpass.toml BENCH --corner C --samples 0 -j 1 --out build/dev/NAME`.
+
+| design | sense_noise tt / ss / ff (dB) | sense_power tt / ss / ff (mW) | pin load tt / ss / ff (fF) | flip tt (dB) |
+|---|---|---|---|---|
+| baseline: the chain before this work, pins at the pilot's amplitude | 1.04 / 0.30 / 2.52 | 0.098 / 0.035 / 0.223 | 9.77 / 9.78 / 9.95 | |
+| 1: HBT gain stage (kp_rfamp), taps 18.2 fF | 0.160 / 0.112 / 0.226 | 0.47 / 0.21 / 0.87 | 8.78 / 8.97 / 8.58 | 0.0033 |
+| 2: 1 + detector tau ~30 ns (CF 0.5 pF), taps 20.0 fF, stage bias +9 % | 0.107 / 0.068 / 0.165 | 0.50 / 0.22 / 0.91 | 9.19 / 9.43 / 8.97 | DESIGN2_FLIP |
+| 3: 2 + HBT detectors (RL 20 kohm, CF 1.25 pF, tau ~30 ns) | 0.037 / 0.032 / 0.052 | 0.51 / 0.23 / 0.95 | 9.19 / 9.40 / 9.00 | 0.0001 |
+
+Every design woke within the loop's 16 clocks and decided right at the designed ratio
++ 0.1 dB (sense_wake = 1) and drew at most 0.28 uA idle (sense_idle, ff) at every corner.
+
+What limits design 3 at ff. The spread is the detectors' shot noise within the ~30 ns output
+RC; the gain stage's RF noise mixed down by the pilot is a few % of the variance (its output
+carries 19 to 26 nV/sqrt(Hz) differential at 5.8 GHz against ~70 to 80 mV of pilot), the
+bases' low-frequency noise less. At ff the stage's gain is held by the 1 mW row (its current
+follows (vdd - VBE) / RQ: ~107 uA a device at ff, ~35 uA at ss), UT is 30.9 mV against 25.9 mV
+at tt, and the pilot is 42 mV at the pins against 46. The levers left, by size: the
+detection's tau beyond 30 ns, which leaks the previous decision into this one unless the loop
+clears the detectors between decisions (a change in rtl/kp_tune.sv's sequence: a clock of
+clear before phase A); a bias that holds the stage's current flatter over the corners (more at
+ss and tt, where the power row has room, is not where the row is short); several decisions a
+step, last (they multiply the tune bench's time).
+
+What the .noise-based model does not see, read from the same runs: the detectors' current with
+the pilot is 1.49 / 1.47 / 1.39 times their operating point's at tt / ss / ff (design 3; the
+quiet runs' V(d1) against vdd), so if the whole spread were their shot noise it would read
+0.045 / 0.038 / 0.061 dB (bench figure sense_noise_3sigma_shot_bound_db from this commit on).
