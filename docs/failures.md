@@ -291,7 +291,7 @@ Each failure met while building kunpass: symptom, cause, fix. Newest last.
 - Fix: the RF noise as I and Q records at 0.1 ns on the pilot's carrier (B sources), within the pilot +-1 GHz: ~40 s a decision. On the 9 seeds that both finished, the white model's spread was 5.18 mV at the preamp against 4.53 mV (3 sigma ~0.185 against 0.160 dB): within what 10 seeds resolve, and said in the bench's notes (docs/sense-chain.md).
 
 ## Sensing chain, noise design 2: a longer detection RC, still 1.4x to 3.3x short
-- Symptom: design 1 with the detectors' output RC ~30 ns (CF 0.5 pF), the taps back to 20.0 fF and the gain stages' bias 9 % up: sense_noise 0.107 / 0.068 / 0.165 dB at tt / ss / ff; 0.50 / 0.22 / 0.91 mW, pin load 9.19 / 9.43 / 8.97 fF.
+- Symptom: design 1 with the detectors' output RC ~30 ns (CF 0.5 pF), the taps back to 20.0 fF and the gain stages' bias 9 % up: sense_noise 0.107 / 0.068 / 0.165 dB at tt / ss / ff; 0.50 / 0.22 / 0.91 mW, pin load 9.19 / 9.43 / 8.97 fF, flip at tt 0.0030 dB.
 - Cause: the spread is still the MOS detectors' shot noise against their detection, (A / n UT)^2 with n ~1.3; tau stops at ~30 ns, where 8 clocks leave 0.5 % of the previous decision in this one (docs/sense-chain.md, kp_det).
 - Fix: design 3, the detectors HBTs (n = 1).
 

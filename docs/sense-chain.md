@@ -209,8 +209,8 @@ sense_flip_typ; its pins still at 56 mV, benches/sense.sp being another branch's
 |---|---|---|---|---|
 | baseline: the chain before this work, pins at the pilot's amplitude | 1.04 / 0.30 / 2.52 | 0.098 / 0.035 / 0.223 | 9.77 / 9.78 / 9.95 | |
 | 1: HBT gain stage (kp_rfamp), taps 18.2 fF | 0.160 / 0.112 / 0.226 | 0.47 / 0.21 / 0.87 | 8.78 / 8.97 / 8.58 | 0.0033 |
-| 2: 1 + detector tau ~30 ns (CF 0.5 pF), taps 20.0 fF, stage bias +9 % | 0.107 / 0.068 / 0.165 | 0.50 / 0.22 / 0.91 | 9.19 / 9.43 / 8.97 | DESIGN2_FLIP |
-| 3: 2 + HBT detectors (RL 20 kohm, CF 1.25 pF, tau ~30 ns) | 0.037 / 0.032 / 0.052 | 0.51 / 0.23 / 0.95 | 9.19 / 9.40 / 9.00 | 0.0001 |
+| 2: 1 + detector tau ~30 ns (CF 0.5 pF), taps 20.0 fF, stage bias +9 % | 0.107 / 0.068 / 0.165 | 0.50 / 0.22 / 0.91 | 9.19 / 9.43 / 8.97 | 0.0030 |
+| 3: 2 + HBT detectors (RL 20 kohm, CF 1.25 pF, tau ~30 ns) | 0.037 / 0.032 / 0.052 | 0.51 / 0.23 / 0.95 | 9.19 / 9.40 / 9.00 | 0.0001 (ff: 0.0015) |
 
 Every design woke within the loop's 16 clocks and decided right at the designed ratio
 + 0.1 dB (sense_wake = 1) and drew at most 0.28 uA idle (sense_idle, ff) at every corner.
