@@ -1,29 +1,55 @@
 #!/usr/bin/env python3
-"""The sense bench of kunpass: where the tune-mode chain's decision flips (design review T1).
+"""The sense bench of kunpass: where the tune-mode chain's decision flips (design review T1, T14).
 
 A command bench of signoff/kunpass.toml (cells kp_sbias, kp_tap, kp_rfsw, kp_det, kp_cmp; one
 sample of one corner a call). It runs benches/sense.sp, one decision of the loop at a ratio r of
-the output pins' amplitude to the input pins', in both phase orders:
+the output pins' amplitude to the input pins', the input pins at the pilot's amplitude at the
+corner (benches/pilot.py, design review T12; set by sense_run), in both phase orders:
   sw01  sw 0 -> 1, as the loop plays it: decision "out larger" is cmp = 1;
   sw10  sw 1 -> 0, the decision's sense inverted: "out larger" is cmp = 0.
+Four runs a sample: each order at r = design - 0.1 dB and design + 0.1 dB. Each run gives the
+decision and the latch's input difference l1 - l2 at lclk's edge (its mean over the last ns).
 For each order:
-  1. r = design -/+ 0.1 dB: the latch's input difference l1 - l2 at lclk's edge, and the
-     decision at both (they must differ; else the bracket widens by 0.2 dB, up to +-0.7 dB);
-  2. r_i, where l1 - l2 interpolates to zero (the chain without the latch's own offset);
-  3. the decision at r_i -/+ 0.005 dB, then, towards where it differs, at 0.02, 0.04, ... dB
-     and halving, until two runs at most 0.01 dB apart decide differently: the flip is their
-     midpoint, +-0.005 dB, and it includes everything the simulated chain does, the latch's
-     offset too. The second order starts from where the first order's latch offset (in l1 - l2)
-     puts it, so it mostly takes two runs.
-Prints per order sense_flip_<order>_err_db (flip - design ratio, dB), sense_slope_<order>_mv_db
-(l1 - l2 per dB at the flip) and sense_latch_os_<order>_db (flip - r_i: the latch's offset and
-what the interpolation leaves), then the row's figure sense_flip_err_db = the larger |error| of
-the two orders, and the cost (runs, core seconds). The design ratio is kp_tap's, -1.00 dB (benches/pilot.py).
+  - the decisions at the two ratios must differ, "not larger" at design - 0.1 dB and "larger" at
+    design + 0.1 dB; then the flip lies within the bracket, and the bench reports r_i, where
+    l1 - l2 interpolates (a straight line through the two runs) to zero;
+  - when both decide alike the flip lies beyond the bracket's edge on that side: the order's
+    figure is what the line extrapolates to, or, if that is not beyond the edge, the edge and
+    0.0001 dB (the flip lies strictly beyond it, so the 0.1 dB row fails as it should);
+  - "larger" below and "not larger" above: the chain decides backwards, the bench stops.
+Inside the bracket r_i may still lie outside it, where the latch's offset is more than l1 - l2
+reaches at an edge: the figure is then r_i, and the row fails on it.
+Printed per order: sense_ri_<order>_err_db (the order's flip less the design ratio, dB, as
+above), sense_slope_<order>_mv_db (|l1 - l2| per dB between the two runs), sense_larger_<order>_lo
+and _hi (the decisions, 1 = "out larger", at design -/+ 0.1 dB), sense_ri_do_<order>_err_db (the
+same line through the first preamp stage's o1 - o2, linear over a wider range: where it parts
+from r_i, the later stages compress or their storage adds an offset); then the row's figure
+sense_flip_err_db, the larger |error| of the two orders, sense_swap_shift_db (the two orders'
+errors apart: what the swap does not cancel, such as the az switches' charge, which moves the
+flip by opposite amounts in the two orders) and the cost (runs, core seconds). The design
+ratio is kp_tap's, -1.00 dB (benches/pilot.py).
 
---step-check: step 1 and 2 of order sw01 at 30 ps and at 15 ps; prints sense_step_shift_db, how
-far halving the step moves r_i (the flip less the latch's offset).
+What the interpolation leaves out:
+  - The latch's own offset V_os (referred to l1 - l2). The loop's flip is where l1 - l2 + V_os
+    crosses zero, r_i - V_os / slope in order sw01 (and r_i + V_os / slope in sw10); the earlier
+    search of this bench found it to 0.01 dB and included it, this bench bounds it apart: the
+    decisions at design -/+ 0.1 dB hold it within the bracket, and by kp_cmp's figures it is
+    |V_os| / slope, with the latch's offset 5 to 12 mV in the first cut's samples (its pair
+    has since grown to 8 um / 0.5 um) and the slope behind the three-stage preamp (gain ~240 at
+    tt) as measured here at the pilot's amplitude: about 0.34 / 1.0 / 0.095 V/dB at tt / ss /
+    ff, so 12 mV is 0.035 / 0.012 / 0.13 dB and 4 mV 0.012 / 0.004 / 0.042 dB. ff's low slope
+    makes it the corner where this term weighs (sense_slope_* is printed for each sample, so
+    the bound can be read per sample: V_os / slope).
+  - The line's own error: the detection is square-law, so l1 - l2 goes as
+    10^(r/10) - 10^(r_flip/10), curved by ln(10)/10 per dB; a chord over a 0.2 dB bracket
+    lands within 0.23 (r_flip - lo) (hi - r_flip) / 2 <= 0.0012 dB of the zero. A preamp that
+    compresses at the bracket's ends pulls r_i towards the bracket's middle.
 
-Exits non-zero when a run fails, a measure or figure is missing, or the flip is not found.
+--step-check: both runs of order sw01 at 30 ps and at 15 ps; prints sense_step_shift_db, how far
+halving the step moves r_i (the interpolated flip).
+
+Exits non-zero when a run fails, a measure or figure is missing, l1 - l2 does not move between
+the two ratios, or the chain decides backwards.
 """
 
 import concurrent.futures
@@ -34,112 +60,75 @@ from pilot import TAP_RATIO_DB
 from sense_run import JOBS, BenchError, Env
 
 DESIGN_DB = TAP_RATIO_DB  # the chain's own designed ratio, kp_tap (benches/pilot.py)
-HALF = 0.1        # the first bracket: design -/+ 0.1 dB
-STEP = 0.01       # the resolution of the flip
-EXPECT = ("sense_cmp_v", "sense_dl_v", "sense_d1_op_v", "sense_d2_op_v")
+HALF = 0.1        # the bracket: design -/+ 0.1 dB
+BEYOND = 1e-4     # past the edge, when the flip lies outside the bracket (printed to 4 decimals)
+ORDERS = {1: "sw01", 2: "sw10"}
+EXPECT = ("sense_cmp_v", "sense_dl_v", "sense_do_v", "sense_d1_op_v", "sense_d2_op_v")
+
+
+def larger(order, cmp_v, vdd):
+    """The decision 'out larger' in this order, from cmp's voltage."""
+    high = cmp_v > vdd / 2
+    return high if order == 1 else not high
+
+
+def flip(name, lo, hi, dl_lo, dl_hi, larger_lo, larger_hi):
+    """One order's flip from its two runs: (error less the design ratio in dB, slope in V/dB).
+
+    lo, hi: the two ratios (dB); dl_lo, dl_hi: l1 - l2 there (V); larger_lo, larger_hi: the
+    decisions there. Inside the bracket: r_i, where the line through (lo, dl_lo), (hi, dl_hi)
+    crosses zero. Outside (both decisions alike): the line's crossing if it lies beyond the edge
+    on the decided side, else that edge and BEYOND."""
+    if dl_lo == dl_hi:
+        raise BenchError(f"{name}: l1 - l2 the same at {lo:.4f} and {hi:.4f} dB")
+    slope = (dl_hi - dl_lo) / (hi - lo)
+    r_i = lo - dl_lo / slope
+    if larger_lo and not larger_hi:
+        raise BenchError(f"{name}: decision 'out larger' at {lo:.4f} dB and not at {hi:.4f} dB")
+    if not larger_lo and larger_hi:
+        return r_i - DESIGN_DB, slope
+    if larger_lo:       # larger at both: the flip lies below lo
+        return min(r_i, lo - BEYOND) - DESIGN_DB, slope
+    return max(r_i, hi + BEYOND) - DESIGN_DB, slope   # at neither: above hi
 
 
 class Order:
-    def __init__(self, env, pool, order, tran):
-        self.env, self.pool, self.order, self.tran = env, pool, order, tran
-        self.name = {1: "sw01", 2: "sw10"}[order]
-        self.cache = {}
+    """The two runs of one phase order at design -/+ HALF, submitted at once."""
 
-    def futures(self, ratios):
-        out = {}
-        for r in ratios:
-            key = round(r, 6)
-            if key not in self.cache:
-                deck = self.env.deck("sense.sp", f"sense_{self.name}_{len(self.cache)}.sp",
-                                     {"rdb": f"{key:.6f}", "ord": self.order}, self.tran)
-                self.cache[key] = self.pool.submit(self.env.run, deck, EXPECT)
-            out[key] = self.cache[key]
-        return out
+    def __init__(self, env, pool, order, tran=None, tag=None):
+        self.env, self.order = env, order
+        self.name = ORDERS[order] if tag is None else tag
+        self.ratios = (DESIGN_DB - HALF, DESIGN_DB + HALF)
+        self.runs = []
+        for k, r in enumerate(self.ratios):
+            deck = env.deck("sense.sp", f"sense_{self.name}_{k}.sp",
+                            {"rdb": f"{r:.6f}", "ord": order}, tran)
+            self.runs.append(pool.submit(env.run, deck, EXPECT))
 
-    def get(self, r):
-        return self.futures([r])[round(r, 6)].result()
-
-    def larger(self, values):
-        """The decision 'out larger' in this order."""
-        high = values["sense_cmp_v"] > self.env.vdd / 2
-        return high if self.order == 1 else not high
-
-    def bracket(self):
-        lo, hi = DESIGN_DB - HALF, DESIGN_DB + HALF
-        while True:
-            vlo, vhi = self.get(lo), self.get(hi)
-            dlo, dhi = self.larger(vlo), self.larger(vhi)
-            if not dlo and dhi:
-                return lo, hi, vlo, vhi
-            if dlo and not dhi:
-                raise BenchError(f"{self.name}: decision 'out larger' at {lo} dB and not at {hi} dB")
-            if max(abs(lo - DESIGN_DB), abs(hi - DESIGN_DB)) > 0.7 + 1e-9:
-                raise BenchError(f"{self.name}: no flip within the design ratio -/+ 0.7 dB")
-            if dlo:
-                lo, hi = lo - 0.2, lo
-            else:
-                lo, hi = hi, hi + 0.2
-
-    def interpolate(self):
-        lo, hi, vlo, vhi = self.bracket()
-        a, b = vlo["sense_dl_v"], vhi["sense_dl_v"]
-        if a == b:
-            raise BenchError(f"{self.name}: l1 - l2 the same at {lo} and {hi} dB")
-        r_i = lo + (hi - lo) * (0 - a) / (b - a)
-        return r_i, (b - a) / (hi - lo), (lo, hi)
-
-    def search(self, center, lo, hi):
-        """The flip to within STEP: decide at center -/+ STEP/2 (at once), then widen towards
-        where the decision differs (steps of 2, 4, 8 x STEP) and halve until two runs at most
-        STEP apart decide differently. lo decides 'not larger', hi 'larger' (the bracket)."""
-        below, above = lo, hi            # highest 'not larger', lowest 'larger' seen so far
-        pair = [min(max(center - STEP / 2, lo + STEP / 4), hi - STEP / 4),
-                min(max(center + STEP / 2, lo + STEP / 4), hi - STEP / 4)]
-        probes = list(pair)
-        widen = 2 * STEP
-        seen_both = False
-        while True:
-            futures = self.futures(probes)
-            for key in sorted(futures):
-                if self.larger(futures[key].result()):
-                    above = min(above, key)
-                else:
-                    below = max(below, key)
-            if below >= above:
-                raise BenchError(f"{self.name}: decision not monotonic in r near {below:.4f} dB")
-            if above - below <= STEP + 1e-9:
-                return (below + above) / 2, above - below
-            decided = [self.larger(futures[k].result()) for k in sorted(futures)]
-            if not seen_both and len(set(decided)) == 1 and widen < hi - lo:
-                # all probes on one side: widen towards the other
-                edge = max(probes) if not decided[0] else min(probes)
-                nxt = edge + widen if not decided[0] else edge - widen
-                nxt = min(max(nxt, below + STEP / 4), above - STEP / 4)
-                widen *= 2
-            else:
-                seen_both = True
-                nxt = (below + above) / 2
-            probes = [nxt]
-
-    def flip(self, center=None):
-        r_i, slope, (lo, hi) = self.interpolate()
-        flip, width = self.search(r_i if center is None else center(r_i, slope), lo, hi)
-        return flip, r_i, slope, width
+    def result(self):
+        """(error in dB, slope in V/dB, decision at lo, decision at hi, error from o1 - o2)."""
+        (vlo, vhi) = (run.result() for run in self.runs)
+        dlo = larger(self.order, vlo["sense_cmp_v"], self.env.vdd)
+        dhi = larger(self.order, vhi["sense_cmp_v"], self.env.vdd)
+        err, slope = flip(self.name, *self.ratios, vlo["sense_dl_v"], vhi["sense_dl_v"], dlo, dhi)
+        do_lo, do_hi = vlo["sense_do_v"], vhi["sense_do_v"]
+        if do_lo == do_hi:
+            raise BenchError(f"{self.name}: o1 - o2 the same at both ratios")
+        err_do = self.ratios[0] - do_lo * (self.ratios[1] - self.ratios[0]) / (do_hi - do_lo) - DESIGN_DB
+        return err, slope, dlo, dhi, err_do
 
 
 def step_check(env):
     """r_i of order sw01 at 30 ps and at 15 ps."""
-    found = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        for tran in ("30p", "15p"):
-            order = Order(env, pool, 1, tran)
-            order.name = f"sw01_{tran}"
-            order.futures([DESIGN_DB - HALF, DESIGN_DB + HALF])
-            found[tran] = order
-        r = {tran: o.interpolate()[0] for tran, o in found.items()}
-    print(f"sense_step_ri_30p_db = {r['30p'] - DESIGN_DB:.5f}")
-    print(f"sense_step_ri_15p_db = {r['15p'] - DESIGN_DB:.5f}")
-    print(f"sense_step_shift_db = {abs(r['15p'] - r['30p']):.5f}")
+        found = {tran: Order(env, pool, 1, tran, f"sw01_{tran}") for tran in ("30p", "15p")}
+        results = {tran: order.result() for tran, order in found.items()}
+    for tran, (err, slope, dlo, dhi, _) in results.items():
+        print(f"sense_step_ri_{tran}_db = {err:.5f}")
+        print(f"sense_step_slope_{tran}_mv_db = {1e3 * abs(slope):.4g}")
+        print(f"sense_step_larger_{tran}_lo = {int(dlo)}")
+        print(f"sense_step_larger_{tran}_hi = {int(dhi)}")
+    print(f"sense_step_shift_db = {abs(results['15p'][0] - results['30p'][0]):.5f}")
 
 
 def main():
@@ -149,24 +138,19 @@ def main():
     else:
         errors = {}
         with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-            orders = [Order(env, pool, k, None) for k in (1, 2)]
-            for order in orders:   # both orders' first brackets at once
-                order.futures([DESIGN_DB - HALF, DESIGN_DB + HALF])
-            offset = None   # the latch's offset in l1 - l2, from the first order
+            orders = [Order(env, pool, k) for k in ORDERS]
             for order in orders:
-                if offset is None:
-                    flip, r_i, slope, width = order.flip()
-                    offset = -slope * (flip - r_i)   # l1 - l2 + offset = 0 at the flip
-                else:
-                    flip, r_i, slope, width = order.flip(lambda ri, s: ri - offset / s)
-                if width > STEP + 1e-9:
-                    raise BenchError(f"{order.name}: bracket {width} dB wider than {STEP} dB")
-                err = flip - DESIGN_DB
+                err, slope, dlo, dhi, err_do = order.result()
                 errors[order.name] = err
-                print(f"sense_flip_{order.name}_err_db = {err:.4f}")
-                print(f"sense_ri_{order.name}_err_db = {r_i - DESIGN_DB:.4f}")
-                print(f"sense_latch_os_{order.name}_db = {flip - r_i:.4f}")
+                if dlo == dhi:
+                    side = "below" if dlo else "above"
+                    print(f"sense bench: {order.name} decided alike at both ratios: the flip lies "
+                          f"{side} design -/+ {HALF} dB", file=sys.stderr)
+                print(f"sense_ri_{order.name}_err_db = {err:.4f}")
                 print(f"sense_slope_{order.name}_mv_db = {1e3 * abs(slope):.4g}")
+                print(f"sense_larger_{order.name}_lo = {int(dlo)}")
+                print(f"sense_larger_{order.name}_hi = {int(dhi)}")
+                print(f"sense_ri_do_{order.name}_err_db = {err_do:.4f}")
         worst = max(abs(e) for e in errors.values())
         if not math.isfinite(worst):
             raise BenchError(f"flip errors {errors}")

@@ -1,8 +1,9 @@
 kunpass sense bench: one decision of the tune-mode sensing chain (kp_sense) at one ratio
-* The chain alone, its pins driven by ideal 5.80 GHz tones: the input pins at 56 mV peak
-* differential (the -20 dBm pilot's 50 mV x |1 + Sdd11|), 28 mV a side, the output pins at
-* that times the ratio r (.param rdb, in dB), 90 degrees later (the ratio is what counts; the
-* phase only sets how the two paths' tones meet in the switches' off capacitance).
+* The chain alone, its pins driven by ideal 5.80 GHz tones: the input pins at the pilot's peak
+* differential at the corner (.param ain a side; benches/sense_run.py sets it from
+* benches/pilot.py: 46 / 50 / 42 mV at tt / ss / ff, design review T12), the output pins at that
+* times the ratio r (.param rdb, in dB), 90 degrees later (the ratio is what counts; the phase
+* only sets how the two paths' tones meet in the switches' off capacitance).
 * The control sources play one decision of the loop (architecture, part 2; 20 ns a clock): the
 * chain biased (ten=1, rfon=1, the operating point as after an earlier decision), phase A for
 * 8 clocks with az=1, az=0 for a clock, the swap, phase B for 8 clocks, lclk=1 for a clock;
@@ -10,11 +11,11 @@ kunpass sense bench: one decision of the tune-mode sensing chain (kp_sense) at o
 * cmp=1 means the out path is the larger), 2 plays sw 1 -> 0 (cmp=1 then means the smaller).
 * Printed: sense_cmp_v (cmp at 359 ns), sense_dl_v (l1 - l2 at the latch's inputs, the mean
 * over the last ns before lclk rises), sense_do_v (o1 - o2, the first preamp stage's output,
-* the same mean; linear over a wider range), the detector outputs at the operating point (t = 0, the
-* same in every run of a sample: the bench checks that the mismatch draw is the same) and
-* at the ends of both phases, and the supply current over the decision.
-* benches/sense.py (the sense command bench) runs this deck at several ratios and both orders
-* and finds where the decision flips.
+* the same mean), the detector outputs at the operating point (t = 0: the bench checks that
+* every run of a sample draws the same mismatch) and at the ends of both phases, and the
+* supply current over the decision.
+* benches/sense.py runs it at the designed ratio -/+ 0.1 dB in both orders and interpolates
+* the flip from sense_dl_v.
 * Integration: trapezoidal (no numerical damping), step at most 30 ps (5.7 points a period
 * at 5.8 GHz); sense.py --step-check halves it.
 .include $ROOT/spice/kp_sbias.spice
@@ -25,7 +26,8 @@ kunpass sense bench: one decision of the tune-mode sensing chain (kp_sense) at o
 .include $ROOT/spice/kp_sense.spice
 .param rdb=-1.0
 .param ord=1
-.param ain=0.028
+* ain: tt's 23 mV a side; sense_run.py writes the corner's
+.param ain=0.023
 .param aout={ain*pow(10, rdb/20)}
 .param swa={vdd*(ord-1)}
 .param swb={vdd*(2-ord)}

@@ -1,5 +1,9 @@
 """What the sense benches share: one sample's decks of benches/sense*.sp in $SIGNOFF_DIR.
 
+A deck with a '.param ain=' line (benches/sense.sp) gets the pilot's amplitude at the input pins
+at signoff's corner ($SIGNOFF_CORNER; benches/pilot.py, design review T12): half the peak
+differential a side. A corner that benches/pilot.py does not know stops the bench.
+
 The decks include signoff's header (corner, temperature, vdd, mismatch seed) and its netlist of
 the chain's leaf cells (kp_sbias, kp_tap, kp_rfsw, kp_det, kp_cmp), then spice/kp_sense.spice,
 in place of their own .include lines. Every run of one sample is the same netlist but for its
@@ -12,6 +16,8 @@ import re
 import subprocess
 import threading
 import time
+
+from pilot import pin_mv
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = ("kp_sbias", "kp_tap", "kp_rfsw", "kp_det", "kp_cmp", "kp_sense")
@@ -44,6 +50,11 @@ class Env:
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
         if not self.vdd > 0:
             raise BenchError("SIGNOFF_VDD not set")
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        try:
+            self.ain = pin_mv(corner) / 2e3   # V peak a side
+        except ValueError as error:
+            raise BenchError(str(error)) from None
         with open(os.path.join(self.folder, "sense_env.spice"), "w") as handle:
             handle.write("* the sense benches' netlists: signoff's header and cells, then kp_sense\n")
             for path in (env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
@@ -65,8 +76,9 @@ class Env:
         self.lock = threading.Lock()
 
     def deck(self, template, name, params, tran=None, extra=""):
-        """template with its includes replaced by sense_env.spice, its .param lines set and the
-        lines extra (seeded sources) ahead of its .control."""
+        """template with its includes replaced by sense_env.spice, its .param lines set (ain, where
+        it has one, to the corner's pilot) and the lines extra (seeded sources) ahead of its
+        .control."""
         text = open(os.path.join(ROOT, "benches", template)).read()
         found = INCLUDE.findall(text)
         if sorted(found) != sorted(CELLS):
@@ -74,6 +86,8 @@ class Env:
         first = INCLUDE.search(text).start()
         text = INCLUDE.sub("", text)
         text = text[:first] + ".include sense_env.spice\n" + text[first:]
+        if re.search(r"^\.param ain=", text, re.M):
+            params = {"ain": f"{self.ain:.6g}", **params}
         for key, value in params.items():
             pattern = re.compile(rf"^\.param {key}=\S+$", re.M)
             if len(pattern.findall(text)) != 1:

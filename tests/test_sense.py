@@ -1,7 +1,6 @@
 """The sense benches' own logic, without ngspice: the decks they write (benches/sense_run.py), the
-flip search of benches/sense.py on a made-up chain, and the seeded noise of benches/sense_noise.py."""
+flip's interpolation of benches/sense.py on written numbers, and the seeded noise of benches/sense_noise.py."""
 
-import concurrent.futures
 import os
 import sys
 
@@ -24,6 +23,7 @@ def env(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     pdk = tmp_path / "pdk"
     osdi = pdk / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     osdi.mkdir(parents=True)
@@ -39,6 +39,7 @@ def test_deck_replaces_includes_and_params(env, tmp_path):
     assert text.count(".include sense_env.spice\n") == 1 and "$ROOT" not in text
     assert ".param rdb=-0.850000\n" in text and ".param ord=2\n" in text
     assert "tran 15p 360n 0 15p" in text
+    assert ".param ain=0.023\n" in text   # tt's pilot, 46 mV peak differential
     assert "* x\n.control\n" in text
     env_text = (tmp_path / "sense_env.spice").read_text()
     assert env_text.index("header.spice") < env_text.index("cells.spice") < env_text.index("kp_sense.spice")
@@ -49,63 +50,73 @@ def test_deck_refuses_unknown_param(env):
         env.deck("sense.sp", "d.sp", {"nosuch": 1})
 
 
+def test_deck_drives_the_corners_pilot(env, tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    name = sense_run.Env("test").deck("sense.sp", "d.sp", {"rdb": "-1.1", "ord": 1})
+    assert ".param ain=0.021\n" in (tmp_path / name).read_text()
+
+
+def test_env_refuses_a_corner_without_a_pilot(env, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "sf")
+    with pytest.raises(sense_run.BenchError):
+        sense_run.Env("test")
+
+
 def test_env_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(sense_run.BenchError):
         sense_run.Env("test")
 
 
-class FakeChain:
-    """l1 - l2 = slope (r - r0) in order 1 and -slope (r - r0) in order 2; the latch decides on
-    l1 - l2 + offset. Counts the runs."""
-
-    def __init__(self, r0, offset_v, slope=0.5, vdd=1.2):
-        self.r0, self.offset, self.slope, self.vdd, self.runs = r0, offset_v, slope, vdd, 0
-
-    def values(self, order, r):
-        self.runs += 1
-        dl = self.slope * (r - self.r0) * (1 if order == 1 else -1)
-        return {"sense_dl_v": dl, "sense_cmp_v": self.vdd if dl + self.offset > 0 else 0.0}
+LO, HI = sense.DESIGN_DB - sense.HALF, sense.DESIGN_DB + sense.HALF
 
 
-class FakeOrder(sense.Order):
-    def __init__(self, chain, pool, order):
-        self.chain, self.pool, self.order, self.tran = chain, pool, order, None
-        self.name = {1: "sw01", 2: "sw10"}[order]
-        self.cache = {}
-        self.env = chain
-
-    def futures(self, ratios):
-        out = {}
-        for r in ratios:
-            key = round(r, 6)
-            if key not in self.cache:
-                self.cache[key] = self.pool.submit(self.chain.values, self.order, key)
-            out[key] = self.cache[key]
-        return out
+def test_flip_interpolates_inside_the_bracket():
+    # l1 - l2 -30 mV at lo, +10 mV at hi: zero a quarter of the bracket below hi
+    err, slope = sense.flip("sw01", LO, HI, -0.030, 0.010, False, True)
+    assert err == pytest.approx(0.05, abs=1e-9) and slope == pytest.approx(0.2)
+    # order sw10: l1 - l2 falls with the ratio; the crossing is found the same way
+    err, slope = sense.flip("sw10", LO, HI, 0.010, -0.030, False, True)
+    assert err == pytest.approx(-0.05, abs=1e-9) and slope == pytest.approx(-0.2)
 
 
-@pytest.mark.parametrize("r0, offset", [(-0.9, 0.0), (-0.93, 0.02), (-0.87, -0.04), (-0.95, 0.045)])
-def test_flip_search_finds_the_latch_offset(r0, offset):
-    chain = FakeChain(r0, offset)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        first = FakeOrder(chain, pool, 1)
-        flip1, r_i1, slope1, width1 = first.flip()
-        latch = -slope1 * (flip1 - r_i1)
-        second = FakeOrder(chain, pool, 2)
-        flip2, r_i2, slope2, width2 = second.flip(lambda ri, s: ri - latch / s)
-    true1 = r0 - offset / chain.slope   # order 1 flips where slope (r - r0) = -offset
-    true2 = r0 + offset / chain.slope
-    assert abs(flip1 - true1) <= 0.005 + 1e-9 and width1 <= sense.STEP + 1e-9
-    assert abs(flip2 - true2) <= 0.005 + 1e-9 and width2 <= sense.STEP + 1e-9
-    assert abs(r_i1 - r0) < 1e-9 and abs(r_i2 - r0) < 1e-9
+def test_flip_keeps_a_crossing_outside_a_bracket_that_decided_both_ways():
+    # the latch's offset made the decisions differ while l1 - l2 stays positive: r_i below lo
+    err, _ = sense.flip("sw01", LO, HI, 0.010, 0.050, False, True)
+    assert err == pytest.approx(-0.15, abs=1e-9)
 
 
-def test_flip_search_refuses_a_chain_that_never_flips():
-    chain = FakeChain(-0.9, 5.0)   # the latch's offset beyond any bracket
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        with pytest.raises(sense.BenchError):
-            FakeOrder(chain, pool, 1).flip()
+def test_flip_beyond_the_bracket_extrapolates():
+    # 'not larger' at both ends: the flip lies above hi; 0.1 V/dB crosses zero 0.4 dB above design
+    err, _ = sense.flip("sw01", LO, HI, -0.050, -0.030, False, False)
+    assert err == pytest.approx(0.4, abs=1e-9)
+    # 'larger' at both ends: below lo
+    err, _ = sense.flip("sw01", LO, HI, 0.030, 0.050, True, True)
+    assert err == pytest.approx(-0.4, abs=1e-9)
+
+
+def test_flip_beyond_the_bracket_is_at_least_past_its_edge():
+    # decisions alike at both ends, the line's crossing inside: the edge and BEYOND, so that a
+    # 0.1 dB row fails
+    err, _ = sense.flip("sw01", LO, HI, -0.010, 0.010, False, False)
+    assert err == pytest.approx(sense.HALF + sense.BEYOND, abs=1e-12) and abs(err) > 0.1
+    err, _ = sense.flip("sw01", LO, HI, -0.010, 0.010, True, True)
+    assert err == pytest.approx(-sense.HALF - sense.BEYOND, abs=1e-12) and f"{abs(err):.4f}" == "0.1001"
+    # a line of the wrong sign extrapolates to the wrong side: the edge again
+    err, _ = sense.flip("sw01", LO, HI, 0.010, -0.010, False, False)
+    assert err == pytest.approx(sense.HALF + sense.BEYOND, abs=1e-12)
+
+
+def test_flip_refuses_a_backward_chain_and_a_flat_one():
+    with pytest.raises(sense.BenchError):
+        sense.flip("sw01", LO, HI, -0.010, 0.010, True, False)
+    with pytest.raises(sense.BenchError):
+        sense.flip("sw01", LO, HI, 0.020, 0.020, False, True)
+
+
+def test_decision_sense_per_order():
+    assert sense.larger(1, 1.2, 1.2) and not sense.larger(1, 0.0, 1.2)
+    assert sense.larger(2, 0.0, 1.2) and not sense.larger(2, 1.2, 1.2)
 
 
 def test_noise_realisation_has_its_psd():
