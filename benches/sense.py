@@ -21,9 +21,7 @@ Inside the bracket r_i may still lie outside it, where the latch's offset is mor
 reaches at an edge: the figure is then r_i, and the row fails on it.
 Printed per order: sense_ri_<order>_err_db (the order's flip less the design ratio, dB, as
 above), sense_slope_<order>_mv_db (|l1 - l2| per dB between the two runs), sense_larger_<order>_lo
-and _hi (the decisions, 1 = "out larger", at design -/+ 0.1 dB), sense_ri_do_<order>_err_db (the
-same line through the first preamp stage's o1 - o2, linear over a wider range: where it parts
-from r_i, the later stages compress or their storage adds an offset); then the row's figure
+and _hi (the decisions, 1 = "out larger", at design -/+ 0.1 dB); then the row's figure
 sense_flip_err_db, the larger |error| of the two orders, sense_swap_shift_db (the two orders'
 errors apart: what the swap does not cancel, such as the az switches' charge, which moves the
 flip by opposite amounts in the two orders) and the cost (runs, core seconds). The design
@@ -63,7 +61,7 @@ DESIGN_DB = TAP_RATIO_DB  # the chain's own designed ratio, kp_tap (benches/pilo
 HALF = 0.1        # the bracket: design -/+ 0.1 dB
 BEYOND = 1e-4     # past the edge, when the flip lies outside the bracket (printed to 4 decimals)
 ORDERS = {1: "sw01", 2: "sw10"}
-EXPECT = ("sense_cmp_v", "sense_dl_v", "sense_do_v", "sense_d1_op_v", "sense_d2_op_v")
+EXPECT = ("sense_cmp_v", "sense_dl_v", "sense_d1_op_v", "sense_d2_op_v")
 
 
 def larger(order, cmp_v, vdd):
@@ -106,16 +104,12 @@ class Order:
             self.runs.append(pool.submit(env.run, deck, EXPECT))
 
     def result(self):
-        """(error in dB, slope in V/dB, decision at lo, decision at hi, error from o1 - o2)."""
+        """(error in dB, slope in V/dB, decision at lo, decision at hi)."""
         (vlo, vhi) = (run.result() for run in self.runs)
         dlo = larger(self.order, vlo["sense_cmp_v"], self.env.vdd)
         dhi = larger(self.order, vhi["sense_cmp_v"], self.env.vdd)
         err, slope = flip(self.name, *self.ratios, vlo["sense_dl_v"], vhi["sense_dl_v"], dlo, dhi)
-        do_lo, do_hi = vlo["sense_do_v"], vhi["sense_do_v"]
-        if do_lo == do_hi:
-            raise BenchError(f"{self.name}: o1 - o2 the same at both ratios")
-        err_do = self.ratios[0] - do_lo * (self.ratios[1] - self.ratios[0]) / (do_hi - do_lo) - DESIGN_DB
-        return err, slope, dlo, dhi, err_do
+        return err, slope, dlo, dhi
 
 
 def step_check(env):
@@ -123,7 +117,7 @@ def step_check(env):
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
         found = {tran: Order(env, pool, 1, tran, f"sw01_{tran}") for tran in ("30p", "15p")}
         results = {tran: order.result() for tran, order in found.items()}
-    for tran, (err, slope, dlo, dhi, _) in results.items():
+    for tran, (err, slope, dlo, dhi) in results.items():
         print(f"sense_step_ri_{tran}_db = {err:.5f}")
         print(f"sense_step_slope_{tran}_mv_db = {1e3 * abs(slope):.4g}")
         print(f"sense_step_larger_{tran}_lo = {int(dlo)}")
@@ -140,7 +134,7 @@ def main():
         with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
             orders = [Order(env, pool, k) for k in ORDERS]
             for order in orders:
-                err, slope, dlo, dhi, err_do = order.result()
+                err, slope, dlo, dhi = order.result()
                 errors[order.name] = err
                 if dlo == dhi:
                     side = "below" if dlo else "above"
@@ -150,7 +144,6 @@ def main():
                 print(f"sense_slope_{order.name}_mv_db = {1e3 * abs(slope):.4g}")
                 print(f"sense_larger_{order.name}_lo = {int(dlo)}")
                 print(f"sense_larger_{order.name}_hi = {int(dhi)}")
-                print(f"sense_ri_do_{order.name}_err_db = {err_do:.4f}")
         worst = max(abs(e) for e in errors.values())
         if not math.isfinite(worst):
             raise BenchError(f"flip errors {errors}")
