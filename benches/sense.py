@@ -17,8 +17,8 @@ For each order:
     figure is what the line extrapolates to, or, if that is not beyond the edge, the edge and
     0.0001 dB (the flip lies strictly beyond it, so the 0.1 dB row fails as it should);
   - "larger" below and "not larger" above: the chain decides backwards, the bench stops.
-Inside the bracket r_i may still lie outside it, where the latch's offset is more than l1 - l2
-reaches at an edge: the figure is then r_i, and the row fails on it.
+When the decisions differ, r_i may still lie outside the bracket (l1 - l2 of one sign at both
+ratios, the latch's offset making the difference): the figure is then r_i, and the row fails.
 Printed per order: sense_ri_<order>_err_db (the order's flip less the design ratio, dB, as
 above), sense_slope_<order>_mv_db (|l1 - l2| per dB between the two runs), sense_larger_<order>_lo
 and _hi (the decisions, 1 = "out larger", at design -/+ 0.1 dB); then the row's figure
@@ -29,19 +29,24 @@ ratio is kp_tap's, -1.00 dB (benches/pilot.py).
 
 What the interpolation leaves out:
   - The latch's own offset V_os (referred to l1 - l2). The loop's flip is where l1 - l2 + V_os
-    crosses zero, r_i - V_os / slope in order sw01 (and r_i + V_os / slope in sw10); the earlier
-    search of this bench found it to 0.01 dB and included it, this bench bounds it apart: the
-    decisions at design -/+ 0.1 dB hold it within the bracket, and by kp_cmp's figures it is
-    |V_os| / slope, with the latch's offset 5 to 12 mV in the first cut's samples (its pair
-    has since grown to 8 um / 0.5 um) and the slope behind the three-stage preamp (gain ~240 at
-    tt) as measured here at the pilot's amplitude: about 0.34 / 1.0 / 0.095 V/dB at tt / ss /
-    ff, so 12 mV is 0.035 / 0.012 / 0.13 dB and 4 mV 0.012 / 0.004 / 0.042 dB. ff's low slope
-    makes it the corner where this term weighs (sense_slope_* is printed for each sample, so
-    the bound can be read per sample: V_os / slope).
+    crosses zero, r_i - V_os / slope in order sw01 (r_i + V_os / slope in sw10). The earlier
+    search of this bench (8 to 14 runs a sample) found that flip to 0.01 dB; this bench
+    measures r_i and only bounds the rest: the decisions at design -/+ 0.1 dB must differ, so
+    the loop's flip, latch included, lies within the row's 0.1 dB whenever the row passes, and
+    within it the latch moves the flip by |V_os| / slope. kp_cmp's header gives a gain of ~240
+    from the detectors to l1 - l2 and 5 to 12 mV of latch offset in the first cut's samples
+    (its pair has since grown to 8 um / 0.5 um); the earlier search on tt's samples 1 to 6 at
+    the pilot's amplitude put flip - r_i at 0 to 0.019 dB, V_os up to 6.6 mV (+-1.7 mV). The
+    slope here, nominal and in six samples a corner: 318 to 346 / 937 to 1032 / 89 to 99 mV/dB
+    at tt / ss / ff, so 7 mV is at most 0.022 / 0.007 / 0.079 dB and 12 mV 0.038 / 0.013 /
+    0.135 dB: at ff the latch's share can be most of the row, and only the decisions bound it
+    there (sense_slope_* is printed for each sample: the bound is V_os / slope).
   - The line's own error: the detection is square-law, so l1 - l2 goes as
     10^(r/10) - 10^(r_flip/10), curved by ln(10)/10 per dB; a chord over a 0.2 dB bracket
     lands within 0.23 (r_flip - lo) (hi - r_flip) / 2 <= 0.0012 dB of the zero. A preamp that
-    compresses at the bracket's ends pulls r_i towards the bracket's middle.
+    compresses at the bracket's ends pulls r_i towards the bracket's middle: at ss, nominal,
+    where l1 - l2 is largest (-98 and +101 mV at the two ends), it gains 49.9 and 49.7 over the
+    first stage's o1 - o2 there, and a line through o1 - o2 lands 0.0002 dB from r_i.
 
 --step-check: both runs of order sw01 at 30 ps and at 15 ps; prints sense_step_shift_db, how far
 halving the step moves r_i (the interpolated flip).
