@@ -37,10 +37,11 @@ What the interpolation leaves out:
     from the detectors to l1 - l2 and 5 to 12 mV of latch offset in the first cut's samples
     (its pair has since grown to 8 um / 0.5 um); the earlier search on tt's samples 1 to 6 at
     the pilot's amplitude put flip - r_i at 0 to 0.019 dB, V_os up to 6.6 mV (+-1.7 mV). The
-    slope here, nominal and in six samples a corner: 318 to 346 / 937 to 1032 / 89 to 99 mV/dB
-    at tt / ss / ff, so 7 mV is at most 0.022 / 0.007 / 0.079 dB and 12 mV 0.038 / 0.013 /
-    0.135 dB: at ff the latch's share can be most of the row, and only the decisions bound it
-    there (sense_slope_* is printed for each sample: the bound is V_os / slope).
+    slope here, nominal and in the samples run (30 at tt and ss, 6 at ff): 303 to 366 / 853 to
+    1099 / 89 to 99 mV/dB at tt / ss / ff, so 7 mV is at most 0.023 / 0.008 / 0.079 dB and
+    12 mV 0.040 / 0.014 / 0.135 dB: at ff the latch's share can be most of the row, and only the
+    decisions bound it there (sense_slope_* is printed for each sample: the bound is
+    V_os / slope).
   - The line's own error: the detection is square-law, so l1 - l2 goes as
     10^(r/10) - 10^(r_flip/10), curved by ln(10)/10 per dB; a chord over a 0.2 dB bracket
     lands within 0.23 (r_flip - lo) (hi - r_flip) / 2 <= 0.0012 dB of the zero. A preamp that
