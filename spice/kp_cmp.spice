@@ -44,34 +44,32 @@
 *   first cut's latch favoured one side by ~5 mV, 0.055 dB, at tt without mismatch). The SR
 *   latch (NOR2 pair) holds the result while the latch resets; cmp is its buffered output.
 * ten low: vbn at vss (kp_sbias), the preamp carries nothing; the latch and gates are static
-*   CMOS (leakage only; the loop holds lclk low in idle). With az low too, the stages' gates
-*   a, b, c and l would hang on their capacitors alone: XH* hold them at vss while ten is low
-*   (design review T9: every node a DC path in every mode).
+*   CMOS (leakage only; the loop holds lclk low in idle). With ten low the storage
+*   switches stay closed whatever az is, so the stages' gates a, b, c and l sit on vcm and vcl,
+*   which kp_sbias pulls to vss (design review T9: every node a DC path in every mode). Small
+*   NMOS holds on those gates, the first fix, leaked unequally at ff in mismatch while tuning
+*   and moved the flip up to 0.57 dB (docs/failures.md).
 *
 * Junctions by the kit's rule (z1=0.34u outer, z2=0.38u inner diffusion; see kp_gm).
 *
 .subckt kp_cmp d1 d2 az lclk cmp ten vcm vcl vbn vdd vss
-* tenb = not ten, for the idle holds
+* tenb = not ten, which keeps the storage switches closed while ten is low
 XTI1 tenb ten vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XTI2 tenb ten vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* idle holds: smallest devices, one a gate node, the same on both sides; off while tuning
-XHA1 a1 tenb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XHA2 a2 tenb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XHB1 b1 tenb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XHB2 b2 tenb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XHC1 c1 tenb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XHC2 c2 tenb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XHL1 l1 tenb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XHL2 l2 tenb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* azb = not az
-XAI1 azb az vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* azb = nor(az, tenb), azi = not azb: the storage switches close on az, and stay closed while
+* ten is low, so every stage's gate keeps vcm (vcl), pulled to vss in idle (design review T9)
+XAI1 azn az vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XAI3 azb tenb azn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XAI2 azb az vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XAI4 azb tenb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XAJ1 azi azb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XAJ2 azi azb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * input storage
 XCI1 d1 a1 cap_cmim w=12.9u l=12.9u
 XCI2 d2 a2 cap_cmim w=12.9u l=12.9u
-XSA1N a1 az vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSA1N a1 azi vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSA1P a1 azb vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSA2N a2 az vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSA2N a2 azi vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSA2P a2 azb vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * preamp stage 1
 XMA1 o1 a1 pt1 vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
@@ -82,9 +80,9 @@ XRD2 vdd o2 vss rhigh w=0.5u l=24.6u b=0
 * interstage storage, crossed (o1 -> b2): with two inverting stages l1 then rises when a1 falls
 XCM1 o1 b2 cap_cmim w=14.14u l=14.14u
 XCM2 o2 b1 cap_cmim w=14.14u l=14.14u
-XSB1N b1 az vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSB1N b1 azi vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSB1P b1 azb vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSB2N b2 az vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSB2N b2 azi vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSB2P b2 azb vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * preamp stage 2
 XMB1 p1 b1 pt2 vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
@@ -96,9 +94,9 @@ XRE2 vdd p2 vss rhigh w=0.5u l=24.6u b=0
 * inversions, and the two crossings (o1 -> b2 here, r -> l below) keep l1 rising when a1 falls
 XCN1 p1 c1 cap_cmim w=14.14u l=14.14u
 XCN2 p2 c2 cap_cmim w=14.14u l=14.14u
-XSC1N c1 az vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSC1N c1 azi vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSC1P c1 azb vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSC2N c2 az vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSC2N c2 azi vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSC2P c2 azb vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * preamp stage 3
 XMC1 r1 c1 pt3 vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
@@ -109,9 +107,9 @@ XRF2 vdd r2 vss rhigh w=0.5u l=24.6u b=0
 * output storage, crossed (r2 -> l1)
 XCO1 r2 l1 cap_cmim w=14.14u l=14.14u
 XCO2 r1 l2 cap_cmim w=14.14u l=14.14u
-XSL1N l1 az vcl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSL1N l1 azi vcl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSL1P l1 azb vcl vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSL2N l2 az vcl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSL2N l2 azi vcl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSL2P l2 azb vcl vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * StrongARM latch
 XMCK tl lclk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
