@@ -22,6 +22,7 @@ def env(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     pdk = tmp_path / "pdk"
     osdi = pdk / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     osdi.mkdir(parents=True)
