@@ -304,3 +304,40 @@ Each failure met while building kunpass: symptom, cause, fix. Newest last.
 - Symptom: design 2 with HBT detectors (Nx = 1, ~7 uA each at tt, RL 20 kohm, CF 1.25 pF, tau ~30 ns): sense_noise 0.037 / 0.032 / 0.052 dB at tt / ss / ff against 0.05; flip at tt 0.0001 dB.
 - Cause: at ff the gain stage's current is held by the 1 mW row, UT is 19 % larger than at tt and the pilot 9 % smaller; 10 seeds resolve the figure to about +-25 %. The model leaves out the detectors' shot noise at the pilot's current (1.4x to 1.5x their operating point's): at most 0.045 / 0.038 / 0.061 dB with it.
 - Fix: not found within the three recorded designs. What would reach it: the detection over more than ~30 ns with the detectors cleared between decisions (a change in the loop's sequence), or a flatter bias for the gain stage; several decisions a step last. Pending (sense_noise at ff).
+
+## The code range at hot (design review T11): a resistor-referenced PTAT
+- Symptom: a self-biased beta multiplier (K = 8, moderate inversion, rppd) feeding the DAC's
+  reference, centred on ss at 85 C (-0.64 dB there on the schematic, +1.02 dB over the
+  schematic baseline), took f0_shift to 109 MHz at ff and 94 MHz at tt (schematic; baselines
+  58 and 65), bw_low to 0.699 GHz at ff. Cause: I = dV / R moves with 1 / R (rppd +10 % at ss,
+  -10 % at ff), and the MOS part of dV and its supply dependence add to it: ff got 1.49x ss's
+  current at 85 C, where the window (docs/range-at-hot.md) is a few per cent wide; and tt's
+  27 C current (typical R) was 1.57x. Fix: reference the current to iref and set the law by two
+  resistors' temperature coefficients (iref x R_rsil / R_rppd, kp_ptat).
+- Symptom: the window was taken from bw_low alone (0.748 GHz at ff). Cause: f0_shift at tt and
+  ff and r1's own net conductance at ff (0.304 mS today, -0.47 mS per unit of DAC current
+  scale) close it first. Fix: every row read on scaled DAC units (extracted) before sizing.
+- Symptom: a current conveyor without an amplifier (two matched NMOS holding the tops of R1 and
+  R1 + R3 equal) read ff 1.04x ss at 85 C and 1.12x at 1.32 V, where the resistors alone give
+  0.92x. Cause: the two devices' VDS differ by up to 0.35 V and the corner, and their VGS with
+  it (6 to 9 mV on a 0.1 V signal); longer L did not help. Fix: a PMOS-input amplifier driving
+  an NMOS follower (offset within a few mV, supply dependence 2 %).
+- Symptom: with a quarter of R34 in rhigh the law was 1.55x but r1's own conductance at ff fell
+  to 0.026 mS (extracted, scaled units). Cause: rhigh's +-25 % gives ff more current than ss.
+  Fix: an eighth, then none (R3 all rppd).
+- Symptom: the iref copy (40 um sink in 20 fingers of 2 um) read 4 to 15 % high. Cause:
+  finger width shifts the threshold in this kit (as in the buffer's first cut). Fix: 1 um
+  fingers, as the convention says.
+- Symptom: a hand-edited copy of the extraction (an ideal source for the DAC's reference) was
+  refused: "is not an extraction of this cell". Cause: signoff matches the extraction against
+  the schematic, and an ideal source is no kit device. Fix: scale the DAC units' widths in both
+  (scratch copies, never committed).
+- Symptom: `($iend/iop - 1)` stopped blk_ptat: "RHS invalid". Cause: a `meas` result lives in
+  the transient's plot, gone after `op`. Fix: carry it in a `set` variable.
+- Symptom: the final kp_ptat (iref x R_rsil / R_rppd) meets tune_range_hot nominally (-0.25 dB
+  at ss, 85 C, emulated on the extraction) but its worst of 30 samples keeps 0.03 dB, and r1's
+  own net conductance at ff keeps 0.044 mS (emulated; both less with kp_ptat's own 1.2 %
+  spread). Cause: the same current at 85 C serves both; only the resistor corners tell ss from
+  ff, and rsil over rppd gives ss just 1 % more. Fix (not run): part of R1 in rhigh, for ss
+  about 7 % above ff, paid for at ss, -40 C (docs/range-at-hot.md, "Verdict"); not drawn until
+  then.
