@@ -12,12 +12,13 @@ capacitors) and the buffer (R_T, followers, sinks, DC blocks) each as a klayout.
 kit's PCells, a bench for every row, and the sign-off configurations. Every "(extracted)" row
 runs on both extractions, in 30 fixed-seed mismatch samples where the specification asks. The
 model (`model/`, numpy and scikit-rf) gives SFDR and is compared with the transistors at every
-corner; [`docs/datasheet.md`](docs/datasheet.md) is the datasheet, generated from run R10. The
-tune mode of the architecture ("Beyond the specification", part 2) is built: a loop that sets
-the loss code from a pilot tone, its sensing chain in transistors (schematic, not drawn yet, and
-not yet attached in the specification's rows: below), its logic in SystemVerilog (`rtl/kp_tune.sv`) with an
-Icarus bench and an OpenROAD flow, and a bench of the whole filter with the logic in ngspice's
-d_cosim (below, "Tune mode"). The fourth-order version (part 3) is not built.
+corner; [`docs/datasheet.md`](docs/datasheet.md) is the datasheet. The tune mode of the
+architecture ("Beyond the specification", part 2) is built: a loop that sets the loss code from
+a pilot tone so that the pins' voltage gain at 5.80 GHz holds a designed value, its sensing
+chain in transistors (schematic, not drawn yet), hung idle on the filter's pins in every row of
+the specification, its logic in SystemVerilog (`rtl/kp_tune.sv`) with an Icarus bench and an
+OpenROAD flow, and a bench of the whole filter with the logic in ngspice's d_cosim (below,
+"Tune mode"). The fourth-order version (part 3) is not built.
 
 ## Block diagram
 
@@ -45,15 +46,16 @@ d_cosim (below, "Tune mode"). The fourth-order version (part 3) is not built.
 | kp_buf | `spice/kp_buf.spice`; drawn by `layout/kp_buf.py` | R_T (rppd), 50 ohm gate stoppers, followers and cascodes finger by finger as drawn, 3.2 mA sinks, 4.5 pF DC blocks; 254 x 123 um ([picture](docs/kp_buf_layout.png)) |
 | kp_res, kp_res1, kp_res2 | `spice/kp_res.spice` | ideal ladders, three pi sections a half, bare Q 10 at 5.80 GHz, series R 80 % of the loss |
 | kp_core | `spice/kp_core.spice`; drawn by `layout/kp_core.py` (with `kp_sinks.py`, `kp_pair.py`, `kp_bias.py`) | the drawn core, 193 x 146 um ([picture](docs/kp_core_layout.png)) |
-| kp_tap | `spice/kp_tap.spice` | the tune mode's taps: a MIM from each pin into a path node, both nodes 22.27 fF; the designed ratio -0.90 dB is Cc_in / Cc_out (design review T1) |
+| kp_tap | `spice/kp_tap.spice` | the tune mode's taps: a MIM from each pin into a path node, both nodes 20.0 fF; the chain's flip, -1.12 dB, is Cc_in / Cc_out (design review T1, T10) |
 | kp_rfsw | `spice/kp_rfsw.spice` | eight 2 um NMOS RF switches at DC 0 and their decode: the swap (sw), rfon, the pilot check (pchk) |
-| kp_det | `spice/kp_det.spice` | envelope detector (two instances): 4 um / 0.13 um NMOS pair in weak inversion, gates AC-coupled (100 fF, 3 kohm to vb), 40 kohm / 0.25 pF load that travels with it, the pilot-check threshold sink |
+| kp_rfamp | `spice/kp_rfamp.spice` | the RF gain stage ahead of each detector (two instances), inside what the swap exchanges: an HBT pair, resistive tail and loads, neutralised (design review T8) |
+| kp_det | `spice/kp_det.spice` | envelope detector (two instances): an HBT pair, its load that travels with it (tau ~30 ns), the pilot-check threshold sink, its output held low while ten is low (T9) |
 | kp_cmp | `spice/kp_cmp.spice` | three preamp stages (gain ~240 at tt) with offset storage before, between and after them (az), a StrongARM latch on lclk, a NOR SR latch: cmp |
 | kp_sbias | `spice/kp_sbias.spice` | the chain's biases from resistors, all switched by ten (<= 1 uA idle) |
-| kp_sense | `spice/kp_sense.spice` | the sensing chain: taps, switches, two detectors, comparator, bias |
+| kp_sense | `spice/kp_sense.spice` | the sensing chain: taps, switches, two gain stages and detectors, comparator, bias ([design note](docs/sense-chain.md)) |
 | kp_tune | `rtl/kp_tune.sv` | the loop: pilot check, successive approximation over the code (width N), settle counts, reset, restart, auto passthrough |
-| kp_top | `spice/kp_top.spice` | the whole filter, included by every row's deck |
-| kp_tune_top | `spice/kp_tune_top.spice` | kp_top with the sensing chain on its pins, for the tune bench |
+| kp_top | `spice/kp_top.spice` | the whole filter with the sensing chain on its pins, included by every row's deck |
+| kp_ptat | `spice/kp_ptat.spice` | the DAC units' reference rising with temperature (design review T11): designed, not attached ([design note](docs/range-at-hot.md)) |
 
 ## Results
 
@@ -159,29 +161,44 @@ design-review finding, the run that closes it and its figure.
 ## Tune mode
 
 With `auto` high, the loop finds the loss code itself: the radio gives a pilot at 5.80 GHz at
-the input port (-20 dBm available) and raises `start`; the loop compares the output pins'
-amplitude with the input pins', searches the code and raises `done`, holding the code until
-the next `start`. With `auto` low, b0..b2 drive the DAC straight through. The clock is the
-radio's, 50 MHz.
+the input port (-20 dBm available, held within +-1 dB) and raises `start`; the loop compares
+the output pins' amplitude with the input pins', searches the code and raises `done`, holding
+the code until the next `start`. With `auto` low, b0..b2 drive the DAC straight through. The
+clock is the radio's, 50 MHz.
+
+**What the loop holds.** The input pins carry the incident wave times |1 + Sdd11|, which
+follows the MIM corner (design review T6, T7): no loop that senses the pins can hold |Sdd21|.
+What it holds is the pins' voltage gain |Sdd21 / (1 + Sdd11)| at 5.80 GHz, against the drift
+of the Q-enhancement with the MOS corner and temperature: it takes the lowest code whose
+voltage gain is at or above the designed -0.81 dB. At a -20 dBm pilot the search's pins read
+0.31 dB below the small-signal voltage gain (the filter's compression at the pilot and the
+chain's load while tuning, design review T10), so the chain itself flips at -1.12 dB, the
+ratio of kp_tap's capacitors (`benches/pilot.py`).
 
 ```
   inp/inn --+--> filter (kp_core, ladders, kp_buf) --+--> outp/outn
             |                                        |
-          [kp_tap in]  designed ratio -0.90 dB   [kp_tap out]
+          [kp_tap in]  flip at -1.12 dB          [kp_tap out]
             +------------[kp_rfsw: swap]-------------+
                      |                   |
-                 [kp_det 1]          [kp_det 2]      loads travel with the detectors
+               [kp_rfamp 1]         [kp_rfamp 2]     HBT gain stages, inside the swap
+               [kp_det 1]           [kp_det 2]       HBT detectors; loads travel with them
                       \                 /
                  [kp_cmp: 3 preamp stages, storage, latch] --cmp--> [kp_tune] --> b0..b2 (code)
                                                clk start auto b0..b2 ->  done err
 ```
 
-Pins of the loop (`rtl/kp_tune.sv`, N = 3): in `clk rst_n start auto b[N-1:0] cmp`, out
-`code[N-1:0] done err ten sw rfon pchk az lclk`; kp_tune_top (kp_top with the chain) adds
-`ten sw rfon pchk az lclk` (in) and `cmp` (out) to kp_top's pins; ten low turns the chain off
-(<= 1 uA).
+The chain hangs on kp_top's pins in every row's deck, idle (`ten` low, <= 1 uA): kp_top's pins
+are the specification's and the tune mode's, `ten sw rfon pchk az lclk` (in) and `cmp` (out).
+With `ten` low every node of the chain has a DC path (design review T9: kp_det's output held
+low, kp_cmp's storage switches closed onto references pulled to vss); `make test` fails, naming
+the deck, when any simulation's operating point came from ngspice's transient fallback
+(tools/opcheck.py). The chain's design note is [`docs/sense-chain.md`](docs/sense-chain.md).
 
-One search (83 clocks, 1.66 us): a pilot check, then three decisions. A decision: the code
+Pins of the loop (`rtl/kp_tune.sv`, N = 3): in `clk rst_n start auto b[N-1:0] cmp`, out
+`code[N-1:0] done err ten sw rfon pchk az lclk`.
+
+One search (83 clocks, 1.64 us): a pilot check, then three decisions. A decision: the code
 under test applied and phase A tracked (az high, sw low) for 8 clocks (16 on the first, the
 chain's bias waking), az falls (phase A stored), the detectors swapped (sw high) for 8 clocks,
 then lclk high for a clock and cmp sampled: cmp = 1 when the output is above the designed
@@ -204,52 +221,7 @@ done   _______________________________________________ ... ____________|~~~~~
          |<- pilot check: 16 + 1 + 8 + 1 clocks ->|<- 3 decisions x (8 + 1 + 8 + 1) ->|
 ```
 
-Results (runs of docs/review.md; the tune bench is the whole filter in transistors, both drawn
-cells extracted, with the loop in d_cosim):
-
-| corner | pilot | decisions (code tested: cmp) | code chosen | \|Sdd21\| at 5.80 GHz at it (TS1's AC) | start to done | error flag |
-|---|---|---|---|---|---|---|
-| tt | -20 dBm | pilot 0; 3: 0, 5: 1, 4: 0 | 5 | -0.352 dB | 1.641 us | 0 |
-| tt | -23 dBm | pilot 0; 3: 0, 5: 1, 4: 0 | 5 | -0.352 dB | 1.641 us | 0 |
-| tt | -17 dBm | pilot 0; 3: 0, 5: 0, 6: 1 | 6 | -0.012 dB | 1.641 us | 0 |
-| tt | none | pilot 1 | 2 (as it was) | | 0.561 us | 1 |
-| ss | -20 dBm | pilot 0; 3: 0, 5: 1, 4: 0 | 5 | +0.665 dB | 1.641 us | 0 |
-| ff | -20 dBm | not run (R11 was stopped first) | | | | |
-
-The decisions, codes and times are read from R11's tune waveforms (tune_<case>.data). R11's
-bench printed the code at the instant done rose, before the last bit had reached the DAC (1 kohm
-into its gates), so it printed 4 where the search chose 5 at tt and ss (and its AC gain, -0.668 dB
-at tt and +0.382 dB at ss, at code 4); the bench now reads the code about 7 ns after done, and
-was not rerun. The gains in the table are TS1's AC sweep of the filter without the idle chain
-(about 0.02 dB from it, by the 10 fF pin-load check of this session) at the chosen code.
-
-The sensing chain alone (R11's sense benches, schematic): the flip less the designed ratio
--0.90 dB, worst of both phase orders, 0.0035 / 0.0012 / 0.0051 dB at tt / ss / ff nominal and
-at most 0.034 / 0.033 / 0.057 dB in 5 mismatch samples a corner; halving the step moves it
-0.0002 dB; the decision's spread with seeded noise 3 sigma 0.69 / 0.24 / 1.39 dB (row 0.05 dB:
-pending); 0.10 / 0.048 / 0.22 mW while tuning, 0.006 / 0.0001 / 0.28 uA with ten low, pin load
-9.77 / 9.75 / 9.95 fF; the first decision after ten rises decides right at every corner. The
-loop's logic (R11): 0 failures of 2590 cases (N = 3 and 4), the two planted slips caught
-(LG1: 2538 and 2590 failures); its flow: setup slack 8.26 ns, hold slack 0.098 ns over the slow
-and fast corners, 0 DRC violations but the chip-level density rules (13, pending), core
-8578 um^2, 229 cells. A search costs about 39 min of one core at 5 ps on a loaded machine.
-
-The chain is not attached to kp_top in the specification's rows yet: attached and idle, it made
-|Sdd11| rise above 0 dB near 6 GHz at ss in 28 of 30 mismatch samples (R11; the detectors'
-rhigh resistors in mismatch; `signoff/pending`, sense-attach). The tune benches run kp_tune_top,
-the filter with the chain on its pins (`spice/kp_tune_top.spice`).
-
-`docs/datasheet.md` is still R10's: `tools/datasheet.py` now writes a "Tune mode" section (the
-timing, and the tune bench's search per corner) and a group of the tune rows, but the
-datasheet was not regenerated in this session, which would need a whole sign-off run of this
-tree and a schematic run.
-
-What stands open, each in `signoff/pending` with its figure: the chain attached in the
-specification's rows (above), tune_gain at ss (code 5, +0.67 dB: the chain sensed code 4 below
-the designed ratio) and at ff (no code within 0.5 dB at 5.80 GHz on this filter: best -0.68 dB;
-design finding T6, docs/review.md: the input pins' |1 + Sdd11| moves 1.7 dB over the corners,
-so no fixed ratio serves all three), the decision's noise (T2: 3 sigma 0.24 to 1.39 dB against
-0.05), the flip's 30 samples a corner (5 run), and the chain's layout.
+TUNE_RESULTS_PLACEHOLDER
 
 ## Model
 
@@ -298,9 +270,13 @@ its 4 ps, run K1). `make model CORNER=tt` runs the model bench through `signoff 
 block simulation as it ends (about 7 min in all at tt), then, per code, the model's |Sdd21| at
 f0 against the whole filter in transistors, its P1dB, IIP3, NF and SFDR, and where its
 Touchstone files are. `make tune CORNER=tt` runs the tune bench through `signoff sim` (one
-search of the whole filter in transistors with the loop in d_cosim; at tt four pilots side by
-side, about 30 min) and prints, per pilot, the code chosen, |Sdd21| at 5.80 GHz at that code,
-the time from start to done and the error flag; it checks its arguments as `make sim` does.
+search of the whole filter in transistors with the loop in d_cosim; at tt six cases side by
+side, the pilots off -20 dBm among them, about 30 min) and prints, per pilot, the code chosen,
+the pins' voltage gain at it and at the code below, |Sdd21| at it, the ratio the chain was shown
+in the search, the time from start to done and the error flag; it checks its arguments as `make
+sim` does. `python3 tools/tune_step.py RUN_DIR` reruns a finished search at a finer step (2 ps)
+and compares its decisions (the step study, outside CI). `python3 tools/ci_minutes.py
+build/signoff/kunpass` prints the core-minutes per bench of a finished sign-off run.
 `make logic` runs the loop's Icarus bench (a few seconds), `make flow` its OpenROAD flow on
 ihp-sg13g2 (about 2 min on 2 cores, work folder build/flow; it prints setup and hold slack at
 the slow and fast corners, DRC violations and area), `make flow-png` redraws
@@ -342,33 +318,7 @@ runs side by side (the two drawn cells' with two jobs each, the filter's with ev
   corner; wiring on sp/sn and outp/outn, beyond the devices' own strips and plates, <= 30 fF)
   and a layout fault (the DC blocks drawn 5 % small, caught by lvs). About 30 s on 2 cores.
 
-With the tune mode, `.ci/run` was run once (R11 of docs/review.md, a fresh clone with an
-empty HOME, 2026-12-23, from 20:53) on the tree that still hung the idle chain on kp_top in
-every row's deck. It was stopped after 57 min, with the tune bench at ff and the faults not yet
-run, because the spec benches it had finished showed s11_peak failing at ss (above, and
-`signoff/pending`, sense-attach); its tune and sense figures are those quoted in "Tune mode".
-The tree was then changed (the chain moved to kp_tune_top; the specification's decks back to
-R10's) and `.ci/run` was not run again in this session: on the changes only the tests (88
-passed), `signoff validate`, `signoff sim ... sp --corner ss --samples 2`, `power --corner tt`
-and the start of `tune --corner ss` were run. A whole run holds the tune bench (about 40 min of
-one core a pilot at each corner, four pilots at tt) and the sense bench (4 to 6 min of one core
-a sample): expect well over R10's 33 min, past the issue's aim of 60 min on 8 cores (pending:
-ci-time).
-
-Before the tune mode, `make test` took 33 min 16 s on 8 cores (run R10 of docs/review.md: `bash .ci/run`, which
-calls `make test`, in a fresh clone with an empty HOME, 2026-12-23, the machine to itself but
-for the three configurations): 64 tests passed; kp_core SIGNOFF PASS, kp_buf SIGNOFF PASS,
-kunpass SIGNOFF OPEN, exit 0: every row met, four of the five faults caught (the DAC unit ten
-times over: kick 167 mV and s11_peak 41.0 dB at ss; the overlap: bw_high 1.016 GHz; the ladder
-slip: sfdr 47.5 dB) and the fifth the listed miss in `signoff/pending`. The spec rows took
-17.5 min, the faults 15 min. The run before the kick bench ran its codes side by side (R9)
-took 37 min 29 s with a schematic run beside its faults; R8, before this issue, 67 min 16 s.
-On 2 cores expect about three times as long, which was not run. CI allows 120 minutes.
-After R10 only docs, the datasheet, the r2 ladder fault's header text (the figure it quotes)
-and three refactors changed: benches/buf_wiring.py reads the netlist with the model's reader
-(`signoff run signoff/kp_buf.toml` rerun: PASS, the same wiring figures), and tools/model.py
-takes its --corner/--temp/--vdd point from tools/sim.py (the tests rerun: 64 passed; `make sim
-CORNER=tt` rerun). They were not rerun through `.ci/run`.
+CI_PLACEHOLDER
 
 ## Layout of the tree
 
@@ -390,16 +340,22 @@ CORNER=tt` rerun). They were not rerun through `.ci/run`.
 - `tools/`: `sim.py` (the `make sim` printer), `model.py` (the `make model` printer), `tune.py`
   (the `make tune` printer),
   `core_netlist.py` (the simulated extractions), `recentre.py` (the ladders' re-centring),
-  `kick_step.py` (the kick bench's step study), `datasheet.py` (`make datasheet`).
+  `kick_step.py` (the kick bench's step study), `tune_step.py` (the tune bench's), `opcheck.py`
+  (no operating point from ngspice's transient fallback, run by `make test`), `ci_minutes.py`
+  (core-minutes per bench of a run), `datasheet.py` (`make datasheet`); `benches/pilot.py`
+  holds the pilot's amplitude at the pins per corner and the designed ratios.
 - `signoff/`: the three configurations (`kunpass.toml`, `kp_core.toml`, `kp_buf.toml`), the
   locked limits copy, `pending`.
 - `tests/`: `test_sp_post.py` (the sp post script on a passive network, design review L4),
   `test_make_args.py` (bad arguments stop make), `test_core_netlist.py`, `test_stray.py`,
   `test_buf_wiring.py`, `test_blk_buf.py` (blk_buf's replicas are the buffer's devices),
   `test_kick.py`, `test_model.py`, `test_datasheet.py`, `test_tune.py` (the tune bench's decks),
-  `test_tune_logic.py` (the logic bench's cases), `test_sense.py` (the sense benches' decks);
+  `test_tune_logic.py` (the logic bench's cases), `test_sense.py` and `test_sense_pilot.py` (the
+  sense benches' decks and the flip's interpolation), `test_opcheck.py`, `test_ci_minutes.py`;
   `cases/` (test inputs the project writes), `faults/` (planted bugs for `[[fault]]`).
-- `docs/review.md`: the design review's findings and the runs that close them;
+- `docs/review.md`: the design review's findings and the runs that close them; `docs/design/`,
+  `docs/sense-chain.md`, `docs/range-at-hot.md`: design notes of the blocks; `docs/ci-time.md`:
+  the measured core-minutes per bench;
   `docs/failures.md`: each design failure met, with its cause and fix;
   `docs/kp_core_layout.png`, `docs/kp_buf_layout.png`: the drawn core and buffer (made by
   `make layout-png`); `docs/kp_tune_layout.png`: the loop routed by the flow (`make flow-png`); `docs/datasheet.md`
