@@ -13,23 +13,7 @@ import sense_run  # noqa: E402
 import sense_supply  # noqa: E402
 
 
-@pytest.fixture
-def env(tmp_path, monkeypatch):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* header\n.param vdd=1.2\n")
-    netlist.write_text("* cells\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    pdk = tmp_path / "pdk"
-    osdi = pdk / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    osdi.mkdir(parents=True)
-    for name in sense_run.OSDI:
-        (osdi / name).write_text("")
-    monkeypatch.setenv("PDK_ROOT", str(pdk))
-    return sense_run.Env("test")
+from test_sense import env  # noqa: E402,F401  (the sense benches' fixture: a run folder and a kit)
 
 
 def test_supply_deck_takes_amplitude_and_ratio(env, tmp_path):
