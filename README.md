@@ -221,7 +221,35 @@ done   _______________________________________________ ... ____________|~~~~~
          |<- pilot check: 16 + 1 + 8 + 1 clocks ->|<- 3 decisions x (8 + 1 + 8 + 1) ->|
 ```
 
-TUNE_RESULTS_PLACEHOLDER
+Results (run TU4 of docs/review.md: `signoff sim signoff/kunpass.toml tune --corner tt|ss|ff`
+on the final tree, the whole filter in transistors, both drawn cells extracted, the chain with its
+HBT stages on the pins, the loop in d_cosim; a pilot of -20 dBm, and no pilot at tt). The
+voltage gain is the pins' |Sdd21 / (1 + Sdd11)| at 5.80 GHz from an AC run at the chosen code
+and the code below (rows tune_vgain >= -0.91 dB and tune_vgain_below <= -0.71 dB: the designed
+-0.81 dB -/+ 0.1 dB); "sensed" is the pins' ratio in the search's transient at the chosen code.
+
+| corner | pilot | decisions (code: ratio at the pins, cmp) | code | voltage gain | at the code below | \|Sdd21\| | sensed | start to done | error flag |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -20 dBm | 3: -1.648 dB, 0; 5: -0.859, 1; 4: -1.250, 0 | 5 | -0.555 dB | -0.968 dB | -0.314 dB | -0.859 dB | 1.641 us | 0 |
+| ss | -20 dBm | 3: -1.312, 0; 5: -0.584, 1; 4: -0.943, 1 | 4 | -0.640 | -1.021 | +0.382 | -0.943 | 1.641 | 0 |
+| ff | -20 dBm | 3: -2.204, 0; 5: -1.237, 0; 6: -0.763, 1 | 6 | -0.476 | -0.988 | -1.021 | -0.763 | 1.641 | 0 |
+| tt | none | pilot check: no pilot | 2 (as it was) | | | | | 0.561 | 1 |
+
+Both voltage-gain rows hold at every corner; each decision sat at least 0.11 dB from the chain's
+flip at -1.12 dB. |Sdd21| at the chosen code is within 0.5 dB of 0 dB at tt and ss, and -1.02 dB
+at ff: that row is kept and printed, out of reach by design review T7 (no code of the ff filter
+is within 0.5 dB at 5.80 GHz; `signoff/pending`). The pilots off -20 dBm (make tune at tt) were
+not run on this chain (pending, tune-pilots).
+
+The sensing chain alone (its own benches, schematic; docs/sense-chain.md): the flip, interpolated
+from the latch's input difference at -1.12 -/+ 0.1 dB in both phase orders (four decisions a
+sample), within 0.0005 / 0.0011 / 0.0019 dB of the designed ratio at tt / ss / ff nominal and
+0.0063 dB at worst in 6 samples at ff (the sign-off run takes 30 a corner); halving the step
+moves it 0.0002 dB; the decision's spread with seeded noise, 3 sigma, 0.037 / 0.032 / 0.0525 dB
+(row 0.05 dB: ff pending after three designs, from 1.04 / 0.30 / 2.52 dB before them); 0.95 mW
+while tuning at ff, 0.29 uA with ten low, pin load 9.0 fF at ff. The range at hot (design review
+T11) is designed (kp_ptat) and not attached: the top code's voltage gain at the ss corner at 85 C
+reads -1.42 dB (pending, tune_range_hot; docs/range-at-hot.md).
 
 ## Model
 

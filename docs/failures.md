@@ -341,3 +341,8 @@ Each failure met while building kunpass: symptom, cause, fix. Newest last.
   ff, and rsil over rppd gives ss just 1 % more. Fix (not run): part of R1 in rhigh, for ss
   about 7 % above ff, paid for at ss, -40 C (docs/range-at-hot.md, "Verdict"); not drawn until
   then.
+
+## The idle holds on kp_cmp's gates moved the flip at ff
+- Symptom: the flip bench of four decisions a sample (run FL1 of docs/review.md) read 0.04 to 0.57 dB at ff in 6 samples, 5 over 0.1 dB, of opposite signs in the two phase orders; l1 - l2 carried about -55 mV of offset in sample 5 against 98 mV per dB.
+- Cause: the 0.3 um NMOS holds on the preamp's and the latch's gates, added to give them a DC path with ten low (design review T9), leak at ff and 85 C while tuning; their mismatch makes the charge stored on a1/a2 droop unequally through phase B, and the preamp's gain of ~240 carries it to the latch. On sample 5's netlist by hand: 0.573 dB as built, 0.025 dB with every hold's drain on vss, -0.013 dB with the a1/a2 holds alone removed.
+- Fix: the holds are gone; kp_cmp keeps its storage switches closed while ten is low (azb = nor(az, tenb), azi = not azb), so the gates sit on vcm and vcl, which kp_sbias pulls to vss. With the HBT chain (a slope of ~7.5 V/dB at ff) the flip reads 0.0026 to 0.0063 dB in the same 6 ff samples (run SN1).
