@@ -105,6 +105,13 @@ def row_corners(row, corners):
     return row.get("corners") or [c["name"] for c in corners]
 
 
+def point(row, corner):
+    """Where signoff files a row's run: the corner, and the row's `at` settings as it writes them
+    ("ss temp=85.0"); its run folder is the same with '_' for the spaces and '='."""
+    at = row.get("at") or {}
+    return " ".join([corner] + [f"{k}={float(v)}" for k, v in at.items()])
+
+
 def limit_words(row):
     words = [f"{w} {row[k]:g}" for w, k in (("≥", "min"), ("≤", "max")) if k in row]
     return " and ".join(words) + (f" {row['unit']}" if row.get("unit") else "")
@@ -144,7 +151,7 @@ class Run:
             self.values.setdefault(entry["row"], []).append((entry["where"], value, entry.get("netlist", "")))
 
     def run_folder(self, bench, corner):
-        return os.path.join(self.folder, "spec", bench, corner)
+        return os.path.join(self.folder, "spec", bench, corner.replace(" ", "_").replace("=", "_"))
 
     def printed(self, bench, corner):
         """{name: [values]} of the "name = number" lines of a nominal run: a deck's run.log and
@@ -609,13 +616,15 @@ def figure_table(config, run, schem, report, pending):
             for corner in row_corners(row, config["corner"]):
                 if corner not in corners:
                     raise Missing(f"row {row['name']} names corner {corner}, which the configuration lacks")
+                at = row.get("at")
+                corner = point(row, corner)
                 ext, netlist = run.nominal(row, corner)
                 # the model bench builds the model from the extracted core: no schematic run of it;
                 # nor of the tune mode's benches (the schematic run is the specification's)
                 bench = row["figure"].split(".")[0]
                 if bench == "model":
                     sch_text = "none (model)"
-                elif bench in TUNE_BENCHES:
+                elif bench in TUNE_BENCHES or at:
                     sch_text = "not in it"
                 else:
                     sch_text = fmt(schem.nominal(row, corner)[0])
