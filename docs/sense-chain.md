@@ -5,8 +5,7 @@ The tune mode's sensing chain (architecture, "Beyond the specification", part 2)
 TAP_RATIO_DB). Its blocks, in signal order: kp_tap, kp_rfsw, kp_rfamp (two), kp_det (two), kp_cmp;
 kp_sbias biases them; kp_sense wires them. One section a block, then the noise budget and the
 designs tried for it. Figures name the bench that made them (`signoff sim signoff/kunpass.toml
-BENCH --corner C --samples 0`); the runs are those of the session that built the gain stage
-(branch noise, 2026-12-24).
+BENCH --corner C --samples 0`); the runs are SN1 of docs/review.md (2026-12-24).
 
 ```
  inp/inn --[kp_tap in: Cc_in, Csh]--+        +--[kp_tap out: Cc_out]-- outp/outn
