@@ -349,15 +349,16 @@ runs side by side (the two drawn cells' with two jobs each, the filter's with ev
 With the tune mode's second pass, `.ci/run` was run once (R12 of docs/review.md: a fresh clone
 with an empty HOME and no ../shared beside it, so signoff's lock check read N/A; 8 cores, from
 04:43 UTC on 2026-12-24, on the tree with sense_flip at 30 samples a corner). Read from its run
-folders before it ended (the session's time ran out first; the faults had not run): the tests
+folders before it ended (the session's time ran out with its faults still running): the tests
 passed (103); kp_core and kp_buf SIGNOFF PASS; every row of the specification met with the
 sensing chain attached and idle, at tt, ss and ff in 30 samples where it asks (s11_peak
 -5.5e-5 dB at worst, gain_top -0.82 dB at ff at worst, bw_min 0.746 GHz at ff, rej_7g0 10.96 dB
 at ff, r1_passive 0.143 mS at ss; kick 9.7e-5 mV, p1db -11.34 dBm, power 8.47 mW, sfdr 66.1 dB,
 model_fit 0.0078 dB), and no log of those runs says "Transient op finished" (tools/opcheck.py
 read them); the tune bench as TU4 (above); sense_flip in 30 samples a corner 0.0096 / 0.0155 /
-0.0179 dB at worst at tt / ss / ff. Its spec benches took about 75 min, so with the faults a
-whole run was on course for 105 to 115 min, near CI's 120: the tree as committed runs sense_flip
+0.0179 dB at worst at tt / ss / ff. Its spec benches took 83 min (to 06:07, the last
+sense_noise seed ending them) and the faults then ran on, so a whole run was on course for 110
+to 120 min, at CI's limit: the tree as committed runs sense_flip
 at 10 samples a corner (signoff/pending, sense-flip-samples), about 140 core-minutes fewer; not
 run as a whole. `docs/ci-time.md` is the measured table of core-minutes per bench. After R12's
 commit only docs, comments moved from netlist headers to docs/design/ (every other line

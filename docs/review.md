@@ -243,5 +243,5 @@ The designed voltage gain, -0.81 dB, sits between two codes at each corner with 
 | T10 | the loop decides on a compressed filter | TU2; TU3 | closed: the bench prints, per decision, the code under test, the pins' ratio in the transient and cmp, and at the chosen code the sensed ratio less the AC voltage gain: -0.314 / -0.310 / -0.299 dB at tt / ss / ff (TU2), the filter's compression at -20 dBm and the chain's load while tuning together, against 0.19 dB estimated. The taps now flip at -1.12 dB, the designed -0.81 dB less 0.31 dB: in TU3 the chain was shown -0.869 dB at tt's code 5 and -1.261 dB at code 4 (0.25 dB above and 0.14 dB below the flip), -0.950 / -1.319 dB at ss's codes 4 and 3 (0.17 above, 0.20 below); TU2 at -1.00 dB had left ss 0.05 dB above |
 | T11 | the code range runs out at hot with the MIM high | HOT1 | open: the top code's voltage gain at the ss corner at 85 C is -1.42 dB against the row tune_range_hot (>= -0.51 dB: the designed ratio plus one step); gain_top there -0.37 dB and at ff at 1.08 V -0.70 dB (printed rows) |
 | T13 | the fourth order's chain arithmetic | - | the fourth order is not built (pending, fourth-order) |
-| T14 | CI can't hold parts 2 and 3 | FL1; SN1; R12 | the flip bench decides only at the designed ratio -/+ 0.1 dB in both orders, the flip interpolated from the latch's input difference (FL1: 0.0065 to 0.0696 dB at tt and 0.0045 to 0.0514 dB at ss in 30 samples; the same interpolated flips as the old search on 6 tt samples, the latch's share 0 to 0.019 dB, bounded in benches/sense.py), so sense_flip can run 30 samples a corner: R12 did, 0.0096 / 0.0155 / 0.0179 dB at worst at tt / ss / ff; but on the final chain a sample costs 230 to 240 s of one core (four 360 ns transients with HBTs), against 82 to 125 s before, and R12 was on course for 105 to 115 min, so the tree runs 10 a corner (pending, sense-flip-samples; ci-time, docs/ci-time.md). The off -20 dBm pilots run only through `make tune` (KP_TUNE_PILOTS=all); the tune bench is first in the configuration; tools/tune_step.py is the step study, outside CI (not run in this session); tools/ci_minutes.py makes the table of core-minutes per bench from a finished run (docs/ci-time.md) |
+| T14 | CI can't hold parts 2 and 3 | FL1; SN1; R12 | the flip bench decides only at the designed ratio -/+ 0.1 dB in both orders, the flip interpolated from the latch's input difference (FL1: 0.0065 to 0.0696 dB at tt and 0.0045 to 0.0514 dB at ss in 30 samples; the same interpolated flips as the old search on 6 tt samples, the latch's share 0 to 0.019 dB, bounded in benches/sense.py), so sense_flip can run 30 samples a corner: R12 did, 0.0096 / 0.0155 / 0.0179 dB at worst at tt / ss / ff; but on the final chain a sample costs 230 to 240 s of one core (four 360 ns transients with HBTs), against 82 to 125 s before, and R12 was on course for 110 to 120 min, so the tree runs 10 a corner (pending, sense-flip-samples; ci-time, docs/ci-time.md). The off -20 dBm pilots run only through `make tune` (KP_TUNE_PILOTS=all); the tune bench is first in the configuration; tools/tune_step.py is the step study, outside CI (not run in this session); tools/ci_minutes.py makes the table of core-minutes per bench from a finished run (docs/ci-time.md) |
 | T9 (found in the flip bench) | the first idle holds on kp_cmp's gates leaked at ff | FL1; SN1 | closed: small NMOS holds on the preamp's and the latch's gates (the first T9 repair) leaked unequally at ff and 85 C while tuning and moved the flip up to 0.57 dB in 5 of 6 ff samples (FL1; 0.025 dB with them removed, by hand on sample 5); kp_cmp now keeps its storage switches closed while ten is low (azb = nor(az, tenb)), onto vcm and vcl, which kp_sbias pulls to vss: every node keeps a DC path and nothing leaks onto the gates while tuning. Final tree: the flip 0.0026 to 0.0063 dB in 6 ff samples (SN1) |
