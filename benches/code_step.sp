@@ -11,8 +11,10 @@ kunpass code_step bench: the loss code stepped 0 -> 7 -> 0 under a tone at f0
 * Bits: all three together, edges of 100 ps: code 0 until 20 ns, code 7 from
 * 20 ns, code 0 again from 170 ns, end at 320 ns (each segment 150 ns: vbn's
 * recovery is estimated at ~35 ns, the filter's envelope at ~0.6 ns).
-* Integration: trapezoidal, step <= 2 ps (86 points a period at 5.8 GHz, as the
-* p1db bench: its tone's amplitude agrees with AC within 0.01 dB).
+* Integration: trapezoidal, step <= 5 ps (34 points a period at 5.8 GHz). Run CS1
+* of docs/review.md, tt, against 2 ps: settle 16.476 against 16.477 ns, overshoot
+* 0.0012 against 0.0021 dB, the envelope's level within 0.03 dB (the step warps
+* the tone's frequency by 0.28 %); 316 s of one core against 701 s.
 * The deck writes time, outp - outn, vbn and the tone's f0 to code_step.data;
 * benches/code_step_post.py demodulates the envelope and prints the figures.
 .include $ROOT/spice/kp_core.spice
@@ -51,7 +53,7 @@ alterparam vpk = 28.28e-3
 alterparam step = 1
 reset
 save v(outp) v(outn) v(xdut.vbn)
-tran 2p 320n 0 2p
+tran 5p 320n 0 5p
 let vod = v(outp) - v(outn)
 let vbn = v(xdut.vbn)
 let ftone = vod*0 + $ff

@@ -3,7 +3,8 @@ kunpass p1db bench: input 1-dB compression, one-tone transients at f0
 * 50 ohm a side. Available input power P = Vpk^2 / (8 * 100 ohm) for a
 * differential peak source voltage Vpk; output power (vod_pk)^2 / (2 * 100).
 * For each code: AC finds f0 (zero_db_code.inc); then transients at f0 of
-* 8 ns with a 2 ps step (86 points a period), the tone's amplitude at the
+* 8 ns with a 4 ps step (43 points a period; run P4 of docs/review.md: every
+* code's P1dB within 0.04 dB of the 2 ps run's at tt), the tone's amplitude at the
 * output taken by a DFT over the last 24 periods (from 3.9 ns: the loaded
 * filter's envelope settles with tau ~0.6 ns, 1 / (pi BW 0.71) for the
 * two-pole response, so the window starts after more than 6 tau, 0.01 dB).
@@ -78,11 +79,11 @@ while code < cend
     alterparam vpk = $&vp
     reset
     save v(outp) v(outn)
-    tran 2p 8n 0 2p
+    tran 4p 8n 0 4p
     linearize v(outp) v(outn)
     let vod = v(outp) - v(outn)
     let n = length(time)
-    let nper = floor(24/($ff*2e-12))
+    let nper = floor(24/($ff*4e-12))
     let t0 = n - nper - 1
     let tw = time[t0,n-1]
     let vw = vod[t0,n-1]

@@ -13,7 +13,10 @@ and the output pins with the ratio under test times them.
 # tuning, so the pins' ratio in the search reads SENSED_LESS_AC_DB below the AC voltage gain
 # at the decision codes (run TU2 of docs/review.md: 0.314 / 0.310 / 0.299 dB at tt / ss / ff,
 # the review's estimate 0.16 + 0.03 dB), and the chain itself flips at the lower TAP_RATIO_DB,
-# the ratio of kp_tap's capacitors.
+# the ratio of kp_tap's capacitors. About 0.06 dB of the 0.31 is the tune bench's own time step
+# (run TP1: the ratio falls 0.178 dB from 5 to 10 ps), so on silicon the flip sits about
+# 0.06 dB lower against the voltage gain than the bench shows; TU4's nearest decision sat
+# 0.11 dB from the flip.
 DESIGN_VGAIN_DB = -0.81
 SENSED_LESS_AC_DB = 0.31
 TAP_RATIO_DB = -1.12   # = DESIGN_VGAIN_DB - SENSED_LESS_AC_DB, in kp_tap

@@ -19,6 +19,8 @@ iref vdd iref 50u
 vb0 b0 0 {vdd*(code - 2*floor(code/2))}
 vb1 b1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vb2 b2 0 {vdd*floor(code/4)}
+* the control loop steps the bits by alter, which needs no reset: the circuit is parsed once
+.csparam vddc={vdd}
 vp1 inp  0 dc 0 ac 1 portnum 1 z0 50
 vp2 inn  0 dc 0 ac 1 portnum 2 z0 50
 vp3 outp 0 dc 0 ac 1 portnum 3 z0 50
@@ -30,8 +32,9 @@ set wr_vecnames
 option numdgt=15
 let code = 0
 while code < 8
-  alterparam code = $&code
-  reset
+  alter vb0 dc = vddc*(code - 2*floor(code/2))
+  alter vb1 dc = vddc*(floor(code/2) - 2*floor(code/4))
+  alter vb2 dc = vddc*floor(code/4)
   sp lin 2000 10meg 20g
   set cc = "$&code"
   wrdata sp_code{$cc}.data S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4

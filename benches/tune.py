@@ -19,10 +19,14 @@ Each case is one deck, tune_<case>.sp, in $SIGNOFF_DIR:
     code as it was" is 2); start rising at 110 ns;
   - a transient (trapezoidal, step 5 ps: 34 points a period of the pilot; KLU, which serves a
     transient and an AC point here, 14 % faster than Sparse on this netlist) that stops when
-    done has risen (7 ns after, for the code's bits to settle) or at TSTOP. At 5 ps trapezoidal
-    keeps a tone's amplitude and warps its frequency by (omega h)^2 / 12 = 0.28 %, 16 MHz at
-    5.8 GHz, which moves the filter's |Sdd21| at 5.80 GHz by about 0.003 dB near f0; both
-    detectors' paths see the same step;
+    done has risen (7 ns after, for the code's bits to settle) or at TSTOP. Trapezoidal
+    keeps a tone's amplitude and warps its frequency up by about (omega h)^2 / 12, 0.28 % at
+    5 ps; the pins' ratio has a slope of a few dB/GHz there, so the step shows in it. Run TP1
+    of docs/review.md, tt: at 10 ps every decision's ratio read 0.178 dB lower than at 5 ps
+    (the same decisions and code), so the 5 ps bench reads the ratio about 0.06 dB low (h^2
+    extrapolation); a source pre-warped for the step did not converge (0.10 dB up at 5 ps,
+    0.20 dB at 10 ps: the step is not held at its maximum). 10 ps saved only 21 % of the time;
+    the bench stays at 5 ps;
   - then, in the same deck, the filter alone (tune_ac.sp, sourced; the chain idle, as in the
     specification's rows): an AC point at 5.80 GHz at the chosen code and at the code below it,
     from a 1 V differential source of 50 ohm a side: |Sdd21| = 2 |v(outp) - v(outn)| and the

@@ -346,3 +346,17 @@ Each failure met while building kunpass: symptom, cause, fix. Newest last.
 - Symptom: the flip bench of four decisions a sample (run FL1 of docs/review.md) read 0.04 to 0.57 dB at ff in 6 samples, 5 over 0.1 dB, of opposite signs in the two phase orders; l1 - l2 carried about -55 mV of offset in sample 5 against 98 mV per dB.
 - Cause: the 0.3 um NMOS holds on the preamp's and the latch's gates, added to give them a DC path with ten low (design review T9), leak at ff and 85 C while tuning; their mismatch makes the charge stored on a1/a2 droop unequally through phase B, and the preamp's gain of ~240 carries it to the latch. On sample 5's netlist by hand: 0.573 dB as built, 0.025 dB with every hold's drain on vss, -0.013 dB with the a1/a2 holds alone removed.
 - Fix: the holds are gone; kp_cmp keeps its storage switches closed while ten is low (azb = nor(az, tenb), azi = not azb), so the gates sit on vcm and vcl, which kp_sbias pulls to vss. With the HBT chain (a slope of ~7.5 V/dB at ff) the flip reads 0.0026 to 0.0063 dB in the same 6 ff samples (run SN1).
+
+## Shorter CI: a coarser step for p1db and the tune bench
+- Symptom: p1db at 4 ps read every code's P1dB 0.3 to 0.45 dB above the 2 ps run's (run P4 of
+  docs/review.md, first try). Cause: the deck's DFT window counted its 24 periods in points of
+  2 ps (`floor(24/(f*2e-12))`); at 4 ps that many points reach back past the transient's start.
+  Fix: the count follows the step; at 4 ps every code within 0.035 dB.
+- Symptom: the tune bench at 10 ps read every decision's ratio 0.18 dB lower than at 5 ps, and
+  with the pilot's source pre-warped for the step (its frequency at atan(pi f h) / (pi h), so that
+  trapezoidal integration answers as at 5.80 GHz) 0.10 dB higher at 5 ps and 0.20 dB at 10 ps,
+  where the search then chose code 4 at tt (run TP1). Cause: the pins' ratio has a slope of a few
+  dB/GHz at 5.80 GHz, and ngspice holds the step under its maximum for much of the search (10 ps
+  ran only 21 % faster than 5 ps), so neither the warp nor its correction follows h. Fix: none
+  taken; the bench stays at 5 ps, unwarped, its bias (about 0.06 dB low, from h^2 extrapolation)
+  written beside the designed ratio in benches/pilot.py.

@@ -217,6 +217,37 @@ chain hung idle on kp_top's pins in every deck):
   blk_dac blk_mirror blk_buf --schematic -j 3`, on the tree before the HBT chain was merged
   (commit 0c65059): the datasheet's schematic column.
 
+Runs of the CI time (T14), 2026-12-24 from 06:36 UTC, each `signoff sim signoff/kunpass.toml
+BENCH --corner tt` on commit 22f74e0 or a copy of one of its decks, one ngspice thread, on a
+machine shared with the other runs of this list (so the times are upper bounds):
+
+- **MT1**: kick, sense, sp (62 points: nominal, 30 samples, 30 samples at 85 C, 1.08 V), model,
+  p1db, code_step, tune, sense_noise, sense_step, sense_supply, power, noise, blk_buf at tt,
+  read by tools/ci_minutes.py: kick 11.4 core-minutes (eight codes side by side, 85 s each),
+  sp 28.5, model 10.1, sense 18.6 for 11 points (1.7 a sample), code_step 701 s, p1db 878 s,
+  tune 1919 s (its -20 dBm case; the machine loaded to 27 by SC3 meanwhile), sense_noise
+  454 s, sense_step 135 s, sense_supply 51 s. One flip decision alone on an idle machine:
+  24.0 s, 12025 time points, 42794 iterations, 21.0 s of it in the devices' load.
+- **SP1**: the sp deck stepping the bits by `alter` (no `reset`, the circuit parsed once)
+  against `alterparam` and `reset`: every S parameter of the eight codes within 7e-9 at tt;
+  13.9 s against 18.5 s a run. rusage: each code's operating point takes about 390 iterations
+  (dynamic gmin stepping; plain Newton fails even at 500 iterations), the AC sweep 7.0 s of
+  13.6. KLU gave nothing on sp (13.7 s against 11.2 s) and 4 % on a kick code.
+- **CS1**: code_step at 5 ps against 2 ps: settle 16.476 against 16.477 ns, overshoot 0.0012
+  against 0.0021 dB, the envelope's level within 0.03 dB; 316 s against 701 s.
+- **P4**: p1db at 4 ps (the DFT's window counted in 4 ps points) against 2 ps: every code's
+  P1dB within 0.035 dB, ip1db -11.297 against -11.316 dBm; 384 s against 878 s. (A first try
+  that kept the window's count at 2 ps read 0.3 to 0.45 dB off: docs/failures.md.)
+- **TP1**: the tune bench's step, `tools/tune_step.py` at 10 ps on MT1's -20 dBm case: the same
+  decisions and code, every decision's ratio 0.174 to 0.179 dB lower; and the pilot's source
+  pre-warped for the step (at atan(pi f h) / (pi h)), at 5 and at 10 ps in two copies of the
+  tree: the ratios 0.095 to 0.106 dB and 0.19 to 0.22 dB above the 5 ps bench's, and at 10 ps
+  the search chose code 4 (voltage gain -0.968 dB, under the row). Not taken: the bench stays
+  at 5 ps, unwarped (docs/failures.md).
+- **SC3**: `signoff sim signoff/kunpass.toml sp kick p1db power noise code_step blk_res blk_gm
+  blk_dac blk_mirror blk_buf --schematic -j 5 --out build/schem` on commit 22f74e0 (p1db and
+  code_step still at 2 ps): 28 min; the datasheet's schematic column.
+
 TS2, the pins at 5.80 GHz per code on the extracted filter with the idle chain (nominal):
 
 | corner | | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
