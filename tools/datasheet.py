@@ -107,9 +107,9 @@ def row_corners(row, corners):
 
 def point(row, corner):
     """Where signoff files a row's run: the corner, and the row's `at` settings as it writes them
-    ("ss temp=85.0"); its run folder is the same with '_' for the spaces and '='."""
+    ("ss temp=85", "ff vdd=1.08"); its run folder is the same with '_' for the spaces and '='."""
     at = row.get("at") or {}
-    return " ".join([corner] + [f"{k}={float(v)}" for k, v in at.items()])
+    return " ".join([corner] + [f"{k}={float(v):g}" for k, v in at.items()])
 
 
 def limit_words(row):
@@ -180,6 +180,9 @@ class Run:
         # A row with samples has only its samples in values.csv: its nominal run prints the figure.
         bench, _, name = row["figure"].rpartition(".")
         folder = self.run_folder(bench, corner)
+        if " " in corner and not self.ran(bench, corner) and self.samples(row, corner):
+            # a row at a point off the corner (its `at`) with samples: signoff runs only them
+            return None, ""
         numbers = self.printed(bench, corner).get(name.lower()) if self.ran(bench, corner) else None
         if not numbers:
             raise Missing(f"{self.label}: no figure {row['figure']} at {corner} (row {row['name']}), "
@@ -576,7 +579,7 @@ PUBLISHED = [
 
 
 # The tune mode's benches: the schematic run (the specification's benches) does not hold them.
-TUNE_BENCHES = {"tune", "tune_logic", "tune_flow", "sense", "sense_noise", "sense_supply"}
+TUNE_BENCHES = {"tune", "tune_logic", "tune_flow", "sense", "sense_step", "sense_noise", "sense_supply"}
 
 
 def rows_in_order(config):
@@ -628,7 +631,7 @@ def figure_table(config, run, schem, report, pending):
                     sch_text = "not in it"
                 else:
                     sch_text = fmt(schem.nominal(row, corner)[0])
-                ext_text = fmt(ext) + (" †" if netlist == "schematic" else "")
+                ext_text = "samples only" if ext is None else fmt(ext) + (" †" if netlist == "schematic" else "")
                 spread = run.samples(row, corner)
                 if row.get("samples"):
                     if len(spread) != row["samples"]:

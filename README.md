@@ -238,13 +238,25 @@ and the code below (rows tune_vgain >= -0.91 dB and tune_vgain_below <= -0.71 dB
 Both voltage-gain rows hold at every corner; each decision sat at least 0.11 dB from the chain's
 flip at -1.12 dB. |Sdd21| at the chosen code is within 0.5 dB of 0 dB at tt and ss, and -1.02 dB
 at ff: that row is kept and printed, out of reach by design review T7 (no code of the ff filter
-is within 0.5 dB at 5.80 GHz; `signoff/pending`). The pilots off -20 dBm (make tune at tt) were
-not run on this chain (pending, tune-pilots).
+is within 0.5 dB at 5.80 GHz; `signoff/pending`). The pilots off -20 dBm, `make tune CORNER=tt`
+on commit 2a7dc9b (run TU5 of docs/review.md; six cases side by side, 29 min), gate nothing:
+
+| pilot | code | voltage gain | at the code below | \|Sdd21\| | sensed | start to done | error flag |
+|---|---|---|---|---|---|---|---|
+| -23 dBm | 5 | -0.555 dB | -0.968 dB | -0.314 dB | -0.775 dB | 1.641 us | 0 |
+| -21 dBm | 5 | -0.555 | -0.968 | -0.314 | -0.825 | 1.641 | 0 |
+| -20 dBm | 5 | -0.555 | -0.968 | -0.314 | -0.859 | 1.641 | 0 |
+| -19 dBm | 5 | -0.555 | -0.968 | -0.314 | -0.901 | 1.641 | 0 |
+| -17 dBm | 5 | -0.555 | -0.968 | -0.314 | -1.013 | 1.641 | 0 |
+
+The sensed ratio at code 5 falls 0.24 dB from -23 to -17 dBm (the filter's compression and the
+chain's load at the pilot), still 0.11 dB above the chain's flip at -17 dBm: the same code over
+the 6 dB.
 
 The sensing chain alone (its own benches, schematic; docs/sense-chain.md): the flip, interpolated
 from the latch's input difference at -1.12 -/+ 0.1 dB in both phase orders (four decisions a
 sample), within 0.0005 / 0.0011 / 0.0019 dB of the designed ratio at tt / ss / ff nominal and
-0.0063 dB at worst in 6 samples at ff (the sign-off run takes 30 a corner); halving the step
+0.0063 dB at worst in 6 samples at ff (the sign-off run takes 10 a corner: R13, 0.0178 dB at worst); halving the step
 moves it 0.0002 dB; the decision's spread with seeded noise, 3 sigma, 0.037 / 0.032 / 0.0525 dB
 (row 0.05 dB: ff pending after three designs, from 1.04 / 0.30 / 2.52 dB before them); 0.95 mW
 while tuning at ff, 0.29 uA with ten low, pin load 9.0 fF at ff. The range at hot (design review
@@ -346,24 +358,26 @@ runs side by side (the two drawn cells' with two jobs each, the filter's with ev
   corner; wiring on sp/sn and outp/outn, beyond the devices' own strips and plates, <= 30 fF)
   and a layout fault (the DC blocks drawn 5 % small, caught by lvs). About 30 s on 2 cores.
 
-With the tune mode's second pass, `.ci/run` was run once (R12 of docs/review.md: a fresh clone
-with an empty HOME and no ../shared beside it, so signoff's lock check read N/A; 8 cores, from
-04:43 UTC on 2026-12-24, on the tree with sense_flip at 30 samples a corner). Read from its run
-folders before it ended (the session's time ran out with its faults still running): the tests
-passed (103); kp_core and kp_buf SIGNOFF PASS; every row of the specification met with the
-sensing chain attached and idle, at tt, ss and ff in 30 samples where it asks (s11_peak
--5.5e-5 dB at worst, gain_top -0.82 dB at ff at worst, bw_min 0.746 GHz at ff, rej_7g0 10.96 dB
-at ff, r1_passive 0.143 mS at ss; kick 9.7e-5 mV, p1db -11.34 dBm, power 8.47 mW, sfdr 66.1 dB,
-model_fit 0.0078 dB), and no log of those runs says "Transient op finished" (tools/opcheck.py
-read them); the tune bench as TU4 (above); sense_flip in 30 samples a corner 0.0096 / 0.0155 /
-0.0179 dB at worst at tt / ss / ff. Its spec benches took 83 min (to 06:07, the last
-sense_noise seed ending them) and the faults then ran on, so a whole run was on course for 110
-to 120 min, at CI's limit: the tree as committed runs sense_flip
-at 10 samples a corner (signoff/pending, sense-flip-samples), about 140 core-minutes fewer; not
-run as a whole. `docs/ci-time.md` is the measured table of core-minutes per bench. After R12's
-commit only docs, comments moved from netlist headers to docs/design/ (every other line
-unchanged), the datasheet generator's reading of rows at an `at` point, and the sense_flip
-sample count changed. The datasheet was not regenerated: it needs a finished sign-off run.
+With the tune mode's second pass, `.ci/run` ran to its end in **R13** of docs/review.md: a fresh
+clone of commit 2a7dc9b with an empty HOME and no ../shared beside it (so signoff's lock check
+read N/A), 8 cores, nothing else running, from 09:07:59 to 10:05:30 UTC on 2026-12-24: **57.5
+min**, exit 0. The tests passed (103); kp_core and kp_buf SIGNOFF PASS; kunpass SIGNOFF OPEN,
+all that failed on signoff/pending: tune_gain at ff (1.02 dB from 0 dB), tune_range_hot (-1.38
+to -1.61 dB in 30 samples), sense_noise at ff (0.0525 dB) and the listed miss r1_r2_overlap.
+Every row of the specification met with the sensing chain attached and idle, at tt, ss and ff in
+30 samples where it asks: s11_peak -5.5e-5 dB at worst, gain_top -0.820 dB at ff, bw_low
+0.746 GHz and bw_high 0.828 GHz at ff, rej_7g0 10.96 dB at ff, r1_passive 0.143 mS at ss, kick
+9.7e-5 mV, p1db -11.33 dBm at ff, power 8.47 mW, sfdr 66.1 dB, model_fit 0.0078 dB; the printed
+nf 12.18 dB at ff (a stretch row, 12 dB). tools/opcheck.py read its 1382 logs: none from the
+transient fallback. The tune bench as TU4 (above); sense_flip 0.0178 dB at worst in 10 samples a
+corner, sense_noise 0.037 / 0.032 / 0.0525 dB, sense_power 0.95 mW at ff; seven of the eight
+faults caught. `docs/ci-time.md` is its table of core-minutes per bench: what cut the time from
+R12 (83 min for the spec part alone, sense_flip in 30 samples a corner, on a shared machine) is
+the sp deck parsing its circuit once and two step studies (code_step at 5 ps, p1db at 4 ps); the
+tree runs sense_flip at 10 samples a corner (signoff/pending, sense-flip-samples; R12 ran 30:
+0.0096 / 0.0155 / 0.0179 dB at worst at tt / ss / ff). After R13's commit only docs, signoff/pending's wording, the
+datasheet (regenerated from R13 and the schematic run SC3) and its generator's reading of a row
+that runs only samples at an `at` point changed.
 
 ## Layout of the tree
 

@@ -1,45 +1,57 @@
 # CI time: core-minutes per bench
 
 Design review T14 asks that every CI time claimed rest on a measured table. This one is from run
-R12 of docs/review.md (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores, from
-04:43 UTC on 2026-12-24, the tree with the HBT sensing chain attached and sense_flip at 30
-samples a corner), read by `python3 tools/ci_minutes.py build/signoff/kunpass --markdown` at
-05:56, while the sense_noise, sense_supply, the loop's benches and all the faults were still
-running (their points below are partial or absent).
+R13 of docs/review.md: `bash .ci/run` in a fresh clone of commit 2a7dc9b with an empty HOME, 8
+cores, nothing else running, from 09:07:59 to 10:05:30 UTC on 2026-12-24: **57.5 min** in all
+(pip and the tests to 09:08:26; kunpass's spec part 38.4 min, its faults 18.6 min; kp_core and
+kp_buf beside it, 2 jobs each, about 2 min of checks each), sense_flip at 10 samples a corner.
+Read by `python3 tools/ci_minutes.py build/signoff/kunpass --markdown` in that clone after it
+ended.
 
 How to read it: a deck bench's point counts its wall time, a command bench's point the sum of
-its decks' wall times. Both overcount where more processes ran than cores: the kick bench runs
-its eight codes side by side and signoff ran its three corners at once (24 ngspice runs on 8
-cores), so a kick code read 510 s there against 154 s alone (code 7 at tt, run by hand on an
-otherwise loaded machine; 85 s with the sensing chain left out of kp_top). The table is an upper
-bound on the core time; the run's wall time is the figure that counts against CI's limit.
+its decks' wall times, and a fault its whole run's wall time (its benches run side by side, so
+a fault's figure is not its core time). Points overcount where more processes ran than cores:
+the kick bench runs its eight codes side by side (24 ngspice runs for three corners), so its
+177.6 stands for about 34 core-minutes (MT1: 85 s a code). The run's wall time is the figure
+that counts against CI's limit.
 
 | part | bench | points | core-minutes | longest point (min) |
 |---|---|---|---|---|
-| spec | sense | 93 | 225.7 | 3.2 |
-| spec | kick | 3 | 198.9 | 8.8 |
-| spec | tune | 3 | 106.3 | 31.9 |
-| spec | p1db | 3 | 68.7 | 24.5 |
-| spec | sp | 124 | 48.8 | 1.3 |
-| spec | code_step | 3 | 43.7 | 15.4 |
-| spec | model | 3 | 39.8 | 10.9 |
-| spec | blk_buf | 3 | 8.9 | 3.1 |
-| spec | blk_res | 93 | 8.0 | 0.1 |
-| spec | power | 1 | 1.7 | 1.7 |
-| spec | sense_noise | 3 | 1.5 | 1.5 |
-| spec | noise | 3 | 1.2 | 0.5 |
-| spec | blk_dac | 3 | 0.1 | 0.1 |
-| spec | tune_logic | 1 | 0.1 | 0.1 |
+| spec | kick | 3 | 177.6 | 7.9 |
+| spec | tune | 3 | 75.7 | 22.9 |
+| spec | sense | 33 | 55.1 | 2.0 |
+| spec | p1db | 3 | 37.0 | 12.8 |
+| spec | model | 3 | 34.4 | 9.6 |
+| spec | sp | 124 | 24.9 | 0.6 |
+| spec | sense_noise | 3 | 22.1 | 8.2 |
+| faults | r1_r2_overlap_bw | 1 | 18.4 | 18.4 |
+| faults | r1_r2_overlap | 1 | 18.3 | 18.3 |
+| faults | dac_unit_tenfold_s11 | 1 | 18.2 | 18.2 |
+| spec | code_step | 3 | 14.2 | 4.8 |
+| faults | dac_unit_tenfold_kick | 1 | 9.9 | 9.9 |
+| faults | r2_ladder_ls_decade | 1 | 7.2 | 7.2 |
+| faults | ratio_cap_off | 1 | 7.1 | 7.1 |
+| spec | blk_buf | 3 | 6.5 | 2.3 |
+| spec | blk_res | 93 | 5.9 | 0.1 |
+| spec | sense_supply | 3 | 2.2 | 0.8 |
+| spec | sense_step | 1 | 2.1 | 2.1 |
+| spec | power | 1 | 1.4 | 1.4 |
+| spec | tune_flow | 1 | 1.3 | 1.3 |
+| spec | noise | 3 | 1.0 | 0.4 |
+| spec | blk_dac | 3 | 0.1 | 0.0 |
+| faults | tune_keep_wrong_half | 1 | 0.1 | 0.1 |
+| spec | tune_logic | 1 | 0.0 | 0.0 |
+| faults | tune_settle_one | 1 | 0.0 | 0.0 |
 | spec | blk_mirror | 3 | 0.0 | 0.0 |
 | spec | blk_gm | 1 | 0.0 | 0.0 |
-| spec | tune_flow | 1 | 0.0 | 0.0 |
-| spec | sense_step | 1 | 0.0 | 0.0 |
-| spec | sense_supply | 3 | 0.0 | 0.0 |
-| | total | 348 | 753.3 | |
+| | total | 296 | 540.6 | |
 
-What the table says: the sense flip bench is the largest item (about 2.2 core-minutes a sample
-with the HBT chain, four decisions of a 360 ns transient), then the searches (the tune bench,
-about 35 minutes of one core a corner under load), then the transient benches of the whole
-filter, which the idle sensing chain on the pins slows about 1.8 times (kick above). The final
-tree runs sense_flip at 10 samples a corner (signoff/pending, sense-flip-samples), about
-140 core-minutes fewer than R12.
+What moved it from R12 (83 min for the spec part alone, on a machine that other runs shared):
+the sp deck steps the code by `alter` and parses its circuit once (run SP1: 13.9 s a run against
+18.5 s, every S parameter within 7e-9), code_step at 5 ps (CS1) and p1db at 4 ps (P4), each by a
+step study at tt, and sense_flip at 10 samples a corner (signoff/pending, sense-flip-samples:
+30 would add about 110 core-minutes, some 14 min). The tune bench stays at 5 ps (TP1: 10 ps moved
+the sensed ratio by 0.18 dB), and its searches, up to 23 min each, set the spec
+part's length with sense_noise (8 min a corner) and p1db (13 min at the slowest corner) behind
+them. The faults run after the spec part: the three sp faults (93 sp runs each, about 18 min of
+wall time side by side) are the longest.

@@ -208,6 +208,10 @@ chain hung idle on kp_top's pins in every deck):
   ratio fault on a patched copy.
 - **TU4**: `tune --corner tt|ss|ff` on the final tree (the HBT chain, the taps at -1.12 dB, kp_cmp's
   storage switches closed while ten is low).
+- **TU5**: `make tune CORNER=tt` on commit 2a7dc9b (signoff sim ... tune --corner tt with
+  KP_TUNE_PILOTS=all: the six cases side by side, 29 min): the pilots off -20 dBm (-23, -21, -19,
+  -17 dBm) all chose code 5, the ratio sensed there -0.775 / -0.825 / -0.901 / -1.013 dB (-0.859
+  at -20 dBm); no pilot: done with the error flag, the code left at 2 (README, "Tune mode").
 - **R12**: `bash .ci/run` in a fresh clone of commit 0f7166a with an empty HOME (no ../shared
   beside it: signoff's lock check N/A), 8 cores, from 04:43 UTC: read from its run folders
   before it ended (the session's time ran out with the faults running): the tests (103 passed),
@@ -248,6 +252,14 @@ machine shared with the other runs of this list (so the times are upper bounds):
   blk_dac blk_mirror blk_buf --schematic -j 5 --out build/schem` on commit 22f74e0 (p1db and
   code_step still at 2 ps): 28 min; the datasheet's schematic column.
 
+- **R13**: `bash .ci/run` in a fresh clone of commit 2a7dc9b with an empty HOME (no ../shared
+  beside it: signoff's lock check N/A), 8 cores, nothing else running, 09:07:59 to 10:05:30 UTC:
+  57.5 min, exit 0; the tests 103 passed; kp_core and kp_buf SIGNOFF PASS; kunpass SIGNOFF OPEN,
+  spec 43 of 46 (tune_gain at ff, tune_range_hot, sense_noise at ff: all pending), faults 7 of 8
+  (the listed miss r1_r2_overlap); tools/opcheck.py: 1382 logs, none from the transient
+  fallback. Its table of core-minutes per bench is docs/ci-time.md; README, "Sign-off", has its
+  figures; the datasheet is generated from it and SC3.
+
 TS2, the pins at 5.80 GHz per code on the extracted filter with the idle chain (nominal):
 
 | corner | | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
@@ -271,8 +283,8 @@ The designed voltage gain, -0.81 dB, sits between two codes at each corner with 
 | T6, T7 | the pins don't carry the incident wave; no loop that senses them can hold \|Sdd21\| | TS2; TU2; TU3 | closed on what the loop holds: the tune bench runs an AC at the chosen code and the code below in its own deck and prints the pins' voltage gain at both and \|Sdd21\| (benches/tune.py); rows tune_vgain (>= -0.91 dB) and tune_vgain_below (<= -0.71 dB) at tt, ss and ff. TU2: code 5 at tt (-0.555 / -0.969 dB at it and below; \|Sdd21\| -0.314 dB), 4 at ss (-0.640 / -1.021; +0.383), 6 at ff (-0.477 / -0.988; -1.022): both rows met at every corner. TU3 (taps at -1.12 dB): the same codes and figures at tt and ss. TU4, the final tree: code 5 at tt (-0.555 / -0.968 dB; \|Sdd21\| -0.314 dB), 4 at ss (-0.640 / -1.021; +0.382), 6 at ff (-0.476 / -0.988; -1.021); no pilot at tt: done with the error flag, the code left at 2. tune_gain (\|Sdd21\| within 0.5 dB) kept and printed: met at tt and ss, -1.02 dB at ff (pending, out of reach by T7's analysis after three recorded attempts: R11's ratio -0.90 dB on \|Sdd21\|, TU2, TU3) |
 | T8, T12 | the decision too noisy; the sense benches drove the pins too hard | SN1 | the sense benches drive the input pins at each corner's pilot amplitude (benches/pilot.py: 46 / 50 / 42 mV peak differential at tt / ss / ff): the chain as it was then read 3 sigma 1.04 / 0.30 / 2.52 dB. The review's levers in order, each shown against sense_power and the pin load (docs/sense-chain.md): an HBT gain stage ahead of each detector inside the swap (0.160 / 0.112 / 0.226 dB), the detection over ~30 ns and taps of 20 fF (0.107 / 0.068 / 0.165), HBT detectors (0.037 / 0.032 / 0.052 dB; 0.51 / 0.23 / 0.95 mW; pin load 9.19 / 9.40 / 9.00 fF); on the final tree 0.0525 dB at ff: sense_noise at ff pending after three designs. The flip's slope rose from ~0.1 to 7.5 V/dB at ff, so the latch's offset and the storage switches weigh ~80 times less |
 | T9 | the idle chain broke the operating point | AT1 | closed: kp_det's output held at vss by a 0.3 um NMOS on tenb, kp_cmp's stage gates (a, b, c, l) by 0.3 um NMOS while ten is low; the chain hangs idle on kp_top's pins in every row's deck again. AT1: s11_peak at ss in 30 samples -2.2e-4 dB at worst (at 10 MHz; above 1 GHz -0.086 dB), p1db -11.30 dBm, nf 10.07 dB, code_step 20.5 ns at ss; model_fit 0.0041 dB and sfdr 66.1 dB at tt; no log says "Transient op finished". signoff keeps the figures of such a run with a note (and signoff sim prints none): pending row tool-transient-op, with tools/opcheck.py failing `make test` and naming the deck beside it. R12, the final chain attached: every row of the specification met at tt, ss and ff in its 30 samples (s11_peak -5.5e-5 dB at worst, gain_top -0.82 dB at ff, bw_min 0.746 GHz, rej_7g0 10.96 dB, r1_passive 0.143 mS at ss; kick, p1db, power, sfdr and model_fit as R10's within 0.01), none of its 989 logs from the transient fallback |
-| T10 | the loop decides on a compressed filter | TU2; TU3 | closed: the bench prints, per decision, the code under test, the pins' ratio in the transient and cmp, and at the chosen code the sensed ratio less the AC voltage gain: -0.314 / -0.310 / -0.299 dB at tt / ss / ff (TU2), the filter's compression at -20 dBm and the chain's load while tuning together, against 0.19 dB estimated. The taps now flip at -1.12 dB, the designed -0.81 dB less 0.31 dB: in TU3 the chain was shown -0.869 dB at tt's code 5 and -1.261 dB at code 4 (0.25 dB above and 0.14 dB below the flip), -0.950 / -1.319 dB at ss's codes 4 and 3 (0.17 above, 0.20 below); TU2 at -1.00 dB had left ss 0.05 dB above |
-| T11 | the code range runs out at hot with the MIM high | HOT1 | open: the top code's voltage gain at the ss corner at 85 C is -1.42 dB against the row tune_range_hot (>= -0.51 dB: the designed ratio plus one step); gain_top there -0.37 dB and at ff at 1.08 V -0.70 dB (printed rows) |
+| T10 | the loop decides on a compressed filter | TU2; TU3; TU5; TP1 | closed: the bench prints, per decision, the code under test, the pins' ratio in the transient and cmp, and at the chosen code the sensed ratio less the AC voltage gain: -0.314 / -0.310 / -0.299 dB at tt / ss / ff (TU2), the filter's compression at -20 dBm and the chain's load while tuning together, against 0.19 dB estimated. The taps now flip at -1.12 dB, the designed -0.81 dB less 0.31 dB: in TU3 the chain was shown -0.869 dB at tt's code 5 and -1.261 dB at code 4 (0.25 dB above and 0.14 dB below the flip), -0.950 / -1.319 dB at ss's codes 4 and 3 (0.17 above, 0.20 below); TU2 at -1.00 dB had left ss 0.05 dB above. TU5, the pilots off -20 dBm at tt: code 5 at every one, the ratio sensed there -0.775 dB at -23 dBm to -1.013 dB at -17 dBm (0.11 dB above the flip). TP1: about 0.06 dB of the 0.31 dB is the tune bench's own 5 ps step (benches/pilot.py) |
+| T11 | the code range runs out at hot with the MIM high | HOT1; R13 | open: the top code's voltage gain at the ss corner at 85 C is -1.42 dB against the row tune_range_hot (>= -0.51 dB: the designed ratio plus one step); gain_top there -0.37 dB and at ff at 1.08 V -0.70 dB (printed rows); R13 in 30 samples: -1.38 to -1.61 dB (pending, tune_range_hot, with kp_ptat designed and not attached: docs/range-at-hot.md) |
 | T13 | the fourth order's chain arithmetic | - | the fourth order is not built (pending, fourth-order) |
-| T14 | CI can't hold parts 2 and 3 | FL1; SN1; R12 | the flip bench decides only at the designed ratio -/+ 0.1 dB in both orders, the flip interpolated from the latch's input difference (FL1: 0.0065 to 0.0696 dB at tt and 0.0045 to 0.0514 dB at ss in 30 samples; the same interpolated flips as the old search on 6 tt samples, the latch's share 0 to 0.019 dB, bounded in benches/sense.py), so sense_flip can run 30 samples a corner: R12 did, 0.0096 / 0.0155 / 0.0179 dB at worst at tt / ss / ff; but on the final chain a sample costs 230 to 240 s of one core (four 360 ns transients with HBTs), against 82 to 125 s before, and R12 was on course for 110 to 120 min, so the tree runs 10 a corner (pending, sense-flip-samples; ci-time, docs/ci-time.md). The off -20 dBm pilots run only through `make tune` (KP_TUNE_PILOTS=all); the tune bench is first in the configuration; tools/tune_step.py is the step study, outside CI (not run in this session); tools/ci_minutes.py makes the table of core-minutes per bench from a finished run (docs/ci-time.md) |
+| T14 | CI can't hold parts 2 and 3 | FL1; SN1; R12; MT1; SP1; CS1; P4; TP1; R13 | closed on CI's time, open on the flip's samples: the flip bench decides only at the designed ratio -/+ 0.1 dB in both orders, the flip interpolated from the latch's input difference (FL1: 0.0065 to 0.0696 dB at tt and 0.0045 to 0.0514 dB at ss in 30 samples; the same interpolated flips as the old search on 6 tt samples, the latch's share 0 to 0.019 dB, bounded in benches/sense.py). R12 ran sense_flip in 30 samples a corner (0.0096 / 0.0155 / 0.0179 dB at worst at tt / ss / ff) and took 83 min for its spec part on a shared machine. Measured per bench (MT1) and cut where a study allowed: the sp deck steps the code by alter and parses once (SP1, 25 % of a run), code_step at 5 ps (CS1), p1db at 4 ps (P4); the tune bench stays at 5 ps (TP1: 10 ps moved the sensed ratio 0.18 dB, and a pre-warped source did not converge). R13, the whole CI on 8 cores with sense_flip at 10 samples a corner: 57.5 min, within the issue's 60; 30 samples would add about 110 core-minutes (pending, sense-flip-samples). The off -20 dBm pilots run only through `make tune` (KP_TUNE_PILOTS=all; TU5); the tune bench is first in the configuration; tools/tune_step.py is the step study, outside CI (TP1); tools/ci_minutes.py makes the table of core-minutes per bench (docs/ci-time.md, from R13) |
 | T9 (found in the flip bench) | the first idle holds on kp_cmp's gates leaked at ff | FL1; SN1 | closed: small NMOS holds on the preamp's and the latch's gates (the first T9 repair) leaked unequally at ff and 85 C while tuning and moved the flip up to 0.57 dB in 5 of 6 ff samples (FL1; 0.025 dB with them removed, by hand on sample 5); kp_cmp now keeps its storage switches closed while ten is low (azb = nor(az, tenb)), onto vcm and vcl, which kp_sbias pulls to vss: every node keeps a DC path and nothing leaks onto the gates while tuning. Final tree: the flip 0.0026 to 0.0063 dB in 6 ff samples (SN1) |
