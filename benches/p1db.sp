@@ -83,7 +83,7 @@ while code < cend
     linearize v(outp) v(outn)
     let vod = v(outp) - v(outn)
     let n = length(time)
-    let nper = floor(24/($ff*4e-12))
+    let nper = floor(24/($ff*(time[1] - time[0])))
     let t0 = n - nper - 1
     let tw = time[t0,n-1]
     let vw = vod[t0,n-1]

@@ -11,15 +11,14 @@ kunpass sp bench: four 50 ohm single-ended ports, every loss code
 .include $ROOT/spice/kp_sense.spice
 .include $ROOT/spice/kp_res.spice
 .include $ROOT/spice/kp_buf.spice
-.param code=0
 xdut inp inn outp outn b0 b1 b2 iref 0 0 0 0 0 0 cmp vdd 0 kp_top
 vdd vdd 0 {vdd}
 iref vdd iref 50u
-* the loss code's bits, from the one parameter code = 4 b2 + 2 b1 + b0
-vb0 b0 0 {vdd*(code - 2*floor(code/2))}
-vb1 b1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vb2 b2 0 {vdd*floor(code/4)}
-* the control loop steps the bits by alter, which needs no reset: the circuit is parsed once
+* the loss code's bits, code = 4 b2 + 2 b1 + b0: set for each code by the control loop with
+* alter, which needs no reset (the circuit is parsed once)
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
 .csparam vddc={vdd}
 vp1 inp  0 dc 0 ac 1 portnum 1 z0 50
 vp2 inn  0 dc 0 ac 1 portnum 2 z0 50
