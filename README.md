@@ -377,7 +377,9 @@ the sp deck parsing its circuit once and two step studies (code_step at 5 ps, p1
 tree runs sense_flip at 10 samples a corner (signoff/pending, sense-flip-samples; R12 ran 30:
 0.0096 / 0.0155 / 0.0179 dB at worst at tt / ss / ff). After R13's commit only docs, signoff/pending's wording, the
 datasheet (regenerated from R13 and the schematic run SC3) and its generator's reading of a row
-that runs only samples at an `at` point changed.
+that runs only samples at an `at` point changed, and two decks were tidied with the same
+output at tt (sp's bits set only by its code loop, p1db's window counted from its step: the same
+S parameters and P1dB at every code as R13's, by `signoff sim ... --corner tt`), not run in a whole CI.
 
 ## Layout of the tree
 
