@@ -740,7 +740,9 @@ def tune_section(run, pending, corners):
     cases = (("tune", "-20 dBm"), ("tune_m23", "-23 dBm"), ("tune_m21", "-21 dBm"), ("tune_m19", "-19 dBm"),
              ("tune_m17", "-17 dBm"), ("tune_nopilot", "no pilot"))
     out = ["One search: the pilot check, then three decisions of the successive approximation "
-           "(rtl/kp_tune.sv), 83 clocks of 20 ns from start's rise to done's:", "", "```", *TUNE_TIMING.splitlines(), "```", ""]
+           "(rtl/kp_tune.sv), 83 clocks of 20 ns from start's rise to done's:", "", "```", *TUNE_TIMING.splitlines(), "```", "",
+           "`start` must be low at the third rising clock edge after `rst_n` rises. An earlier rise is "
+           "taken for a start held through reset and ignored, so no search runs and `done` stays low.", ""]
     if not os.path.isdir(os.path.join(run.folder, "spec", "tune")):
         reason = pending.get("kunpass:spec:tune_gain", "")
         return out + [f"The tune bench is not in this run: {run.label} has no `tune` bench"

@@ -196,7 +196,9 @@ the deck, when any simulation's operating point came from ngspice's transient fa
 (tools/opcheck.py). The chain's design note is [`docs/sense-chain.md`](docs/sense-chain.md).
 
 Pins of the loop (`rtl/kp_tune.sv`, N = 3): in `clk rst_n start auto b[N-1:0] cmp`, out
-`code[N-1:0] done err ten sw rfon pchk az lclk`.
+`code[N-1:0] done err ten sw rfon pchk az lclk`. `start` must be low at the third rising clock
+edge after `rst_n` rises. An earlier rise is taken for a start held through reset and ignored,
+so no search runs and `done` stays low.
 
 One search (83 clocks, 1.64 us): a pilot check, then three decisions. A decision: the code
 under test applied and phase A tracked (az high, sw low) for 8 clocks (16 on the first, the

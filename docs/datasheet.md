@@ -362,6 +362,8 @@ done   _______________________________________________ ... ____________|~~~~~
          |<- pilot check: 16 + 1 + 8 + 1 clocks ->|<- 3 decisions x (8 + 1 + 8 + 1) ->|
 ```
 
+`start` must be low at the third rising clock edge after `rst_n` rises. An earlier rise is taken for a start held through reset and ignored, so no search runs and `done` stays low.
+
 The tune bench (`benches/tune.py`): the whole filter in transistors (both drawn cells extracted, the sensing chain on the pins) with the loop in ngspice's d_cosim, a pilot at 5.80 GHz; the hand-set code before the search is 2. The voltage gain is the pins' \|Sdd21 / (1 + Sdd11)\| at 5.80 GHz from an AC run at the chosen code and at the code below, which the loop holds at or above the designed -0.81 dB (design review T7); the sensed ratio is the pins' \|Vout\| / \|Vin\| in the search's transient at the chosen code, the pilot's compression and the chain's load included (T10).
 
 | corner | pilot | code chosen | voltage gain (dB) | at the code below (dB) | \|Sdd21\| (dB) | sensed (dB) | start to done (us) | error flag |
