@@ -381,7 +381,11 @@ tree runs sense_flip at 10 samples a corner (signoff/pending, sense-flip-samples
 datasheet (regenerated from R13 and the schematic run SC3) and its generator's reading of a row
 that runs only samples at an `at` point changed, and two decks were tidied with the same
 output at tt (sp's bits set only by its code loop, p1db's window counted from its step: the same
-S parameters and P1dB at every code as R13's, by `signoff sim ... --corner tt`), not run in a whole CI.
+S parameters and P1dB at every code as R13's, by `signoff sim ... --corner tt`). **R14** of
+docs/review.md ran that tree (commit ce04918) through `.ci/run` in a fresh clone with an empty
+HOME on 8 cores: **82.5 min**, exit 0, the same verdicts, failing items and worst figures as
+R13; its benches took 1.3 to 1.5 times R13's core-minutes on the same points, so CI's 60 min is
+not held on a slower machine (signoff/pending, ci-time).
 
 ## Layout of the tree
 

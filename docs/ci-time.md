@@ -55,3 +55,11 @@ the sensed ratio by 0.18 dB), and its searches, up to 23 min each, set the spec
 part's length with sense_noise (8 min a corner) and p1db (13 min at the slowest corner) behind
 them. The faults run after the spec part: the three sp faults (93 sp runs each, about 18 min of
 wall time side by side) are the longest.
+
+R14 of docs/review.md, the same tree's work (commit ce04918) in the same way, 21:15:44 to
+22:38:13 UTC on 2026-12-24: **82.5 min** (spec part 53.9 min, faults 28.0 min). The same 296
+points took 716.3 core-minutes: kick 201.8, tune 109.2 (the longest search 33.2 min), sense
+77.1, p1db 47.3, model 42.8, sp 36.8, sense_noise 34.6, the three sp faults 27.4 to 27.6 each;
+every bench but kick (overcounted, above) 1.3 to 1.5 times R13's. One sp deck at tt alone took
+14.1 and 17.9 s in two runs after it (SP1: 13.9 s). R13's 57.5 min left 4 % of the 60: the
+machine's speed alone takes CI past it (signoff/pending, ci-time).

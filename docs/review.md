@@ -259,6 +259,15 @@ machine shared with the other runs of this list (so the times are upper bounds):
   (the listed miss r1_r2_overlap); tools/opcheck.py: 1382 logs, none from the transient
   fallback. Its table of core-minutes per bench is docs/ci-time.md; README, "Sign-off", has its
   figures; the datasheet is generated from it and SC3.
+- **R14**: `bash .ci/run` in a fresh clone of commit ce04918 (R13's benches, with sp's and p1db's
+  tidied decks of 5867859) with an empty HOME, 8 cores, nothing else running, 21:15:44 to
+  22:38:13 UTC: 82.5 min, exit 0 (spec part 53.9 min, faults 28.0 min); the same verdicts, the
+  same failing items and the same worst figures as R13 (s11_peak, gain_top, bw_low, bw_high,
+  rej_7g0, r1_passive, kick, p1db, power, sfdr, model_fit, nf, sense_flip read from its
+  report); tools/opcheck.py: 1382 logs, none from the transient fallback. The same 296 points
+  took 716.3 core-minutes against R13's 540.6, every bench but kick 1.3 to 1.5 times R13's
+  (`tools/ci_minutes.py`); one sp deck at tt alone, run twice after it, took 14.1 and 17.9 s
+  (SP1: 13.9 s): the machine's speed, not the tree's work, moved.
 
 TS2, the pins at 5.80 GHz per code on the extracted filter with the idle chain (nominal):
 
@@ -286,5 +295,5 @@ The designed voltage gain, -0.81 dB, sits between two codes at each corner with 
 | T10 | the loop decides on a compressed filter | TU2; TU3; TU5; TP1 | closed: the bench prints, per decision, the code under test, the pins' ratio in the transient and cmp, and at the chosen code the sensed ratio less the AC voltage gain: -0.314 / -0.310 / -0.299 dB at tt / ss / ff (TU2), the filter's compression at -20 dBm and the chain's load while tuning together, against 0.19 dB estimated. The taps now flip at -1.12 dB, the designed -0.81 dB less 0.31 dB: in TU3 the chain was shown -0.869 dB at tt's code 5 and -1.261 dB at code 4 (0.25 dB above and 0.14 dB below the flip), -0.950 / -1.319 dB at ss's codes 4 and 3 (0.17 above, 0.20 below); TU2 at -1.00 dB had left ss 0.05 dB above. TU5, the pilots off -20 dBm at tt: code 5 at every one, the ratio sensed there -0.775 dB at -23 dBm to -1.013 dB at -17 dBm (0.11 dB above the flip). TP1: about 0.06 dB of the 0.31 dB is the tune bench's own 5 ps step (benches/pilot.py) |
 | T11 | the code range runs out at hot with the MIM high | HOT1; R13 | open: the top code's voltage gain at the ss corner at 85 C is -1.42 dB against the row tune_range_hot (>= -0.51 dB: the designed ratio plus one step); gain_top there -0.37 dB and at ff at 1.08 V -0.70 dB (printed rows); R13 in 30 samples: -1.38 to -1.61 dB (pending, tune_range_hot, with kp_ptat designed and not attached: docs/range-at-hot.md) |
 | T13 | the fourth order's chain arithmetic | - | the fourth order is not built (pending, fourth-order) |
-| T14 | CI can't hold parts 2 and 3 | FL1; SN1; R12; MT1; SP1; CS1; P4; TP1; R13 | closed on CI's time, open on the flip's samples: the flip bench decides only at the designed ratio -/+ 0.1 dB in both orders, the flip interpolated from the latch's input difference (FL1: 0.0065 to 0.0696 dB at tt and 0.0045 to 0.0514 dB at ss in 30 samples; the same interpolated flips as the old search on 6 tt samples, the latch's share 0 to 0.019 dB, bounded in benches/sense.py). R12 ran sense_flip in 30 samples a corner (0.0096 / 0.0155 / 0.0179 dB at worst at tt / ss / ff) and took 83 min for its spec part on a shared machine. Measured per bench (MT1) and cut where a study allowed: the sp deck steps the code by alter and parses once (SP1, 25 % of a run), code_step at 5 ps (CS1), p1db at 4 ps (P4); the tune bench stays at 5 ps (TP1: 10 ps moved the sensed ratio 0.18 dB, and a pre-warped source did not converge). R13, the whole CI on 8 cores with sense_flip at 10 samples a corner: 57.5 min, within the issue's 60; 30 samples would add about 110 core-minutes (pending, sense-flip-samples). The off -20 dBm pilots run only through `make tune` (KP_TUNE_PILOTS=all; TU5); the tune bench is first in the configuration; tools/tune_step.py is the step study, outside CI (TP1); tools/ci_minutes.py makes the table of core-minutes per bench (docs/ci-time.md, from R13) |
+| T14 | CI can't hold parts 2 and 3 | FL1; SN1; R12; MT1; SP1; CS1; P4; TP1; R13; R14 | open on CI's time (R14: 82.5 min, pending ci-time) and on the flip's samples: the flip bench decides only at the designed ratio -/+ 0.1 dB in both orders, the flip interpolated from the latch's input difference (FL1: 0.0065 to 0.0696 dB at tt and 0.0045 to 0.0514 dB at ss in 30 samples; the same interpolated flips as the old search on 6 tt samples, the latch's share 0 to 0.019 dB, bounded in benches/sense.py). R12 ran sense_flip in 30 samples a corner (0.0096 / 0.0155 / 0.0179 dB at worst at tt / ss / ff) and took 83 min for its spec part on a shared machine. Measured per bench (MT1) and cut where a study allowed: the sp deck steps the code by alter and parses once (SP1, 25 % of a run), code_step at 5 ps (CS1), p1db at 4 ps (P4); the tune bench stays at 5 ps (TP1: 10 ps moved the sensed ratio 0.18 dB, and a pre-warped source did not converge). R13, the whole CI on 8 cores with sense_flip at 10 samples a corner: 57.5 min, within the issue's 60; R14, the same work: 82.5 min, the machine a third slower; 30 samples would add about 110 core-minutes (pending, sense-flip-samples). The off -20 dBm pilots run only through `make tune` (KP_TUNE_PILOTS=all; TU5); the tune bench is first in the configuration; tools/tune_step.py is the step study, outside CI (TP1); tools/ci_minutes.py makes the table of core-minutes per bench (docs/ci-time.md, from R13) |
 | T9 (found in the flip bench) | the first idle holds on kp_cmp's gates leaked at ff | FL1; SN1 | closed: small NMOS holds on the preamp's and the latch's gates (the first T9 repair) leaked unequally at ff and 85 C while tuning and moved the flip up to 0.57 dB in 5 of 6 ff samples (FL1; 0.025 dB with them removed, by hand on sample 5); kp_cmp now keeps its storage switches closed while ten is low (azb = nor(az, tenb)), onto vcm and vcl, which kp_sbias pulls to vss: every node keeps a DC path and nothing leaks onto the gates while tuning. Final tree: the flip 0.0026 to 0.0063 dB in 6 ff samples (SN1) |
